@@ -1,0 +1,67 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+TCLSH ?= tclsh
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+
+CELLS := biopot_pair
+SIZING := design/biopot_amp/sizing.tcl
+GENERATORS := layout/build.tcl layout/draw.tcl layout/guard.tcl layout/pair.tcl
+GDS := $(CELLS:%=build/gds/%.gds)
+SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+
+# cell, guard ring kind and guarded Magic device types, for check-guard
+GUARDED := biopot_pair:ptap:nmos
+
+.PHONY: all layout schematic views check-guard picture test tcltest pending signoff clean
+
+all: layout schematic
+
+layout: $(GDS)
+
+build/gds/%.gds: $(GENERATORS) $(SIZING)
+	@mkdir -p build/gds build/layout/$*
+	LAYOUT_CELL=$* LAYOUT_SIZING=$(CURDIR)/$(SIZING) LAYOUT_GDS=$(CURDIR)/$@ \
+	    tools/magic.sh build/layout/$* layout/build.tcl > build/layout/$*/magic.out 2>&1 \
+	    || { cat build/layout/$*/magic.out; exit 1; }
+	@grep '^layout:' build/layout/$*/magic.out
+	@test -s $@
+
+schematic: $(SCHEMATICS)
+
+build/schematic/biopot_pair.spice: lib/sisamp/xschem/pair.tcl tools/schematic.sh $(SIZING)
+	tools/schematic.sh lib/sisamp/xschem/pair.tcl $(SIZING) biopot_pair build/schematic
+
+# Copies the schematics just built over the committed ones; the sign-off's
+# rebuilt check fails while the two differ.
+views: schematic
+	cp $(CELLS:%=build/schematic/%.sch) $(CELLS:%=build/schematic/%.spice) design/biopot_amp/
+
+check-guard: layout
+	@mkdir -p build/guard; status=0; for entry in $(GUARDED); do \
+	    IFS=: read -r cell kind devices <<< "$$entry"; \
+	    GUARD_GDS=$(CURDIR)/build/gds/$$cell.gds GUARD_CELL=$$cell GUARD_KIND=$$kind \
+	    GUARD_DEVICES="$$devices" GUARD_RUN=$(CURDIR)/build/guard/$$cell \
+	        tools/magic.sh build/guard/$$cell lib/sisamp/guardcheck.tcl \
+	        > build/guard/$$cell.out 2>&1 || status=1; \
+	    grep '^guard' build/guard/$$cell.out || status=1; \
+	done; exit $$status
+
+picture: layout
+	$(KLAYOUT) -zz -r tools/picture.py -rd gds=build/gds/biopot_pair.gds \
+	    -rd png=doc/figures/biopot_pair.png -rd lyp=$$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+tcltest: layout
+	$(TCLSH) tests/all.tcl
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'
+
+signoff: all
+	$(SIGNOFF) run signoff/biopot_amp.toml
+
+test: all check-guard signoff pending tcltest
+
+clean:
+	rm -rf build

@@ -1,0 +1,187 @@
+Design review
+=============
+
+The plan of biopot_amp was reviewed before any design work, against the
+requirements and the locked specification. The table keeps each finding with
+its failing case, its severity, the fix that the plan took, and the test or
+run that covers it. A row whose test or run does not exist yet says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A uniform 10 % margin at ff_hot asks 55.1 uS of gm1, 4.99 uA against a
+       4.5 uA cap, so neither topology has a candidate and no sizing is
+       written.
+     - high
+     - Margins per row in the specification file (f_high 2 %, current 2 %,
+       noise 10 %, gain 0.3 dB). An empty feasible set stops with the nearest
+       candidate and its shortfall on each row.
+     - Not covered yet. The spec reader and the sizer are not written, so the
+       infeasible case and the default sizing have no test.
+   * - R2
+     - At ff_hot the margins are 2.7 % on f_H and 6 % on current, inside the
+       15 % prediction band, so 1 pF more input capacitance from extraction
+       fails f_high.
+     - high
+     - Extracted input-net and output capacitance fed back into the sizer,
+       and IBIAS refined by simulation at the binding corner.
+     - Not covered yet. No top-level layout, no ac bench and no refine run
+       exist.
+   * - R3
+     - A startup bench with VREF and IBIAS ideal from t = 0 starts the
+       non-inverting input at VREF, so a bias that never releases still
+       passes.
+     - high
+     - VDD, VREF and IBIAS ramp together from 0, startup is counted from the
+       start of the ramp, and the release time and released gate voltage are
+       printed.
+     - Not covered yet. The startup bench is not written.
+   * - R4
+     - At ss_cold a pseudo-resistor with its gate at VSS carries about 5 pA,
+       so charging 43 pF by 0.65 V takes about 6 s against 2 s.
+     - high
+     - Both OTA inputs held at VREF during power-up through nfet_01v8 reset
+       switches with their gates at VDD.
+     - Not covered yet. The reset switches and the startup bench are not
+       built.
+   * - R5
+     - Lookups for the pseudo-resistors, for the NMOS cascodes at VSB up to
+       0.55 V and for loads at VDS 0.15 V fall outside the grid or miss the
+       15 % band.
+     - high
+     - A finer VDS grid below 0.3 V, VSB to 0.8 V, L to 10 um, interpolation
+       of logarithms, a pseudo-resistor table, and a prediction check that
+       leaves out devices under 1 nA and compares pseudo-resistors by
+       resistance.
+     - Not covered yet. The tables, the lookup and the prediction check are
+       not written.
+   * - R6
+     - Doubling Cf with Cin derived from the Cf count leaves the gain at
+       40 dB, halving the pair at the plan's 4 uV point gives 5.0 uV under
+       6 uV, and a halved finger count can crash the faulted build.
+     - high
+     - Cin and Cf unit counts stored apart, the W fault halves the finger
+       width and keeps the count, and the sizer prints the figures it
+       predicts under each fault. The design is never weakened for a fault.
+     - Not covered yet. The faults pair_w_halved and cf_doubled are pending,
+       and the sizer's fault forecast is not written.
+   * - R7
+     - On 2 cores, 97 sign-off runs of about 5 s of model loading each, and
+       faults that rebuild everything, take 64 to 92 min against 60 min.
+     - medium
+     - The tool's Monte Carlo loops its seeds in one ngspice process, each
+       fault rebuilds only the cells that its patch touches, and the CI
+       budget has a 2-core column.
+     - Partly covered. Both faults of the pair rebuild only its layout
+       (``make layout``). No CI run has been timed on two cores.
+   * - R8
+     - At tt the two OTA input nets differ by 50 fF of wiring, giving
+       58.8 dB of CMRR against 60 dB in every sample.
+     - medium
+     - The two input nets drawn as mirror images, with a 15 fF budget on
+       their difference that ``make check-symmetry`` prints.
+     - Not covered yet. The input nets, the cmrr bench and the symmetry check
+       do not exist. In biopot_pair the INN and INP gate tracks swap near and
+       far places from row to row, so that their stubs are equal.
+   * - R9
+     - The telescopic tail sits at VREF - VGS1, so VREF must be 0.63 V or
+       more, the cascodes sit at VSB 0.3 to 0.55 V, and the output swings
+       only 0.2 to 0.3 V below VREF.
+     - medium
+     - The sizer computes the VREF window and the output swing at every
+       corner and records swing for every candidate. The 1 Vpp THD stretch
+       row is expected to stay unmet for the telescopic OTA.
+     - Not covered yet. The sizer and its biasing report are not written.
+   * - R10
+     - At ss_cold a pseudo-resistor at a fixed gate bias rises about 40
+       times, so f_L falls near 1.4 mHz, below a sweep that starts at
+       0.01 Hz, and the row fails though it is met.
+     - medium
+     - Gates biased from a replica that tracks threshold and temperature,
+       holding 1e12 to 1e13 ohm at every corner, and an ac sweep from
+       1e-5 Hz.
+     - Not covered yet. The pseudo-resistor cell, its table and the ac bench
+       do not exist.
+   * - R11
+     - Rounding W before splitting it into fingers gives fingers off the
+       grid (6.005 um in 2) or under the model's bins (0.6 um in 2).
+     - medium
+     - The finger count is chosen first, and the finger width is rounded to
+       5 nm with a floor of 0.42 um.
+     - Partly covered. ``tests/grid.test`` refuses 0.415 um and an L of
+       0.345 um, passes 0.42 and 0.35 um, and refuses widths and lengths off
+       the 5 nm grid. ``tests/pair.test`` holds the layout generator to the
+       same check, end to end through Magic. Rounding in the sizer is not
+       written yet.
+   * - R12
+     - NEF 3 at 4.7 uA needs 3.1 uV, which forces a 2400 um^2 pair, 7.4 pF
+       of Cp and more than 5 uA.
+     - low
+     - The NEF stretch row is recorded as expected unmet near 3.3.
+     - Not covered yet. The noise bench is not written, so the stretch row
+       is not measured.
+   * - R13
+     - The flow listed the prediction check before the emitter whose netlist
+       it reads, and committed generated views had no check against what CI
+       builds.
+     - low
+     - The check runs after emit, and deterministic committed views get a
+       rebuilt entry.
+     - Partly covered. The sign-off's rebuilt check compares the committed
+       schematic and netlist of biopot_pair with the ones that CI draws. The
+       prediction check is not written.
+
+Second review
+-------------
+
+These cases were found by reading the plan. None of the parts that they
+concern is built yet, so no simulation has shown them. Each stands in
+``signoff/pending`` and in the description of the block
+(``doc/biopot_amp.md``, open rules).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - id
+     - failing case
+     - rule taken into the plan
+     - covered by
+   * - S1
+     - During power-on reset the OTA runs open loop. An input offset of
+       0.2 mV times 80 dB drives OUT to its lower limit, Cf stores that, and
+       the pseudo-resistor recovers it at about UT/R, taking 3 s at 1e12 ohm
+       and 30 s at 1e13 ohm against 2 s. A bench without offset passes.
+     - The reset must keep the OTA in feedback, and the startup row must hold
+       with input offsets of both signs.
+     - Not covered yet. Reset switches and the startup bench are not built
+       (pending row sisamp:case:reset_open_loop).
+   * - S2
+     - A fixed-gate pseudo-resistor conducts far more with OUT above VREF
+       than below, so a 2 mV, 10 Hz input (200 mV at OUT) moves the mean of
+       OUT down by about 150 mV, and the troughs clip.
+     - The pseudo-resistor must stay symmetric over the output swing of a
+       normal signal, and a bench must bound the baseline shift and the
+       distortion for a 2 mV, 10 Hz input.
+     - Not covered yet. The pseudo-resistors and that bench are not built
+       (pending row sisamp:case:pres_rectifies).
+   * - S3
+     - Electrodes attached after the reset has ended step INN by an ordinary
+       50 mV offset. OUT saturates and takes 40 s to seven minutes to come
+       back through the pseudo-resistor, with no way to reset but the
+       supply.
+     - The block must recover from a 50 mV electrode step of either sign
+       within the 2 s allowed for start-up, by a reset that can restart after
+       power-on.
+     - Not covered yet. The reset and that bench are not built (pending row
+       sisamp:case:electrode_offset).

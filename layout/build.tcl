@@ -1,0 +1,39 @@
+# Run by Magic in batch, with the cell, the sizing file and the GDS path in
+# the environment (LAYOUT_CELL, LAYOUT_SIZING, LAYOUT_GDS).
+set here [file dirname [file normalize [info script]]]
+if {[catch {
+    source [file join $here .. lib sisamp grid.tcl]
+    foreach file {draw.tcl guard.tcl pair.tcl} {
+        source [file join $here $file]
+    }
+    set reader [interp create -safe]
+    $reader invokehidden source $env(LAYOUT_SIZING)
+    set sizing [$reader eval {set sizing}]
+    interp delete $reader
+
+    set cell $env(LAYOUT_CELL)
+    switch -- $cell {
+        biopot_pair {
+            set pair [dict get $sizing pair]
+            pair::draw $cell [dict get $pair finger_width_um] [dict get $pair length_um] \
+                [dict get $pair fingers] [dict get $pair rows]
+        }
+        default {error "no generator for cell $cell"}
+    }
+
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "layout: $cell drawn, Magic DRC count $errors"
+    if {$errors != 0} {
+        puts [drc listall why]
+    }
+    gds write $env(LAYOUT_GDS)
+} message]} {
+    puts stderr "layout: $message"
+    exit 1
+}
+quit -noprompt

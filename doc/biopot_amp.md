@@ -1,0 +1,23 @@
+# biopot_amp
+
+biopot_amp is a capacitively coupled amplifier for ECG and neural field potentials, with a gain of Cin/Cf = 100 (40 dB), a band of 10 Hz to 7 kHz and a budget of 5 uA from a 1.8 V supply. Its specification is `signoff/biopot_amp.limits.toml`, a copy of the locked file. The OTA is a telescopic cascode with an NMOS input pair, pfet_01v8_lvt loads and cascodes, and nfet_01v8 tail and sinks.
+
+## Cells
+
+| cell | state |
+| --- | --- |
+| biopot_pair | drawn, netlisted and signed off for drc, lvs and pex (see `doc/biopot_pair.md`) |
+| biopot_ota | not built |
+| biopot_mim | not built |
+| biopot_pres | not built |
+| biopot_amp | not built |
+
+Every part not built stands in `signoff/pending`.
+
+## Rules for parts not built yet
+
+A second review of the plan found three cases that the first plan missed. They bind the reset switches, the pseudo-resistors and the benches when those are built.
+
+1. The power-on reset must keep the OTA in feedback. With both inputs held at VREF and the loop open, an input offset drives OUT to a limit, Cf stores it, and the pseudo-resistor takes seconds to recover it. The startup bench runs with input offsets of both signs, and the startup row must hold in each.
+2. The pseudo-resistor must conduct alike with OUT above and below VREF over the swing of a normal signal, so that the mean of OUT does not move. A bench applies 2 mV peak at 10 Hz and bounds the shift of the output baseline and the distortion.
+3. The block must recover from a 50 mV electrode step of either sign, applied after the reset has ended, within the 2 s allowed for start-up. This needs a reset that can restart after power-on. A bench applies the step of each sign after release.
