@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan of biopot_amp was reviewed before any design work, against the
-requirements and the locked specification. The table keeps each finding with
-its failing case, its severity, the fix that the plan took, and the test or
-run that covers it. A row whose test or run does not exist yet says so.
+The findings of the first table come from the document Design review of the
+architecture, which worked each case against the plan's relations and device
+data before any design work. The table keeps each finding with its failing
+case, its severity, the fix that the plan took, and the test or run that
+covers it. A row whose test or run does not exist yet says so.
 
 First review
 ------------
@@ -144,8 +145,9 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. None of the parts that they
-concern is built yet, so no simulation has shown them. Each stands in
+These cases came from a second reading of the plan and the specification,
+with nothing simulated. None of the parts that they concern is built yet, so
+no simulation has shown them here either. Each stands in
 ``signoff/pending`` and in the description of the block
 (``doc/biopot_amp.md``, open rules).
 

@@ -2,14 +2,13 @@
 # the environment (LAYOUT_CELL, LAYOUT_SIZING, LAYOUT_GDS).
 set here [file dirname [file normalize [info script]]]
 if {[catch {
-    source [file join $here .. lib sisamp grid.tcl]
+    foreach file {grid.tcl sizing.tcl} {
+        source [file join $here .. lib sisamp $file]
+    }
     foreach file {draw.tcl guard.tcl pair.tcl} {
         source [file join $here $file]
     }
-    set reader [interp create -safe]
-    $reader invokehidden source $env(LAYOUT_SIZING)
-    set sizing [$reader eval {set sizing}]
-    interp delete $reader
+    set sizing [sisamp::sizing::read $env(LAYOUT_SIZING)]
 
     set cell $env(LAYOUT_CELL)
     switch -- $cell {

@@ -24,6 +24,8 @@ proc pair::draw {cell finger_width length fingers rows} {
     pair::check $finger_width $length $fingers $rows
     set model sky130_fd_pr__nfet_01v8
     set per_row [expr {$fingers / $rows}]
+
+    # spacings in internal units of 5 nm
     set gap 100
     set plain_gap 162
     set channel 280
@@ -45,6 +47,8 @@ proc pair::draw {cell finger_width length fingers rows} {
     for {set r [expr {$row_count - 1}]} {$r >= 0} {incr r -1} {
         set active [pair::active $r $row_count]
         set top_half [expr {$r < $row_count / 2}]
+        # Each gap holds a tap strip 0.2 um clear of the side of a row that
+        # has no gate contacts.
         if {$r < $row_count - 1} {
             set below [expr {$r + 1}]
             if {[pair::active $below $row_count] && $below < $row_count / 2} {
@@ -68,7 +72,8 @@ proc pair::draw {cell finger_width length fingers rows} {
         set x $left_straps
         set row [dict create top_half $top_half active $active devices {}]
         foreach slot [list DM {*}$order DM] count [list 1 $per_row $per_row 1] index {0 1 2 3} {
-            set geometry [pair::place "${slot}_r${r}_$index" $model $params $count $x $y]
+            dict set params nf $count
+            set geometry [draw::device "${slot}_r${r}_$index" $model $params $x $y]
             dict set geometry role $slot
             dict lappend row devices $geometry
             set x [expr {[lindex [dict get $geometry bbox] 2] + $gap}]
@@ -100,7 +105,6 @@ proc pair::draw {cell finger_width length fingers rows} {
         set sign [expr {[dict get $row top_half] ? 1 : -1}]
         set track [dict create TAIL $centre DN [expr {$centre + $sign * 140}] \
             DP [expr {$centre - $sign * 140}]]
-        set row_end [lindex [lindex $devices 2] 0]
         set last_stripe [lindex [dict get [lindex $devices 2] stripes] end]
         dict for {net ty} $track {
             draw::rect metal2 [expr {[dict get $strap_x $net] - 40}] [expr {$ty - 30}] \
@@ -198,11 +202,6 @@ proc pair::draw {cell finger_width length fingers rows} {
     lassign $outline ox1 oy1 ox2 oy2
     draw::pin VSS metal1 $ox1 $oy1 [expr {$ox1 + 82}] $oy2
     return $outline
-}
-
-proc pair::place {name model params count x y} {
-    dict set params nf $count
-    return [draw::device $name $model $params $x $y]
 }
 
 proc pair::active {row row_count} {

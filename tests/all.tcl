@@ -61,6 +61,6 @@ if {$total == 0} {
 }
 puts "[expr {$passed}] passed, [expr {$failed - $misses}] failed"
 if {$misses} {
-    puts "$misses listed misses"
+    puts "listed misses: $misses"
 }
 exit $status

@@ -139,3 +139,37 @@ test guard-18 {a missing GDS fails} {
 test guard-19 {a GDS without the named cell fails} {
     guard_run guard-19 $built biopot_ota
 } [list 2 "guard: check failed: guard: cell biopot_ota is not in $built"]
+
+test guard-20 {an N+ ring is checked on the N+ tap types} {
+    set ring [ring]
+    sisamp::guard::check [dict create pmos {{0 0 100 100}} nsubdiff $ring metal1 $ring] ntap pmos
+} {{tap diffusion} 1 {tap contacts} 0 li 0 mcon 0 {metal 1} 1}
+
+test guard-21 {a P+ tap layer does not close an N+ ring} {
+    set ring [ring]
+    lindex [sisamp::guard::check [dict create pmos {{0 0 100 100}} psubdiff $ring] ntap pmos] 1
+} 0
+
+test guard-22 {an unknown ring kind fails} {
+    list [catch {sisamp::guard::check {nmos {{0 0 1 1}}} ptab nmos} message] $message
+} {1 {guard: ring kind ptab is neither ptap nor ntap}}
+
+test guard-23 {the bounding box of the guarded group is the same in either order} {
+    list [sisamp::guard::bbox {{0 0 10 10} {-5 2 3 20}}] [sisamp::guard::bbox {{-5 2 3 20} {0 0 10 10}}]
+} {{-5 0 10 20} {-5 0 10 20}}
+
+test guard-24 {merge joins overlapping spans given in either order} {
+    list [sisamp::guard::merge {{0 0 10 5} {5 0 20 5}}] [sisamp::guard::merge {{5 0 20 5} {0 0 10 5}}]
+} {{{0 0 20 5}} {{0 0 20 5}}}
+
+# A metal 1 ring broken in one side, with a closed metal 1 loop of other
+# wiring further out. The check unites all metal 1 outside the group, so the
+# outer loop closes the layer although the ring itself is open.
+test guard-25 {a broken metal 1 ring is not closed by other wiring around it} {
+    set ring [ring]
+    set broken [ring {40 45}]
+    set outer {{-60 -60 160 -50} {-60 150 160 160} {-60 -50 -50 150} {150 -50 160 150}}
+    set rects [dict create nmos {{0 0 100 100}} psubdiff $ring locali $ring \
+        metal1 [concat $broken $outer]]
+    lindex [sisamp::guard::check $rects ptap nmos] end
+} 0

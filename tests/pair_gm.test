@@ -8,10 +8,8 @@ source [file join $here helpers.tcl]
 # The pair's netlist is biased at that current a side, at tt and 37 C, with
 # the gates at 0.75 V and the drains at 0.6 V, near the telescopic OTA's
 # operating point.
-set reader [interp create -safe]
-$reader invokehidden source [file join $helpers::root design biopot_amp sizing.tcl]
-set pair [dict get [$reader eval {set sizing}] pair]
-interp delete $reader
+source [file join $helpers::root lib sisamp sizing.tcl]
+set pair [dict get [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]] pair]
 set current [expr {[dict get $pair drain_current_ua] * 1e-6}]
 set hand_gm [expr {[dict get $pair gm_over_id_per_v] * $current}]
 

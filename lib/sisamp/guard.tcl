@@ -6,24 +6,22 @@ namespace eval sisamp::guard {
     variable unit_um 0.005
     variable max_contact_gap_um 1.0
 
-    # layers of a ring, each as the Magic types whose union draws it
-    variable layers {
-        ptap {
-            {tap diffusion} {psubdiff psubdiffcont}
-            {tap contacts} {psubdiffcont}
-            li {locali viali psubdiffcont nsubdiffcont ndiffc pdiffc polycont}
-            mcon {viali}
-            {metal 1} {metal1 viali via1}
-        }
-        ntap {
-            {tap diffusion} {nsubdiff nsubdiffcont}
-            {tap contacts} {nsubdiffcont}
-            li {locali viali psubdiffcont nsubdiffcont ndiffc pdiffc polycont}
-            mcon {viali}
-            {metal 1} {metal1 viali via1}
-        }
-    }
     variable contact_layers {{tap contacts} mcon}
+}
+
+# layers of a ring, each as the Magic types whose union draws it
+proc sisamp::guard::layers {kind} {
+    switch -- $kind {
+        ptap {set diffusion psubdiff}
+        ntap {set diffusion nsubdiff}
+        default {error "guard: ring kind $kind is neither ptap nor ntap"}
+    }
+    return [list \
+        {tap diffusion} [list $diffusion ${diffusion}cont] \
+        {tap contacts} [list ${diffusion}cont] \
+        li {locali viali psubdiffcont nsubdiffcont ndiffc pdiffc polycont} \
+        mcon {viali} \
+        {metal 1} {metal1 viali via1}]
 }
 
 # Rectangles of a flattened Magic cell, as a dict from type to a list of
@@ -234,13 +232,10 @@ proc sisamp::guard::encloses {rects inner} {
 # Checks the ring of kind (ptap or ntap) around the devices of the given
 # types in a flattened cell. Returns a list of {layer closed} pairs.
 proc sisamp::guard::check {rects kind devices} {
-    variable layers
     variable contact_layers
     variable unit_um
     variable max_contact_gap_um
-    if {![dict exists $layers $kind]} {
-        error "guard: ring kind $kind is neither ptap nor ntap"
-    }
+    set layers [sisamp::guard::layers $kind]
     set group {}
     foreach type $devices {
         if {[dict exists $rects $type]} {
@@ -253,7 +248,7 @@ proc sisamp::guard::check {rects kind devices} {
     set inner [sisamp::guard::bbox $group]
     set half_gap [expr {round($max_contact_gap_um / $unit_um / 2.0)}]
     set result {}
-    dict for {layer types} [dict get $layers $kind] {
+    dict for {layer types} $layers {
         set shapes {}
         foreach type $types {
             if {![dict exists $rects $type]} continue

@@ -1,9 +1,7 @@
 # Run by xschem in batch, with the sizing file and the schematic path in the
 # environment (SCHEMATIC_SIZING, SCHEMATIC_OUT).
-set reader [interp create -safe]
-$reader invokehidden source $env(SCHEMATIC_SIZING)
-set pair [dict get [$reader eval {set sizing}] pair]
-interp delete $reader
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing.tcl]
+set pair [dict get [sisamp::sizing::read $env(SCHEMATIC_SIZING)] pair]
 
 set model [string map {sky130_fd_pr__ {}} [dict get $pair model]]
 set width [dict get $pair finger_width_um]

@@ -1,0 +1,26 @@
+package require Tcl 8.6
+package provide sisamp::sizing 0.1
+
+namespace eval sisamp::sizing {}
+
+# A sizing file is a Tcl script that sets the variable sizing. It is read in a
+# safe interpreter, so that it can carry no code that reaches the machine.
+proc sisamp::sizing::read {path} {
+    if {![file readable $path]} {
+        error "sizing: no file $path"
+    }
+    set reader [interp create -safe]
+    try {
+        $reader invokehidden source $path
+        if {![$reader eval {info exists sizing}]} {
+            error "sizing: $path does not set sizing"
+        }
+        set sizing [$reader eval {set sizing}]
+    } finally {
+        interp delete $reader
+    }
+    if {[catch {dict size $sizing}]} {
+        error "sizing: the sizing in $path is not a dict"
+    }
+    return $sizing
+}
