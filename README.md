@@ -15,7 +15,7 @@ Other targets: `make check-guard` (the guard-ring check on every guarded cell), 
 
 ## Tools
 
-The project needs these tools on PATH, as the machine image provides them: `signoff`, Magic, Netgen, ngspice, xschem and KLayout, with the sky130A kit under `$PDK_ROOT`. Tcl 8.6 with tcllib runs the tool and its tests. No registry serves the EDA tools in the versions that the sign-off was tested with, so `.ci/run` only checks that each is present.
+The project needs these tools on PATH, as the machine image provides them: `signoff`, Magic, Netgen, ngspice, xschem and KLayout, with the sky130A kit under `$PDK_ROOT`. Tcl 8.6 with tcllib runs the tool and its tests. Debian 13 serves no Magic and older ngspice (44.2), xschem (3.4.4) and Netgen (1.5.133) than the image's ngspice 45, xschem 3.4.7 and Netgen 1.5.321, so the image's tools are used and `.ci/run` only checks that each is present.
 
 `signoff` is the project's sign-off. `make test` runs `signoff run signoff/biopot_amp.toml` whole, and its last line is the verdict. Only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
