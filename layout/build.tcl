@@ -1,5 +1,5 @@
-# Run by Magic in batch, with the cell, the sizing file and the GDS path in
-# the environment (LAYOUT_CELL, LAYOUT_SIZING, LAYOUT_GDS).
+# Magic hands a script no arguments, so LAYOUT_CELL, LAYOUT_SIZING and
+# LAYOUT_GDS come in the environment.
 set here [file dirname [file normalize [info script]]]
 if {[catch {
     foreach file {grid.tcl sizing.tcl} {

@@ -1,7 +1,7 @@
-# Run by Magic in batch. GUARD_GDS, GUARD_CELL, GUARD_KIND (ptap or ntap),
-# GUARD_DEVICES (Magic device types of the guarded group) and GUARD_RUN (a
-# scratch folder) come from the environment. Exit status 0 means every layer
-# of the ring is closed.
+# Magic hands a script no arguments, so GUARD_GDS, GUARD_CELL, GUARD_KIND
+# (ptap or ntap), GUARD_DEVICES (Magic types of the guarded devices) and
+# GUARD_RUN (a scratch folder) come in the environment. The exit status is 0
+# only when every layer of the ring is closed, and 2 when the check cannot run.
 set here [file dirname [file normalize [info script]]]
 set status 1
 if {[catch {

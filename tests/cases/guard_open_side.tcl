@@ -1,6 +1,6 @@
-# Test input for the guard check: the biopot_pair layout with the right side
-# of its guard ring erased on every layer. Run by Magic in batch with
-# CASE_SIZING and CASE_GDS in the environment.
+# Test input for the guard check. The biopot_pair layout is drawn, the right
+# side of its guard ring is erased on every layer, and the result is written
+# to CASE_GDS.
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 if {[catch {
     foreach file {grid.tcl sizing.tcl} {

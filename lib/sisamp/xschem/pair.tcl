@@ -1,5 +1,5 @@
-# Run by xschem in batch, with the sizing file and the schematic path in the
-# environment (SCHEMATIC_SIZING, SCHEMATIC_OUT).
+# xschem hands a --script no arguments, so SCHEMATIC_SIZING and SCHEMATIC_OUT
+# come in the environment.
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing.tcl]
 set pair [dict get [sisamp::sizing::read $env(SCHEMATIC_SIZING)] pair]
 
