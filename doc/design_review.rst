@@ -173,8 +173,9 @@ no simulation has shown them here either. Each stands in
        than below, so a 2 mV, 10 Hz input (200 mV at OUT) moves the mean of
        OUT down by about 150 mV, and the troughs clip.
      - The pseudo-resistor must stay symmetric over the output swing of a
-       normal signal, and a bench must bound the baseline shift and the
-       distortion for a 2 mV, 10 Hz input.
+       normal signal, its table must reach VDS of both signs over that swing,
+       and a bench must bound the baseline shift and the distortion for a
+       2 mV, 10 Hz input.
      - Not covered yet. The pseudo-resistors and that bench are not built
        (pending row sisamp:case:pres_rectifies).
    * - S3

@@ -19,5 +19,5 @@ Every part not built stands in `signoff/pending`.
 A second review of the plan found three cases that the first plan missed. They bind the reset switches, the pseudo-resistors and the benches when those are built.
 
 1. The power-on reset must keep the OTA in feedback. With both inputs held at VREF and the loop open, an input offset drives OUT to a limit, Cf stores it, and the pseudo-resistor takes seconds to recover it. The startup bench runs with input offsets of both signs, and the startup row must hold in each.
-2. The pseudo-resistor must conduct alike with OUT above and below VREF over the swing of a normal signal, so that the mean of OUT does not move. A bench applies 2 mV peak at 10 Hz and bounds the shift of the output baseline and the distortion.
+2. The pseudo-resistor must conduct alike with OUT above and below VREF over the swing of a normal signal, so that the mean of OUT does not move. The pseudo-resistor table therefore reaches VDS of both signs over that swing (200 mV for a 2 mV input), not only up to 50 mV. A bench applies 2 mV peak at 10 Hz and bounds the shift of the output baseline and the distortion.
 3. The block must recover from a 50 mV electrode step of either sign, applied after the reset has ended, within the 2 s allowed for start-up. This needs a reset that can restart after power-on. A bench applies the step of each sign after release.
