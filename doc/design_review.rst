@@ -84,7 +84,9 @@ First review
        fault rebuilds only the cells that its patch touches, and the CI
        budget has a 2-core column.
      - Partly covered. Both faults of the pair rebuild only its layout
-       (``make layout``). No CI run has been timed on two cores.
+       (``make layout``). A whole ``.ci/run`` on a clean clone, pinned to two
+       cores with ``taskset -c 0,1``, took 33 s with biopot_pair as the only
+       cell. The benches, which carry most of the budget, do not exist yet.
    * - R8
      - At tt the two OTA input nets differ by 50 fF of wiring, giving
        58.8 dB of CMRR against 60 dB in every sample.
