@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 
 CELLS := biopot_pair
 SIZING := design/biopot_amp/sizing.tcl
-GENERATORS := layout/build.tcl layout/draw.tcl layout/guard.tcl layout/pair.tcl
+GENERATORS := layout/build.tcl layout/draw.tcl layout/guard.tcl layout/pair.tcl \
+    lib/sisamp/grid.tcl lib/sisamp/sizing.tcl
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 
@@ -29,7 +30,7 @@ build/gds/%.gds: $(GENERATORS) $(SIZING)
 
 schematic: $(SCHEMATICS)
 
-build/schematic/biopot_pair.spice: lib/sisamp/xschem/pair.tcl tools/schematic.sh $(SIZING)
+build/schematic/biopot_pair.spice: lib/sisamp/xschem/pair.tcl lib/sisamp/sizing.tcl tools/schematic.sh $(SIZING)
 	tools/schematic.sh lib/sisamp/xschem/pair.tcl $(SIZING) biopot_pair build/schematic
 
 # Copies the schematics just built over the committed ones; the sign-off's

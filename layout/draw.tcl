@@ -1,19 +1,6 @@
 namespace eval draw {}
 
-# Magic units here are the internal grid of the sky130A tech, 5 nm.
-proc draw::iu {um} {
-    set units [expr {$um * 200.0}]
-    set rounded [expr {round($units)}]
-    if {abs($units - $rounded) > 1e-6} {
-        error "$um um is off the 5 nm grid"
-    }
-    return $rounded
-}
-
-proc draw::um {units} {
-    return [format %.3f [expr {$units / 200.0}]]
-}
-
+# Coordinates are in Magic's internal units of the sky130A tech, 5 nm.
 proc draw::rect {type x1 y1 x2 y2} {
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
