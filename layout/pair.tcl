@@ -89,9 +89,11 @@ proc pair::draw {cell finger_width length fingers rows} {
     set right_straps [expr {$array_right + $strap_pitch}]
 
     # source and drain tracks in metal 2, one set a row
+    # The TAIL strap lies between the DN and DP straps, so that each drain has
+    # the source for a neighbour.
     set strap_x [dict create \
-        TAIL [expr {$strap_pitch / 2}] \
-        DN [expr {$strap_pitch / 2 + $strap_pitch}] \
+        DN [expr {$strap_pitch / 2}] \
+        TAIL [expr {$strap_pitch / 2 + $strap_pitch}] \
         DP [expr {$strap_pitch / 2 + 2 * $strap_pitch}] \
         INN [expr {$right_straps + $strap_pitch / 2}] \
         INP [expr {$right_straps + $strap_pitch / 2 + $strap_pitch}]]
@@ -102,9 +104,11 @@ proc pair::draw {cell finger_width length fingers rows} {
         set first [lindex $devices 1]
         lassign [dict get $first contact_y] cy1 cy2
         set centre [expr {($cy1 + $cy2) / 2}]
-        set sign [expr {[dict get $row top_half] ? 1 : -1}]
-        set track [dict create TAIL $centre DN [expr {$centre + $sign * 140}] \
-            DP [expr {$centre - $sign * 140}]]
+        # DN runs above the row centre in every row. As the rows are mirrored,
+        # it then lies on the gate side in the top half and away from it in
+        # the bottom half, and DP the other way round.
+        set track [dict create TAIL $centre DN [expr {$centre + 140}] \
+            DP [expr {$centre - 140}]]
         set last_stripe [lindex [dict get [lindex $devices 2] stripes] end]
         dict for {net ty} $track {
             draw::rect metal2 [expr {[dict get $strap_x $net] - 40}] [expr {$ty - 30}] \

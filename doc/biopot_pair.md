@@ -21,7 +21,7 @@ The sizes are read from `design/biopot_amp/sizing.tcl`, which holds a hand calcu
 
 The array has two active rows between a row of dummies above and a row below. The top active row holds M1 then M2 from the left, the bottom row M2 then M1, so that each device fills two diagonal quadrants. Each row ends in a dummy finger at both sides. Every dummy has its gate, source and drain tied to VSS through li.
 
-Source and drain stripes reach three metal 2 tracks (TAIL, DN and DP) that cross each row, and metal 3 straps at the left side join the rows. The gate contacts of each row face away from the middle of the array, into a channel of their own with an INN and an INP track in metal 2. INN takes the track nearer the fingers in one row and INP in the other, so that both inputs see the same stubs. Straps in metal 3 at the right side join the gate tracks.
+Source and drain stripes reach three metal 2 tracks that cross each row, TAIL on the row centre with DN 0.7 um above it and DP 0.7 um below it. The rows are mirrored, so DN runs on the gate side of the top row and DP on that of the bottom row, and each drain takes the place nearer the gate contacts in one row. Metal 3 straps at the left side join the rows, in the order DN, TAIL, DP from the left, so that each drain strap has the TAIL strap beside it. The gate contacts of each row face away from the middle of the array, into a channel of their own with an INN and an INP track in metal 2. INN takes the track nearer the fingers in one row and INP in the other, so that both inputs see the same stubs. Straps in metal 3 at the right side join the gate tracks.
 
 A closed ring of P+ tap, licon, li, mcon and metal 1 surrounds the array and its straps. Tap strips of P+ diffusion and li cross the array in every gap between rows and join the ring at both ends, because Magic's full rules hold every n-diffusion within 15 um of a substrate tap (LU.2).
 
@@ -39,9 +39,20 @@ The figures below come from `make test` on this revision, whose `signoff run sig
 | --- | --- |
 | drc (KLayout deck and Magic's full rules) | no violation |
 | lvs | 2 devices and 6 ports match, in the configured port order |
-| pex | 207.8 fF of wiring capacitance |
+| pex | 207.9 fF of wiring capacitance |
 | area | 5315.2 um^2 |
 | guard ring (`make check-guard`) | tap diffusion, tap contacts, li, mcon and metal 1 closed |
+
+The coupling between nets that the two sides should share equally is extracted from the GDS of `make layout` by `tools/coupling.sh build/gds/biopot_pair.gds biopot_pair INN:INP DN:DP`, which flattens the cell in Magic, extracts it without resistance and with every capacitance kept, and sets each pair of nets beside its mirror. Its figures equal those of the pex netlist that the sign-off writes.
+
+| nets | coupling (fF) | mirrored nets | coupling (fF) | difference (fF) |
+| --- | --- | --- | --- | --- |
+| DN, INN | 19.41 | DP, INP | 19.46 | -0.05 |
+| DN, INP | 3.47 | DP, INN | 3.52 | -0.04 |
+| DN, TAIL | 17.28 | DP, TAIL | 17.11 | 0.17 |
+| DN, VSS | 3.02 | DP, VSS | 2.93 | 0.09 |
+| INN, TAIL | 17.68 | INP, TAIL | 17.67 | 0.01 |
+| INN, VSS | 27.38 | INP, VSS | 27.33 | 0.06 |
 
 ## Guard check
 
