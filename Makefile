@@ -8,15 +8,24 @@ CELLS := biopot_pair
 SIZING := design/biopot_amp/sizing.tcl
 GENERATORS := layout/build.tcl layout/draw.tcl layout/guard.tcl layout/pair.tcl \
     lib/sisamp/grid.tcl lib/sisamp/sizing.tcl
+TABLES := build/tables/built
+TABLE_SOURCES := bin/sisamp lib/sisamp/config.tcl lib/sisamp/models.tcl lib/sisamp/runs.tcl \
+    lib/sisamp/tables.tcl signoff/biopot_amp.toml signoff/biopot_amp.limits.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 
 # cell, guard ring kind and guarded Magic device types, for check-guard
 GUARDED := biopot_pair:ptap:nmos
 
-.PHONY: all layout schematic views check-guard picture test tcltest pending signoff clean
+.PHONY: all tables layout schematic views check-guard picture test tcltest pending signoff clean
 
-all: layout schematic
+all: tables layout schematic
+
+tables: $(TABLES)
+
+$(TABLES): $(TABLE_SOURCES)
+	$(TCLSH) bin/sisamp tables
+	touch $@
 
 layout: $(GDS)
 
@@ -52,7 +61,7 @@ picture: layout
 	$(KLAYOUT) -zz -r tools/picture.py -rd gds=build/gds/biopot_pair.gds \
 	    -rd png=doc/figures/biopot_pair.png -rd lyp=$$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-tcltest: layout
+tcltest: layout tables
 	$(TCLSH) tests/all.tcl
 
 pending:

@@ -64,8 +64,17 @@ First review
        of logarithms, a pseudo-resistor table, and a prediction check that
        leaves out devices under 1 nA and compares pseudo-resistors by
        resistance.
-     - Not covered yet. The tables, the lookup and the prediction check are
-       not written.
+     - Partly covered. ``sisamp tables`` builds the plan's grid (VDS every
+       25 mV to 0.3 V, VSB to 0.8 V, L to 10 um) and a pseudo-resistor table
+       at every corner, and the lookup interpolates the logarithms of ID, gm,
+       gds and the noise figures. ``tests/lookup.test`` holds a point just
+       inside and just past each bound of L, VGS, VDS, VSB and current density
+       (lookup-5, lookup-6, lookup-8, lookup-24, lookup-25), the pseudo-resistor
+       bounds (lookup-16) and the hand-calculated interpolation (lookup-1 to
+       lookup-4). ``tests/tables.test`` compares a pfet_01v8_lvt point at
+       VDS 0.15 V and ff_hot with a single-device ``.op`` (tables-4), and one
+       point of each other device (tables-2, tables-3). The prediction-check
+       rows are not written yet.
    * - R6
      - Doubling Cf with Cin derived from the Cf count leaves the gain at
        40 dB, halving the pair at the plan's 4 uV point gives 5.0 uV under
@@ -147,9 +156,9 @@ First review
 Second review
 -------------
 
-These cases came from a second reading of the plan and the specification,
-with nothing simulated. None of the parts that they concern is built yet, so
-no simulation has shown them here either. Each stands in
+The cases S1 to S3 came from a second reading of the plan and the
+specification, with nothing simulated. None of the parts that they concern is
+built yet, so no simulation has shown them here either. Each stands in
 ``signoff/pending`` and in the description of the block
 (``doc/biopot_amp.md``, open rules).
 
@@ -190,3 +199,79 @@ no simulation has shown them here either. Each stands in
        power-on.
      - Not covered yet. The reset and that bench are not built (pending row
        sisamp:case:electrode_offset).
+
+The cases T1 to T6 came from one more review of the plan as changed for S1 to
+S3, which worked them with short single-device ngspice runs. T1 to T5 stand
+in the document Design review of the architecture, second review. T6 is the
+sixth case of that review, which concerns biopot_pair and has no row there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - id
+     - failing case
+     - rule taken into the plan
+     - covered by
+   * - T1
+     - Leakage into an OTA input beats the pseudo-resistor. A minimum
+       nfet_01v8 switch diffusion leaks 2.2 fA at 37 C and 9.3 fA at 50 C ff,
+       and an n-well on the input adds 0.7 to 4.7 fA, against at most
+       2 UT/R of 5.6 fA at 1e13 ohm. At ff_hot and 3e12 ohm the inputs sit
+       155 mV under VREF and the telescopic tail keeps 0.02 V.
+     - Every junction on an OTA input sits at VREF, and R is bounded from
+       above so that the remaining leakage stays under a tenth of 2 UT/R.
+     - Not covered yet. The switches and pseudo-resistors are not built, and
+       the input_dc row and the sizer's leakage row do not exist (pending row
+       sisamp:case:input_leakage). The pseudo-resistor table already carries
+       the well current beside the channel current.
+   * - T2
+     - ECG troughs at 224 mV under VREF plus 20 mV of baseline reach the
+       telescopic downswing of 0.2 to 0.24 V at ff_hot.
+     - An output swing of 0.28 V each way as a sizer row at every corner and
+       1.62 V, ranked below the binding rows.
+     - Not covered yet. The spec key ``swing_pk_v`` is read and checked
+       (``tests/spec.test``), but the sizer and the sweep are not written
+       (pending row sisamp:case:ecg_swing).
+   * - T3
+     - The baseline needs the two limiting pseudo-resistor devices matched.
+       W 1 L 10 gives 2.6 mV sigma on their difference, and an nfet_01v8
+       follower on OUT moves the baseline by 66 mV on every chip.
+     - The OUT-side gate from a copy of the replica referred to OUT, with its
+       well on OUT, and every pseudo-resistor and replica device at 21 um^2
+       or more.
+     - Not covered yet. The pseudo-resistor cell and the ecg bench are not
+       built (pending row sisamp:case:baseline_match).
+   * - T4
+     - The non-inverting input resets through the switch alone. A minimum
+       nfet_01v8 at ss, 0 C and 1.62 V has 53 Mohm, so a 50 mV step on INP
+       leaves 16 mV after the 1 ms pulse.
+     - R_on (Cin + Cf + Cp) of 0.2 ms or less there as a sizer row, an
+       electrode bench that steps INN and INP with both signs, and the
+       project's corner ss_cold_1v62.
+     - Not covered yet. The switches, the sizer row and the electrode bench
+       are not built (pending row sisamp:case:noninverting_reset).
+   * - T5
+     - Without ad, as, pd and ps the model gives every junction 1e-14 A, so a
+       table built so adds about 10 fA to every drain and disagrees with the
+       emitted netlist by a factor of about 2.
+     - Every deck of the tool writes the junction geometry of the kit's
+       xschem symbol, and the pseudo-resistor table reads the channel current
+       at the source with the well on its own source.
+     - Partly covered. The table decks write the geometry, and
+       ``tests/tables.test`` (tables-6) holds the pseudo-resistor point
+       nearest 10 fA within 2 % of the same device written as the kit's
+       symbol writes it, and shows the device without geometry with more than
+       twice the well current. The comparison with the emitted netlist waits
+       for ``sisamp emit`` (pending row sisamp:case:junction_geometry).
+   * - T6
+     - In biopot_pair DN lay 0.7 um toward the gate contacts in both rows,
+       and the left straps ran TAIL, DN, DP. Extracted, INN to DN was
+       19.90 fF against 19.49 fF for INP to DP, and DN to TAIL 17.41 fF
+       against 16.07 fF for DP.
+     - DN at the same offset from the row centre in both rows, and TAIL
+       between the drain straps.
+     - Fixed in ``layout/pair.tcl``. The splits after the fix are in the
+       description of biopot_pair, from ``tools/coupling.sh``, which
+       ``tests/coupling.test`` holds to the sign-off's pex netlist.
+

@@ -56,3 +56,42 @@ proc helpers::lines {output prefix} {
     }
     return [join $kept \n]
 }
+
+# Whether a figure agrees with a reference within a relative tolerance; a
+# figure of the other sign never agrees.
+proc helpers::agrees {figure reference tolerance} {
+    if {$reference == 0 || ($figure > 0) != ($reference > 0)} {
+        return 0
+    }
+    expr {abs($figure / $reference - 1) <= $tolerance}
+}
+
+# Runs an ngspice deck in a fresh run folder with the tool's start-up file,
+# and returns the figures that it echoes as "name = value". A missing figure
+# or a failed run is an error.
+proc helpers::ngspice {name deck figures} {
+    variable root
+    lappend ::auto_path [file join $root lib sisamp]
+    package require sisamp::runs
+    package require sisamp::models
+    set folder [sisamp::runs::folder $root tests/$name [sisamp::models::spiceinit]]
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    set status [dict get [sisamp::runs::pool [list [dict create name $name folder $folder \
+        command {ngspice -b deck.sp}]] 1 {apply {{job line} {}}}] $name]
+    set channel [open [file join $folder output.txt] r]
+    set output [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice ended with status $status:\n$output"
+    }
+    set found [dict create]
+    foreach figure $figures {
+        if {![regexp -line "^$figure = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
+            error "no $figure in the ngspice output of $name:\n$output"
+        }
+        dict set found $figure $value
+    }
+    return $found
+}

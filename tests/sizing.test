@@ -37,3 +37,9 @@ test sizing-5 {a sizing file cannot run a program} {
     catch {sisamp::sizing::read $path} message
     set message
 } {invalid command name "exec"}
+
+test sizing-6 {a sizing file cannot loop} {
+    set path [sizing_case sizing-6 {while 1 {}; set sizing {}}]
+    catch {sisamp::sizing::read $path} message
+    set message
+} {invalid command name "while"}

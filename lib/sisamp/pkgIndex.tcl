@@ -1,0 +1,8 @@
+package ifneeded sisamp::config 0.1 [list source [file join $dir config.tcl]]
+package ifneeded sisamp::spec 0.1 [list source [file join $dir spec.tcl]]
+package ifneeded sisamp::models 0.1 [list source [file join $dir models.tcl]]
+package ifneeded sisamp::runs 0.1 [list source [file join $dir runs.tcl]]
+package ifneeded sisamp::tables 0.1 [list source [file join $dir tables.tcl]]
+package ifneeded sisamp::lookup 0.1 [list source [file join $dir lookup.tcl]]
+package ifneeded sisamp::grid 0.1 [list source [file join $dir grid.tcl]]
+package ifneeded sisamp::sizing 0.1 [list source [file join $dir sizing.tcl]]

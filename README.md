@@ -6,16 +6,22 @@ sisamp-sizer turns a biopotential amplifier specification into sized SKY130 1.8 
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job on the default specification: builds every layout (`build/gds/`) and schematic netlist (`build/schematic/`) from source |
+| `make` | the main job on the default specification: builds the device tables of every corner (`build/tables/`), every layout (`build/gds/`) and every schematic netlist (`build/schematic/`) from source |
 | `make test` | builds, runs the guard check and the sign-off, prints the pending list, and passes the tcltest suites, whose last line is `N passed, N failed` |
 
-`.ci/run` installs the Debian packages that the build uses (tcl, tcllib, make, patch) and calls `make test`. Both commands work with an empty HOME and no standard input.
+`.ci/run` installs the Debian packages that the build uses (tcl, tcllib, make, patch, python3) and calls `make test`. Both commands work with an empty HOME and no standard input.
 
-Other targets: `make check-guard` (the guard-ring check on every guarded cell), `make picture` (the layout picture in `doc/figures/`), `make views` (copies the schematics just drawn over the committed ones in `design/biopot_amp/`), `make signoff` and `make clean`.
+Other targets: `make tables` (the device tables alone), `make check-guard` (the guard-ring check on every guarded cell), `make picture` (the layout picture in `doc/figures/`), `make views` (copies the schematics just drawn over the committed ones in `design/biopot_amp/`), `make signoff` and `make clean`.
+
+The tool itself is `bin/sisamp` (`sisamp help` lists its commands). Its reference is `doc/sisamp.md`, and the table format and lookup are described in `doc/tables.md`.
+
+## Table build time
+
+`sisamp tables` starts 4 ngspice processes, one for each corner of the specification, and runs them in parallel. On this machine, with 8 cores, `/usr/bin/time -f "elapsed %e s" bin/sisamp tables --out build/timing/eight` took 38.5 s. Pinned to two cores with `taskset -c 0,1` in front of the same command (out folder `build/timing/two`), it took 74.4 s.
 
 ## Tools
 
-The project needs these tools on PATH, as the machine image provides them: `signoff`, Magic, Netgen, ngspice, xschem and KLayout, with the sky130A kit under `$PDK_ROOT`. Tcl 8.6 with tcllib runs the tool and its tests. Debian 13 serves no Magic and older ngspice (44.2), xschem (3.4.4) and Netgen (1.5.133) than the image's ngspice 45, xschem 3.4.7 and Netgen 1.5.321, so the image's tools are used and `.ci/run` only checks that each is present.
+The project needs these tools on PATH, as the machine image provides them: `signoff`, Magic, Netgen, ngspice, xschem and KLayout, with the sky130A kit under `$PDK_ROOT`. Tcl 8.6 with tcllib runs the tool and its tests, and Python 3.11 or later reads the limits file through its tomllib. Debian 13 serves no Magic and older ngspice (44.2), xschem (3.4.4) and Netgen (1.5.133) than the image's ngspice 45, xschem 3.4.7 and Netgen 1.5.321, so the image's tools are used and `.ci/run` only checks that each is present.
 
 `signoff` is the project's sign-off. `make test` runs `signoff run signoff/biopot_amp.toml` whole, and its last line is the verdict. Only SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
@@ -27,10 +33,12 @@ The specification is `signoff/biopot_amp.limits.toml`, copied unchanged from the
 
 | path | content |
 | --- | --- |
+| `bin/sisamp` | the command-line entry of the tool |
+| `specs/` | specification files; `biopot_amp.spec` is the default |
 | `layout/` | Magic Tcl generators (`draw`, `guard`, `pair`) and the batch driver `build.tcl` |
-| `lib/sisamp/` | Tcl packages: `grid` (device size rules), `guard` (ring check), the Magic driver of the guard check, and xschem schematic scripts |
+| `lib/sisamp/` | Tcl packages: `config` (sign-off configuration and corners), `spec` (specification files), `models` (kit model cards), `runs` (ngspice run folders and pool), `tables`, `lookup`, `grid` (device size rules), `sizing`, `guard` (ring check), the Magic driver of the guard check, and xschem schematic scripts |
 | `design/biopot_amp/` | the sizing, and the committed schematics and LVS netlists that xschem generates |
 | `signoff/` | sign-off configuration, locked specification, pending list |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted bugs) |
-| `tools/` | shell helpers for Magic, xschem and the layout picture |
+| `tools/` | shell helpers for Magic, xschem, the layout picture and the extracted coupling of mirrored nets (`coupling.sh`) |
 | `doc/` | reference documents, the design review table and figures |
