@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CELLS := biopot_pair
 SIZING := design/biopot_amp/sizing.tcl
 GENERATORS := layout/build.tcl layout/draw.tcl layout/guard.tcl layout/pair.tcl \
-    lib/sisamp/grid.tcl lib/sisamp/sizing.tcl
+    lib/sisamp/grid.tcl lib/sisamp/sizing.tcl lib/sisamp/values.tcl
 TABLES := build/tables/built
 TABLE_SOURCES := bin/sisamp lib/sisamp/config.tcl lib/sisamp/models.tcl lib/sisamp/runs.tcl \
     lib/sisamp/tables.tcl signoff/biopot_amp.toml signoff/biopot_amp.limits.toml
@@ -39,7 +39,8 @@ build/gds/%.gds: $(GENERATORS) $(SIZING)
 
 schematic: $(SCHEMATICS)
 
-build/schematic/biopot_pair.spice: lib/sisamp/xschem/pair.tcl lib/sisamp/sizing.tcl tools/schematic.sh $(SIZING)
+build/schematic/biopot_pair.spice: lib/sisamp/xschem/pair.tcl lib/sisamp/sizing.tcl lib/sisamp/values.tcl \
+    tools/schematic.sh $(SIZING)
 	tools/schematic.sh lib/sisamp/xschem/pair.tcl $(SIZING) biopot_pair build/schematic
 
 # Copies the schematics just built over the committed ones; the sign-off's

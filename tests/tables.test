@@ -171,9 +171,9 @@ test tables-6 {pseudo-resistor table near 10 fA: the source current within 2 % o
         [expr {[dict get $simulated bare] > 2 * [dict get $table i_well_a]}]
 } {1 1 0 0 1 0 0 1}
 
-# the noise fit, against a spectrum written by hand
+# the noise fit, against a spectrum made from a known floor and power law
 
-test tables-7 {the noise fit recovers a thermal floor and a power law written by hand} {
+test tables-7 {the noise fit recovers the floor and power law that made a spectrum} {
     set run [helpers::run_folder tables-7]
     set channel [open [file join $run op_xn3_4.txt] w]
     puts $channel " g v(g) i(vdn3) @m.xn3.msky130_fd_pr__nfet_01v8\[gm\] @m.xn3.msky130_fd_pr__nfet_01v8\[gds\]"

@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require sisamp::config 0.1
 package provide sisamp::spec 0.1
+source [file join [file dirname [file normalize [info script]]] values.tcl]
 
 namespace eval sisamp::spec {
     variable keys {
@@ -26,9 +27,8 @@ proc sisamp::spec::number {value} {
     expr {[string is double -strict $value] && [regexp $decimal $value]}
 }
 
-# A spec file is a Tcl script that sets the variable spec. It is read in a
-# safe interpreter that keeps set alone, so that it can neither reach the
-# machine nor loop.
+# A spec file is a Tcl script that sets the variable spec, read as values
+# alone.
 proc sisamp::spec::script {root path} {
     set file [file join $root $path]
     if {![file exists $file]} {
@@ -37,25 +37,13 @@ proc sisamp::spec::script {root path} {
     if {![file isfile $file] || ![file readable $file]} {
         error "$path: not a readable file"
     }
-
-    set reader [interp create -safe]
     try {
-        foreach command [$reader eval {info commands}] {
-            if {$command ne "set"} {
-                $reader hide $command
-            }
-        }
-        if {[catch {$reader invokehidden source $file} message]} {
-            error "$path: the script fails ($message)"
-        }
-        if {![$reader invokehidden info exists spec]
-                || [catch {$reader eval {set spec}} spec]} {
-            error "$path: the script does not set spec"
-        }
-    } finally {
-        interp delete $reader
+        return [sisamp::values::source $file spec]
+    } trap {SISAMP UNSET} {} {
+        error "$path: the script does not set spec"
+    } on error message {
+        error "$path: the script fails ($message)"
     }
-    return $spec
 }
 
 proc sisamp::spec::check_dict {path name value} {

@@ -92,7 +92,7 @@ The suites `tests/lookup.test` and `tests/tables.test` hold the tables and the l
 | one point of each device against a single-device `.op` at the same bias and corner (nfet_01v8 at tt, pfet_01v8 at ss_cold, pfet_01v8_lvt at ff_hot at VDS 0.15 V), ID/W, gm/ID and gm/gds within 2 %, and twice the figure or its negative outside | tables-2 to tables-4 |
 | K and the thermal figure of nfet_01v8 against a diode-connected device fed by a current source, within 10 % | tables-5 |
 | the pseudo-resistor point nearest 10 fA against the same device written as the kit's xschem symbol writes it, within 2 %, and the same device without junction geometry, whose well current is more than twice the table's | tables-6 |
-| the noise fit against a spectrum written by hand | tables-7 |
+| the noise fit against a spectrum made from a known floor and power law | tables-7 |
 | an ngspice error line, a missing sweep, a garbled data file, a failing run, a process that the kit lacks | tables-8 to tables-13 |
 | passive corners swapped as the sign-off swaps them | tables-14 |
 
