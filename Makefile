@@ -9,6 +9,12 @@ SIZING := design/biopot_amp/sizing.tcl
 GENERATORS := layout/build.tcl layout/draw.tcl layout/guard.tcl layout/pair.tcl \
     lib/sisamp/grid.tcl lib/sisamp/sizing.tcl lib/sisamp/values.tcl
 TABLES := build/tables/built
+SPEC := specs/biopot_amp.spec
+SIZE := build/size/telescopic.tcl
+SIZE_SOURCES := bin/sisamp lib/sisamp/spec.tcl lib/sisamp/config.tcl lib/sisamp/values.tcl \
+    lib/sisamp/lookup.tcl lib/sisamp/device.tcl lib/sisamp/amplifier.tcl lib/sisamp/telescopic.tcl \
+    lib/sisamp/report.tcl lib/sisamp/grid.tcl lib/sisamp/models.tcl $(SPEC)
+NETLIST := build/schematic/biopot_amp.spice
 TABLE_SOURCES := bin/sisamp lib/sisamp/config.tcl lib/sisamp/models.tcl lib/sisamp/runs.tcl \
     lib/sisamp/tables.tcl signoff/biopot_amp.toml signoff/biopot_amp.limits.toml
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -17,15 +23,39 @@ SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 # cell, guard ring kind and guarded Magic device types, for check-guard
 GUARDED := biopot_pair:ptap:nmos
 
-.PHONY: all tables layout schematic views check-guard picture test tcltest pending signoff clean
+.DELETE_ON_ERROR:
 
-all: tables layout schematic
+.PHONY: all tables size check-sizing design check-op layout schematic views check-guard picture test \
+    tcltest pending signoff clean
+
+all: tables size layout schematic
 
 tables: $(TABLES)
 
 $(TABLES): $(TABLE_SOURCES)
 	$(TCLSH) bin/sisamp tables
 	touch $@
+
+size: $(SIZE)
+
+$(SIZE): $(TABLES) $(SIZE_SOURCES)
+	$(TCLSH) bin/sisamp size $(SPEC) --topology telescopic --pending signoff/pending
+
+# The committed sizing is the one that the sizer writes; `make design` copies
+# it and emits the netlist from it.
+check-sizing: $(SIZE)
+	@cmp -s $(SIZE) $(SIZING) || { echo "$(SIZING) differs from $(SIZE); run make design"; exit 1; }
+	@cmp -s build/size/telescopic.md design/biopot_amp/biasing.md \
+	    || { echo "design/biopot_amp/biasing.md differs from build/size/telescopic.md; run make design"; exit 1; }
+	@echo "check-sizing: $(SIZING) and design/biopot_amp/biasing.md equal the sizer's output"
+
+design: $(SIZE)
+	cp $(SIZE) $(SIZING)
+	cp build/size/telescopic.md design/biopot_amp/biasing.md
+	$(TCLSH) bin/sisamp emit --netlist --sizing $(SIZING) --out design/biopot_amp/biopot_amp.spice
+
+check-op: $(NETLIST) $(TABLES)
+	$(TCLSH) bin/sisamp check-op --sizing $(SIZING) --netlist design/biopot_amp/biopot_amp.spice
 
 layout: $(GDS)
 
@@ -37,7 +67,12 @@ build/gds/%.gds: $(GENERATORS) $(SIZING)
 	@grep '^layout:' build/layout/$*/magic.out
 	@test -s $@
 
-schematic: $(SCHEMATICS)
+schematic: $(SCHEMATICS) $(NETLIST)
+
+$(NETLIST): $(SIZING) bin/sisamp lib/sisamp/emit.tcl lib/sisamp/sizing.tcl lib/sisamp/values.tcl \
+    lib/sisamp/grid.tcl lib/sisamp/models.tcl
+	@mkdir -p build/schematic
+	$(TCLSH) bin/sisamp emit --netlist --sizing $(SIZING) --out $@
 
 build/schematic/biopot_pair.spice: lib/sisamp/xschem/pair.tcl lib/sisamp/sizing.tcl lib/sisamp/values.tcl \
     tools/schematic.sh $(SIZING)
@@ -72,7 +107,7 @@ pending:
 signoff: all
 	$(SIGNOFF) run signoff/biopot_amp.toml
 
-test: all check-guard signoff pending tcltest
+test: all check-sizing check-op check-guard signoff pending tcltest
 
 clean:
 	rm -rf build

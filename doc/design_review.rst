@@ -27,8 +27,12 @@ First review
      - Margins per row in the specification file (f_high 2 %, current 2 %,
        noise 10 %, gain 0.3 dB). An empty feasible set stops with the nearest
        candidate and its shortfall on each row.
-     - Not covered yet. The spec reader and the sizer are not written, so the
-       infeasible case and the default sizing have no test.
+     - Covered. ``tests/telescopic.test`` runs ``sisamp size`` on
+       ``tests/cases/spec_margin_uniform.spec`` (a uniform 10 % margin) and
+       requires status 1, no sizing, and shortfalls printed on f_high and
+       supply current (telescopic-21). The default specification sizes at
+       every corner (telescopic-16, telescopic-17), and ``make check-sizing``
+       holds the committed sizing to the one that CI makes.
    * - R2
      - At ff_hot the margins are 2.7 % on f_H and 6 % on current, inside the
        15 % prediction band, so 1 pF more input capacitance from extraction
@@ -73,8 +77,11 @@ First review
        bounds (lookup-16) and the hand-calculated interpolation (lookup-1 to
        lookup-4). ``tests/tables.test`` compares a pfet_01v8_lvt point at
        VDS 0.15 V and ff_hot with a single-device ``.op`` (tables-4), and one
-       point of each other device (tables-2, tables-3). The prediction-check
-       rows are not written yet.
+       point of each other device (tables-2, tables-3). ``make check-op``
+       compares gm and gds of every device carrying 1 nA or more, the
+       resistance of both pseudo-resistor pairs and the noise at every corner.
+       Its 26 misses, all gds, stand in ``signoff/pending``, and its own rules
+       are held by ``tests/check.test``.
    * - R6
      - Doubling Cf with Cin derived from the Cf count leaves the gain at
        40 dB, halving the pair at the plan's 4 uV point gives 5.0 uV under
@@ -83,8 +90,12 @@ First review
      - Cin and Cf unit counts stored apart, the W fault halves the finger
        width and keeps the count, and the sizer prints the figures it
        predicts under each fault. The design is never weakened for a fault.
-     - Not covered yet. The faults pair_w_halved and cf_doubled are pending,
-       and the sizer's fault forecast is not written.
+     - Partly covered. The sizing stores the Cin and Cf unit counts apart
+       (300 and 3), and ``sisamp size`` prints the forecast. Halving the
+       pair's finger width gives 6.26 uV at ff_hot, past the 6 uV row, and
+       doubling the Cf count gives 33.7 dB, past the gain row. The fault
+       entries wait for the noise and ac benches (pending rows
+       sisamp:fault:pair_w_halved and sisamp:fault:cf_doubled).
    * - R7
      - On 2 cores, 97 sign-off runs of about 5 s of model loading each, and
        faults that rebuild everything, take 64 to 92 min against 60 min.
@@ -114,7 +125,11 @@ First review
      - The sizer computes the VREF window and the output swing at every
        corner and records swing for every candidate. The 1 Vpp THD stretch
        row is expected to stay unmet for the telescopic OTA.
-     - Not covered yet. The sizer and its biasing report are not written.
+     - Covered by the sizer. The biasing report gives the VREF window and
+       the swing at every corner, and VREF 0.95 V lies inside every window
+       (0.63 V to 1.20 V at their narrowest). The swing below VREF is
+       0.368 V at ff_hot. The rows are held by telescopic-15 and
+       telescopic-17. The thd stretch row waits for its bench.
    * - R10
      - At ss_cold a pseudo-resistor at a fixed gate bias rises about 40
        times, so f_L falls near 1.4 mHz, below a sweep that starts at
@@ -123,8 +138,11 @@ First review
      - Gates biased from a replica that tracks threshold and temperature,
        holding 1e12 to 1e13 ohm at every corner, and an ac sweep from
        1e-5 Hz.
-     - Not covered yet. The pseudo-resistor cell, its table and the ac bench
-       do not exist.
+     - Partly covered. The replica bias is in the netlist, and the sizer holds
+       each pseudo-resistor pair between 1e12 and 1e13 ohm at every corner
+       (1.87e12 to 5.34e12 ohm predicted). ``make check-op`` finds the
+       simulated pair within 15 % of the prediction at every corner. The f_low
+       row and the ac bench from 1e-5 Hz wait for the benches.
    * - R11
      - Rounding W before splitting it into fingers gives fingers off the
        grid (6.005 um in 2) or under the model's bins (0.6 um in 2).
@@ -134,8 +152,9 @@ First review
      - Partly covered. ``tests/grid.test`` refuses 0.415 um and an L of
        0.345 um, passes 0.42 and 0.35 um, and refuses widths and lengths off
        the 5 nm grid. ``tests/pair.test`` holds the layout generator to the
-       same check, end to end through Magic. Rounding in the sizer is not
-       written yet.
+       same check, end to end through Magic. The sizer chooses the finger
+       count first and rounds the finger width to 5 nm with its floor
+       (telescopic-1 to telescopic-5).
    * - R12
      - NEF 3 at 4.7 uA needs 3.1 uV, which forces a 2400 um^2 pair, 7.4 pF
        of Cp and more than 5 uA.
@@ -150,9 +169,9 @@ First review
      - low
      - The check runs after emit, and deterministic committed views get a
        rebuilt entry.
-     - Partly covered. The sign-off's rebuilt check compares the committed
-       schematic and netlist of biopot_pair with the ones that CI draws. The
-       prediction check is not written.
+     - Covered for the parts built. The sign-off's rebuilt check compares the
+       committed netlists of biopot_pair and biopot_amp with the ones that CI
+       makes, and ``make check-op`` reads the emitted netlist.
 
 Second review
 -------------
@@ -222,18 +241,22 @@ sixth case of that review, which concerns biopot_pair and has no row there.
        155 mV under VREF and the telescopic tail keeps 0.02 V.
      - Every junction on an OTA input sits at VREF, and R is bounded from
        above so that the remaining leakage stays under a tenth of 2 UT/R.
-     - Not covered yet. The switches and pseudo-resistors are not built, and
-       the input_dc row and the sizer's leakage row do not exist (pending row
-       sisamp:case:input_leakage). The pseudo-resistor table already carries
-       the well current beside the channel current.
+     - Partly covered. In the netlist the wells of MPA, MPC, MSA and MSD are
+       on VREF and the T-switch's middle node is held at VREF. The sizer's
+       leakage row counts the diffusions on an OTA input across the 5 mV
+       input_dc bound. It is short at ff_hot, 3.95 fA against 1.04 fA, and
+       stands in ``signoff/pending``. The input_dc row waits for the ac bench
+       (pending row sisamp:case:input_leakage).
    * - T2
      - ECG troughs at 224 mV under VREF plus 20 mV of baseline reach the
        telescopic downswing of 0.2 to 0.24 V at ff_hot.
      - An output swing of 0.28 V each way as a sizer row at every corner and
        1.62 V, ranked below the binding rows.
-     - Not covered yet. The spec key ``swing_pk_v`` is read and checked
-       (``tests/spec.test``), but the sizer and the sweep are not written
-       (pending row sisamp:case:ecg_swing).
+     - Partly covered. The telescopic sizer holds the swing row at every
+       corner and, upward, at 1.62 V. The committed sizing swings 0.368 V
+       below VREF at ff_hot and 0.332 V above it at 1.62 V (telescopic-14 for
+       the row). The sweep and the ecg_thd row are not built (pending row
+       sisamp:case:ecg_swing).
    * - T3
      - The baseline needs the two limiting pseudo-resistor devices matched.
        W 1 L 10 gives 2.6 mV sigma on their difference, and an nfet_01v8
@@ -241,8 +264,11 @@ sixth case of that review, which concerns biopot_pair and has no row there.
      - The OUT-side gate from a copy of the replica referred to OUT, with its
        well on OUT, and every pseudo-resistor and replica device at 21 um^2
        or more.
-     - Not covered yet. The pseudo-resistor cell and the ecg bench are not
-       built (pending row sisamp:case:baseline_match).
+     - Partly covered. MPB takes its gate from MRB, whose source and well are
+       on OUT. The pseudo-resistor devices are W 2 um L 14 um (28 um^2), and
+       each replica is 8 copies of W 2 um L 2 um (32 um^2 in all). The
+       baseline over 10 mismatch samples waits for the ecg bench (pending row
+       sisamp:case:baseline_match).
    * - T4
      - The non-inverting input resets through the switch alone. A minimum
        nfet_01v8 at ss, 0 C and 1.62 V has 53 Mohm, so a 50 mV step on INP
@@ -250,8 +276,11 @@ sixth case of that review, which concerns biopot_pair and has no row there.
      - R_on (Cin + Cf + Cp) of 0.2 ms or less there as a sizer row, an
        electrode bench that steps INN and INP with both signs, and the
        project's corner ss_cold_1v62.
-     - Not covered yet. The switches, the sizer row and the electrode bench
-       are not built (pending row sisamp:case:noninverting_reset).
+     - Partly covered. The INP-side switch MSD is a pfet_01v8_lvt with its
+       gate pulled to VSS, and the sizer predicts R_on (Cin + Cf + Cp) of
+       0.001 ms at ss_cold against the 0.2 ms row. The electrode bench and the
+       corner ss_cold_1v62 are not built (pending row
+       sisamp:case:noninverting_reset).
    * - T5
      - Without ad, as, pd and ps the model gives every junction 1e-14 A, so a
        table built so adds about 10 fA to every drain and disagrees with the
@@ -263,8 +292,8 @@ sixth case of that review, which concerns biopot_pair and has no row there.
        ``tests/tables.test`` (tables-6) holds the pseudo-resistor point
        nearest 10 fA within 2 % of the same device written as the kit's
        symbol writes it, and shows the device without geometry with more than
-       twice the well current. The comparison with the emitted netlist waits
-       for ``sisamp emit`` (pending row sisamp:case:junction_geometry).
+       twice the well current. tables-16 holds the point nearest 10 fA within
+       2 % of the device MPA as ``sisamp emit`` writes it into the netlist.
    * - T6
      - In biopot_pair DN lay 0.7 um toward the gate contacts in both rows,
        and the left straps ran TAIL, DN, DP. Extracted, INN to DN was

@@ -13,7 +13,7 @@ if {[catch {
     set cell $env(LAYOUT_CELL)
     switch -- $cell {
         biopot_pair {
-            set pair [dict get $sizing pair]
+            set pair [sisamp::sizing::pair $sizing]
             pair::draw $cell [dict get $pair finger_width_um] [dict get $pair length_um] \
                 [dict get $pair fingers] [dict get $pair rows]
         }

@@ -6,7 +6,9 @@ source [file join $here .. lib sisamp grid.tcl]
 source [file join $here .. layout pair.tcl]
 
 test pair-1 {the committed sizes pass the generator's checks} {
-    pair::check 12.5 4 16 2
+    source [file join $here .. lib sisamp sizing.tcl]
+    set pair [sisamp::sizing::pair [sisamp::sizing::read [file join $here .. design biopot_amp sizing.tcl]]]
+    pair::check [dict get $pair finger_width_um] [dict get $pair length_um] [dict get $pair fingers] [dict get $pair rows]
 } {}
 
 test pair-2 {a finger width of 1.6 um leaves room for the tracks} {
@@ -36,7 +38,7 @@ test pair-7 {fingers that do not divide into the rows are refused} {
 # end to end through Magic: the layout build stops on a bad sizing file
 foreach {name case message} {
     pair-8 sizing_off_grid.tcl {layout: pair: finger width 12.502 um is off the 5 nm grid}
-    pair-9 sizing_no_width.tcl {layout: key "finger_width_um" not known in dictionary}
+    pair-9 sizing_no_width.tcl {layout: sizing: the input pair has no finger_width_um}
 } {
     test $name "the layout build refuses $case" {
         set run [helpers::run_folder $name]

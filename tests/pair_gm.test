@@ -3,15 +3,17 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here helpers.tcl]
 
-# Hand calculation against ngspice: the sizing's gm/ID times its drain
-# current is the input pair's gm1, which the plan's upper corner rests on.
-# The pair's netlist is biased at that current a side, at tt and 37 C, with
-# the gates at 0.75 V and the drains at 0.6 V, near the telescopic OTA's
-# operating point.
+# Second simulation of a predicted figure: the sizer's gm of the input pair
+# at tt, read from the tables, against ngspice on the pair's netlist biased at
+# the sized current a side, with the gates at VREF and the drains at the
+# predicted drain voltage.
 source [file join $helpers::root lib sisamp sizing.tcl]
-set pair [dict get [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]] pair]
-set current [expr {[dict get $pair drain_current_ua] * 1e-6}]
-set hand_gm [expr {[dict get $pair gm_over_id_per_v] * $current}]
+set sizing [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]]
+set predicted [dict get $sizing predicted tt devices M1]
+set current [dict get $predicted id_a]
+set hand_gm [expr {[dict get $predicted gm_over_id_per_v] * $current}]
+set gate [dict get $sizing vref_v]
+set drain [expr {$gate - [dict get $predicted vgs_v] + [dict get $predicted vds_v]}]
 
 proc simulate_pair {current} {
     set run [helpers::run_folder pair-gm]
@@ -23,10 +25,10 @@ proc simulate_pair {current} {
 .temp 37
 .option gmin=1e-18
 X1 INN INP DN DP TAIL 0 biopot_pair
-VN INN 0 0.75
-VP INP 0 0.75
-VDN DN 0 0.6
-VDP DP 0 0.6
+VN INN 0 $::gate
+VP INP 0 $::gate
+VDN DN 0 $::drain
+VDP DP 0 $::drain
 ITAIL TAIL 0 [expr {2 * $current}]
 .control
 set num_threads=1
@@ -62,7 +64,7 @@ test pair-gm-1 {each side carries the sized current within 1 %} {
     set errors
 } {1 1}
 
-test pair-gm-2 {simulated gm1 lies within 10 % of the hand calculation} {
+test pair-gm-2 {simulated gm1 lies within 10 % of the sizer's prediction} {
     set ratio [expr {[dict get $simulated gm] / $hand_gm}]
     list [expr {$ratio > 0.9 && $ratio < 1.1}] [format %.2f $ratio]
-} {1 0.99}
+} {1 1.00}

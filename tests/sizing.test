@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here helpers.tcl]
 source [file join $here .. lib sisamp sizing.tcl]
+source [file join $here .. lib sisamp grid.tcl]
 
 proc sizing_case {name text} {
     set path [file join [helpers::run_folder $name] sizing.tcl]
@@ -12,10 +13,10 @@ proc sizing_case {name text} {
     return $path
 }
 
-test sizing-1 {the committed sizing names the pair's finger width} {
-    dict get [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]] \
-        pair finger_width_um
-} 12.5
+test sizing-1 {the committed sizing names the pair's finger width, on the grid} {
+    set pair [sisamp::sizing::pair [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]]]
+    sisamp::grid::on_grid [dict get $pair finger_width_um]
+} 1
 
 test sizing-2 {a missing sizing file fails} {
     set path [file join $helpers::root build nothing.tcl]

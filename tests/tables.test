@@ -8,6 +8,7 @@ package require sisamp::models
 package require sisamp::lookup
 package require sisamp::tables
 package require sisamp::runs
+package require sisamp::sizing
 
 namespace eval tables_test {
     variable config [sisamp::config::read $helpers::root signoff/biopot_amp.toml]
@@ -252,3 +253,40 @@ test tables-15 {every corner of the limits file has all four tables} {
     set missing
 } {}
 
+
+# Case T5 against the emitted netlist: the pseudo-resistor device MPA as
+# sisamp emit writes it, at the table point nearest 10 fA.
+proc tables_test::emitted_point {corner name vsg vsd} {
+    set channel [open [file join $helpers::root design biopot_amp biopot_amp.spice] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^X$name \\S+ \\S+ \\S+ \\S+ (sky130_fd_pr__pfet_01v8 .*)\$" $text -> instance]} {
+        error "no X$name in the emitted netlist"
+    }
+    set deck [header $corner]\n
+    append deck "vs s 0 0.9\nvw w 0 0.9\nvg g 0 [expr {0.9 - $vsg}]\nvd d 0 [expr {0.9 - $vsd}]\n"
+    append deck "xm1 d g s w $instance\n"
+    append deck ".control\nop\nlet source = -i(vs)\nlet well = -i(vw)\n"
+    append deck "echo source = \$&source\necho well = \$&well\n.endc\n.end\n"
+    return [helpers::ngspice tables-emitted $deck {source well}]
+}
+
+test tables-16 {pseudo-resistor table near 10 fA: the source current within 2 % of MPA in the emitted netlist} {
+    set sizing [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]]
+    set device [dict get $sizing devices MPA]
+    set width [dict get $device finger_width_um]
+    set length [dict get $device length_um]
+    set handle [sisamp::lookup::load [file join $tables_test::tables tt pfet_01v8_pseudo.tbl]]
+    set best {}
+    foreach vsg [dict get [sisamp::lookup::section $handle pseudo] vsg_v] {
+        set current [dict get [sisamp::lookup::pseudo $handle $width $length $vsg 0.05] i_source_a]
+        if {$current > 0 && ($best eq "" || abs(log($current / 1e-14)) < abs(log([lindex $best 1] / 1e-14)))} {
+            set best [list $vsg $current]
+        }
+    }
+    lassign $best vsg current
+    set table [sisamp::lookup::pseudo $handle $width $length $vsg 0.05]
+    set simulated [tables_test::emitted_point tt MPA $vsg 0.05]
+    list [expr {$current > 5e-15 && $current < 2e-14}] \
+        {*}[tables_test::compare $table $simulated {source i_source_a well i_well_a} 0.02]
+} {1 1 0 0 1 0 0}

@@ -328,9 +328,9 @@ proc sisamp::lookup::bracket {handle grid value what unit {logarithmic 0}} {
         error "table [path $handle]: $what $given $unit is outside the table's $low to $high $unit"
     }
     set last [expr {[llength $grid] - 2}]
-    set index 0
-    while {$index < $last && $value > [lindex $grid $index+1]} {
-        incr index
+    set index [expr {min($last, max(0, [lsearch -bisect -real $grid $value]))}]
+    if {$index > 0 && $value == [lindex $grid $index]} {
+        incr index -1
     }
     set a [expr {double([lindex $grid $index])}]
     set b [expr {double([lindex $grid $index+1])}]
@@ -420,15 +420,17 @@ proc sisamp::lookup::point {handle length vgs vds vsb} {
     set gains [dict get $dc gm_over_gds]
     set gm {}
     set gds {}
+    set local {}
     foreach corner $corners {
         set offset [lindex $corner 0]
         set g [expr {[lindex $ratios $offset] * [lindex $ids $offset]}]
-        dict set gm $offset $g
-        dict set gds $offset [expr {$g / [lindex $gains $offset]}]
+        lappend gm $g
+        lappend gds [expr {$g / [lindex $gains $offset]}]
+        lappend local [list [expr {[llength $local]}] [lindex $corner 1]]
     }
     set id_per_w [blend $handle $corners $ids 1 ID]
-    set gm_per_w [blend $handle $corners [sparse $gm] 1 gm]
-    set gds_per_w [blend $handle $corners [sparse $gds] 1 gds]
+    set gm_per_w [blend $handle $local $gm 1 gm]
+    set gds_per_w [blend $handle $local $gds 1 gds]
     set cgg_per_w [blend $handle $corners [dict get $dc cgg_per_w] 0 Cgg]
     set vdsat [blend $handle $corners [dict get $dc vdsat] 0 VDSsat]
     return [dict create vgs_v $vgs vds_v $vds vsb_v $vsb l_um $length \
@@ -436,16 +438,6 @@ proc sisamp::lookup::point {handle length vgs vds vsb} {
         gm_over_id_per_v [expr {$gm_per_w / $id_per_w}] gm_over_gds [expr {$gm_per_w / $gds_per_w}] \
         cgg_per_w_f_per_um $cgg_per_w ft_hz [expr {$gm_per_w / (2 * acos(-1) * $cgg_per_w)}] \
         vdsat_v $vdsat]
-}
-
-# A list that answers lindex at the offsets that a dict holds.
-proc sisamp::lookup::sparse {values} {
-    set size [expr {[tcl::mathfunc::max {*}[dict keys $values]] + 1}]
-    set list [lrepeat $size 0]
-    dict for {offset value} $values {
-        lset list $offset $value
-    }
-    return $list
 }
 
 # A quantity over the whole VGS grid at one L, VSB and VDS.

@@ -9,7 +9,7 @@ if {[catch {
     foreach file {draw.tcl guard.tcl pair.tcl} {
         source [file join $root layout $file]
     }
-    set pair [dict get [sisamp::sizing::read $env(CASE_SIZING)] pair]
+    set pair [sisamp::sizing::pair [sisamp::sizing::read $env(CASE_SIZING)]]
     set outline [pair::draw biopot_pair [dict get $pair finger_width_um] \
         [dict get $pair length_um] [dict get $pair fingers] [dict get $pair rows]]
     lassign $outline x1 y1 x2 y2

@@ -1,7 +1,7 @@
 # xschem hands a --script no arguments, so SCHEMATIC_SIZING and SCHEMATIC_OUT
 # come in the environment.
 source [file join [file dirname [file dirname [file normalize [info script]]]] sizing.tcl]
-set pair [dict get [sisamp::sizing::read $env(SCHEMATIC_SIZING)] pair]
+set pair [sisamp::sizing::pair [sisamp::sizing::read $env(SCHEMATIC_SIZING)]]
 
 set model [string map {sky130_fd_pr__ {}} [dict get $pair model]]
 set width [dict get $pair finger_width_um]

@@ -1,0 +1,488 @@
+package require Tcl 8.6
+package require sisamp::models
+package require sisamp::runs
+package provide sisamp::check 0.1
+
+namespace eval sisamp::check {
+    variable top biopot_amp
+    variable bound 0.15
+    variable floor_a 1e-9
+    variable sweep {dec 50 10 7000}
+
+    # bench net of each port of the block
+    variable nets {VDD VDD VSS 0 INP INP INN INN OUT OUT VREF VREF IBIAS IBIAS RST RST}
+    variable units {gm S gds S resistance ohm noise uV}
+}
+
+proc sisamp::check::number {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
+proc sisamp::check::value {entry key where} {
+    if {![dict exists $entry $key]} {
+        error "check-op: $where has no $key"
+    }
+    set value [dict get $entry $key]
+    if {![number $value]} {
+        error "check-op: $where has $key '$value', not a number"
+    }
+    return $value
+}
+
+proc sisamp::check::part {dictionary key} {
+    if {[dict exists $dictionary $key]} {
+        return [dict get $dictionary $key]
+    }
+    return {}
+}
+
+# paths
+
+# Instance names from X1 down to a cell, lower case as ngspice writes them.
+proc sisamp::check::hierarchy {sizing cell {depth 0}} {
+    variable top
+    if {$cell eq $top} {
+        return x1
+    }
+    set instances [part $sizing instances]
+    if {$depth > [dict size $instances]} {
+        error "check-op: the sizing's instances form a loop at cell $cell"
+    }
+    set found {}
+    dict for {name instance} $instances {
+        if {[part $instance of] eq $cell} {
+            lappend found $name
+        }
+    }
+    if {![llength $found]} {
+        error "check-op: cell $cell is not instantiated under $top in the sizing"
+    }
+    if {[llength $found] > 1} {
+        error "check-op: cell $cell is instantiated more than once ([join $found {, }]), so its devices have no single path"
+    }
+    set name [lindex $found 0]
+    set parent [part [dict get $instances $name] cell]
+    return [list {*}[hierarchy $sizing $parent [incr depth]] [string tolower $name]]
+}
+
+# Element names of each subcircuit of a netlist file, lower case.
+proc sisamp::check::elements {netlist} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set text [regsub -all {\n\+} $text " "]
+    set found [dict create]
+    set cell ""
+    foreach line [split [string tolower $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            "" - "\\**" {}
+            .subckt {
+                set cell [lindex $words 1]
+                dict set found $cell {}
+            }
+            .ends {
+                set cell ""
+            }
+            .* {}
+            default {
+                if {$cell ne ""} {
+                    dict lappend found $cell [lindex $words 0]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# The model and the instance paths of a device of the sizing. The netlist
+# decides between XNAME and XNAME_1 .. XNAME_m, and must hold exactly the m
+# instances that the sizing gives.
+proc sisamp::check::device {sizing elements netlist name} {
+    if {![dict exists $sizing devices $name]} {
+        error "check-op: device $name is not among the sizing's devices"
+    }
+    set entry [dict get $sizing devices $name]
+    foreach key {cell model} {
+        if {![dict exists $entry $key]} {
+            error "check-op: device $name has no $key in the sizing"
+        }
+    }
+    set cell [dict get $entry cell]
+    set count [expr {[dict exists $entry m] ? [dict get $entry m] : 1}]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "check-op: device $name has m '$count', not a count"
+    }
+    if {![dict exists $elements [string tolower $cell]]} {
+        error "check-op: $netlist has no subcircuit $cell"
+    }
+    set stem x[string tolower $name]
+    set found {}
+    foreach element [dict get $elements [string tolower $cell]] {
+        set index [string range $element [string length $stem]+1 end]
+        if {$element eq $stem || ([string match ${stem}_* $element] && [string is digit -strict $index])} {
+            lappend found $element
+        }
+    }
+    set found [lsort -dictionary $found]
+    set repeated {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend repeated ${stem}_$index
+    }
+    if {$found ne $repeated && !($count == 1 && $found eq [list $stem])} {
+        error "check-op: $netlist holds [expr {[llength $found] ? [join $found {, }] : {no instance}}] for device $name of $cell, where the sizing has m $count"
+    }
+    set prefix [join [hierarchy $sizing $cell] .]
+    return [dict create model [dict get $entry model] \
+        paths [lmap element $found {string cat $prefix . $element}]]
+}
+
+# An ngspice expression for a quantity summed over the m instances.
+proc sisamp::check::expression {device quantity} {
+    set model [dict get $device model]
+    set terms [lmap path [dict get $device paths] {
+        string cat @m. $path .msky130_fd_pr__ $model \[ $quantity \]
+    }]
+    return [join $terms " + "]
+}
+
+# deck
+
+# The bench of one corner. Returns a dict of the deck text and the labels
+# that it echoes as "label = value".
+proc sisamp::check::deck {sizing name corner options netlist elements} {
+    variable top
+    variable nets
+    variable sweep
+    set predicted [dict get $sizing predicted $name]
+    set vref [value $sizing vref_v sizing]
+    set ibias [value $sizing ibias_ua sizing]
+    if {![dict exists $sizing cells $top ports]} {
+        error "check-op: the sizing gives no ports of $top"
+    }
+    set pins {}
+    foreach port [dict get $sizing cells $top ports] {
+        if {![dict exists $nets $port]} {
+            error "check-op: port $port of $top has no source in the check bench"
+        }
+        lappend pins [dict get $nets $port]
+    }
+
+    set lines [list "* sisamp check-op $name"]
+    lappend lines {*}[sisamp::models::cards $corner]
+    lappend lines ".temp [dict get $corner temp]"
+    if {$options ne ""} {
+        lappend lines ".option $options"
+    }
+    lappend lines ".include [file normalize $netlist]"
+
+    # bench
+    lappend lines "X1 [join $pins] $top" \
+        "Vdd VDD 0 dc [dict get $corner vdd]" \
+        "Vref VREF 0 dc $vref" \
+        "Ibias VDD IBIAS dc [format %.6g [expr {$ibias * 1e-6}]]" \
+        "Vrst RST 0 dc 0" \
+        "Vinn INN VREF dc 0" \
+        "Vin INP INN dc 0 ac 1"
+
+    # operating point of the predicted and pseudo-resistor devices
+    set wanted [dict create]
+    dict for {device figures} [part $predicted devices] {
+        dict set wanted $device {id gm gds}
+    }
+    dict for {entry pseudo} [part $predicted pseudo] {
+        if {![dict exists $pseudo devices] || ![llength [dict get $pseudo devices]]} {
+            error "check-op: pseudo-resistor $entry at $name has no devices"
+        }
+        foreach device [dict get $pseudo devices] {
+            if {![dict exists $wanted $device]} {
+                dict set wanted $device gds
+            }
+        }
+    }
+    lappend lines .control op
+    set labels {}
+    set index 0
+    dict for {device quantities} $wanted {
+        set found [device $sizing $elements $netlist $device]
+        foreach quantity $quantities {
+            set vector d${index}_$quantity
+            lappend lines "let $vector = [expression $found $quantity]" "echo $device.$quantity = \$&$vector"
+            lappend labels $device.$quantity
+        }
+        incr index
+    }
+
+    # noise, read from the integral plot that the analysis leaves current
+    lappend lines "noise v(OUT) Vin $sweep" "let noise_uv = 1e6 * inoise_total" \
+        "echo noise_uv = \$&noise_uv" .endc .end
+    lappend labels noise_uv
+    return [dict create text [join $lines \n]\n labels $labels]
+}
+
+# output
+
+# The figures of one run, or an error that names the corner and the run
+# folder when the run failed, ngspice wrote an error or a figure is missing.
+# A singular matrix is taken as an error too. ngspice only warns of it, and
+# then finds an operating point by a transient that the floating node makes
+# meaningless.
+proc sisamp::check::collect {name folder status labels} {
+    set problems {}
+    if {$status != 0} {
+        lappend problems "ngspice ended with status $status"
+    }
+    set output [file join $folder output.txt]
+    set text ""
+    if {[file readable $output]} {
+        set channel [open $output r]
+        set text [read $channel]
+        close $channel
+    } else {
+        lappend problems "no output.txt"
+    }
+    set values [dict create]
+    set said {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation interrupted|aborted|singular matrix} $line]} {
+            set line [string trim $line]
+            if {$line ni $said && [llength [lappend said $line]] <= 3} {
+                lappend problems "ngspice says '$line'"
+            }
+        } elseif {[regexp {^(\S+) =\s*(\S*)\s*$} $line -> label value]} {
+            dict set values $label $value
+        }
+    }
+    if {[llength $said] > 3} {
+        lappend problems "[expr {[llength $said] - 3}] other error lines"
+    }
+    set figures [dict create]
+    set missing {}
+    foreach label $labels {
+        if {![dict exists $values $label]} {
+            lappend missing $label
+        } elseif {![number [dict get $values $label]]} {
+            lappend problems "$label is '[dict get $values $label]', not a number"
+        } else {
+            dict set figures $label [dict get $values $label]
+        }
+    }
+    if {[llength $missing]} {
+        lappend problems "no [join $missing {, }] in the output"
+    }
+    if {[llength $problems]} {
+        error "check-op: corner $name failed in $folder: [join $problems {; }]"
+    }
+    return $figures
+}
+
+# Regroups echoed figures as {devices {NAME {id .. gm .. gds ..}} noise_uv ..}.
+proc sisamp::check::simulated {figures} {
+    set found [dict create devices {}]
+    dict for {label value} $figures {
+        if {$label eq "noise_uv"} {
+            dict set found noise_uv $value
+        } elseif {[regexp {^(.+)\.(id|gm|gds)$} $label -> device quantity]} {
+            dict set found devices $device $quantity $value
+        }
+    }
+    return $found
+}
+
+# running
+
+# Runs one ngspice process for each corner of the sizing's predictions, at
+# most jobs at once, and returns a dict from corner to its simulated figures.
+proc sisamp::check::simulate {root sizing config netlist jobs {runs check}} {
+    set predicted [part $sizing predicted]
+    if {![dict size $predicted]} {
+        error "check-op: the sizing holds no predicted corner"
+    }
+    if {![file readable $netlist]} {
+        error "check-op: no netlist $netlist"
+    }
+    set elements [elements $netlist]
+
+    # one deck a corner
+    set work {}
+    set labels [dict create]
+    foreach name [dict keys $predicted] {
+        if {![dict exists $config corners $name]} {
+            error "check-op: predicted corner $name is not a corner of [dict get $config limits]"
+        }
+        set bench [deck $sizing $name [dict get $config corners $name] [dict get $config options] \
+            $netlist $elements]
+        set folder [sisamp::runs::folder $root $runs/$name [sisamp::models::spiceinit]]
+        set channel [open [file join $folder deck.sp] w]
+        puts -nonewline $channel [dict get $bench text]
+        close $channel
+        lappend work [dict create name $name folder $folder command {ngspice -b deck.sp}]
+        dict set labels $name [dict get $bench labels]
+    }
+
+    set status [sisamp::runs::pool $work $jobs {apply {{name line} {}}}]
+
+    # figures, with every failed corner named
+    set found [dict create]
+    set failures {}
+    foreach job $work {
+        set name [dict get $job name]
+        if {[catch {collect $name [dict get $job folder] [dict get $status $name] \
+                [dict get $labels $name]} figures]} {
+            lappend failures $figures
+        } else {
+            dict set found $name [simulated $figures]
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $found
+}
+
+# comparison
+
+proc sisamp::check::key {corner device quantity} {
+    return sisamp:predict:$corner:$device.$quantity
+}
+
+# A figure that the bench reads as 0 gives an infinite error, which misses.
+# The bound is widened by a part in 1e9 so that an error of exactly 15 %,
+# which floating point may place a hair above 0.15, is not a miss.
+proc sisamp::check::row {corner device quantity predicted simulated} {
+    variable bound
+    if {$simulated == 0} {
+        set error Inf
+    } else {
+        set error [expr {double($predicted) / $simulated - 1}]
+    }
+    return [dict create corner $corner device $device quantity $quantity \
+        predicted $predicted simulated $simulated error $error \
+        miss [expr {abs($error) > $bound * (1 + 1e-9)}] key [key $corner $device $quantity]]
+}
+
+# Compares the predictions of one corner with its simulated figures, both
+# plain dicts as the sizing and simulated give them. Returns a dict of rows
+# and left_out, the devices under 1 nA.
+proc sisamp::check::compare {corner predicted simulated} {
+    variable floor_a
+    set rows {}
+    set left_out {}
+    set devices [part $simulated devices]
+
+    # gm and gds of each device that carries 1 nA or more
+    dict for {name figures} [part $predicted devices] {
+        set where "the prediction of $name at $corner"
+        set current [value [part $devices $name] id "the simulation of $name at $corner"]
+        if {abs($current) < $floor_a} {
+            lappend left_out [dict create corner $corner device $name id_a $current]
+            continue
+        }
+        foreach {quantity key} {gm gm_s gds gds_s} {
+            lappend rows [row $corner $name $quantity [value $figures $key $where] \
+                [value [dict get $devices $name] $quantity "the simulation of $name at $corner"]]
+        }
+    }
+
+    # pseudo-resistors, each the series of its devices
+    dict for {name entry} [part $predicted pseudo] {
+        set resistance 0.0
+        foreach device [part $entry devices] {
+            set gds [value [part $devices $device] gds "the simulation of $device at $corner"]
+            if {$gds == 0} {
+                set resistance Inf
+                break
+            }
+            set resistance [expr {$resistance + 1.0 / $gds}]
+        }
+        lappend rows [row $corner $name resistance \
+            [value $entry resistance_ohm "the prediction of $name at $corner"] $resistance]
+    }
+
+    lappend rows [row $corner block noise \
+        [value [part $predicted figures] noise_uv "the predicted figures at $corner"] \
+        [value $simulated noise_uv "the simulation at $corner"]]
+    return [dict create rows $rows left_out $left_out]
+}
+
+# pending list
+
+# Reads a pending file into a dict from key to reason.
+proc sisamp::check::pending {path} {
+    if {![file readable $path]} {
+        error "check-op: no pending file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found [dict create]
+    foreach line $lines {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        regexp {^\s*(\S+)\s*(.*)$} $line -> key reason
+        dict set found $key [string trim $reason]
+    }
+    return $found
+}
+
+# Holds the misses against the pending list. Returns a dict of unlisted, the
+# misses that the list lacks, and stale, the listed prediction rows that no
+# longer miss.
+proc sisamp::check::verdict {misses pending} {
+    set unlisted [lmap key $misses {expr {[dict exists $pending $key] ? [continue] : $key}}]
+    set stale {}
+    foreach key [dict keys $pending sisamp:predict:*] {
+        if {$key ni $misses} {
+            lappend stale $key
+        }
+    }
+    return [dict create unlisted $unlisted stale $stale]
+}
+
+# printing
+
+proc sisamp::check::figure {value} {
+    return [format %.4g $value]
+}
+
+proc sisamp::check::table {rows} {
+    variable units
+    set layout "%-9s %-8s %-10s %-4s %11s %11s %9s  %s"
+    set lines [list [string trimright [format $layout corner device quantity unit predicted simulated "error %" ""]]]
+    foreach row $rows {
+        dict with row {
+            lappend lines [string trimright [format $layout $corner $device $quantity \
+                [dict get $units $quantity] [figure $predicted] [figure $simulated] \
+                [format %+.2f [expr {100 * $error}]] [expr {$miss ? "miss" : ""}]]]
+        }
+    }
+    return $lines
+}
+
+proc sisamp::check::left_out {entries} {
+    set lines {}
+    foreach entry $entries {
+        dict with entry {
+            lappend lines [format "  %-9s %-8s id %s A" $corner $device [figure $id_a]]
+        }
+    }
+    return $lines
+}
+
+# One pending line for each miss, with its figures as the reason.
+proc sisamp::check::pending_rows {rows} {
+    variable units
+    set lines {}
+    foreach row $rows {
+        if {![dict get $row miss]} {
+            continue
+        }
+        dict with row {
+            set unit [dict get $units $quantity]
+            lappend lines [format "%-34s predicted %s %s, simulated %s %s, error %+.2f %%" $key \
+                [figure $predicted] $unit [figure $simulated] $unit [expr {100 * $error}]]
+        }
+    }
+    return $lines
+}

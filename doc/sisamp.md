@@ -9,6 +9,9 @@ sisamp is the Tcl tool that sizes biopot_amp from a specification file and carri
 | `sisamp tables` | builds the device tables of every corner of the limits file from ngspice (see the reference Device tables, `doc/tables.md`) |
 | `sisamp spec [SPEC]` | reads a specification file, `specs/biopot_amp.spec` by default, and prints its keys and corner definitions |
 | `sisamp lookup DEVICE` | prints one point of a table, at a VGS, a current density or a gm/ID, with `--noise` for the noise figures, or one pseudo-resistor point |
+| `sisamp size [SPEC]` | sizes biopot_amp with a telescopic OTA from the tables and writes the sizing and the biasing report (see size below) |
+| `sisamp emit --netlist` | writes the SPICE netlist of the cells of a sizing file (see emit below) |
+| `sisamp check-op` | holds the sizer's predictions against ngspice at every predicted corner (see check-op below) |
 | `sisamp help` | lists the commands; `sisamp COMMAND --help` lists a command's options |
 
 `sisamp tables` takes `--config` (the sign-off configuration, `signoff/biopot_amp.toml` by default), `--corners`, `--out` (`build/tables`) and `--jobs`. It starts one process for each corner, which runs one ngspice process and then writes that corner's tables. A failure of any command stops it with a non-zero exit status and a message on standard error that names the file and the key, bound or corner at fault.
@@ -116,3 +119,202 @@ The reader does not compare the figures of the spec with the rows of the limits 
 ### Tests
 
 `tests/spec.test` reads the default spec and one file for each fault in `tests/cases/spec_*.spec`, and matches each message. It runs with the other suites under `tclsh tests/all.tcl`. The case of an unreadable file is not tested, because the suite runs as root in CI and root reads every file.
+
+## size
+
+`sisamp size [SPEC] --topology telescopic` sizes biopot_amp from the specification file (`specs/biopot_amp.spec` by default) and the device tables of its corners. It writes the sizing `build/size/telescopic.tcl` and the biasing report `build/size/telescopic.md`, and prints the figures it predicts at every corner and under the two planted faults. `make design` copies both into `design/biopot_amp/` (as `sizing.tcl` and `biasing.md`), and `make check-sizing` fails while the committed files differ from the ones just made.
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--topology` | `telescopic` | OTA topology; only the telescopic OTA is sized so far |
+| `--config` | `signoff/NAME.toml` for `NAME.spec` | sign-off configuration that names the limits file and its corners |
+| `--tables` | `build/tables` | folder of the device tables |
+| `--out` | `build/size` | folder of the sizing and the report |
+| `--choice` | | a dict of search lists that replace the sizer's own, for instance `{tail_ua {4.5} cf_units {3}}` |
+| `--pending` | | open items; when given, every row that the sizing does not meet must stand there as `sisamp:size:TOPOLOGY:CORNER.ROW`, and no listed row may be met |
+
+### Search
+
+The module `sisamp::telescopic` (`lib/sisamp/telescopic.tcl`) has the entry `size SPEC TABLES CHOICE`. It searches fixed lists of the input pair's gm/ID and L, the loads' and cascodes' gm/ID and L, the tail current, the Cf unit count, VREF and the replica copy count. Each candidate is sized at tt and evaluated at every corner of the specification. The search runs in stages, each bounded by the lists.
+
+1. Every combination of the pair, the tail current and the Cf count is evaluated with the other choices at their first values. Those whose f_H and supply current come within 3 % of their rows are kept.
+2. The replica copy count is chosen on the nearest candidate of stage 1 for the widest margin of the pseudo-resistor pair in its window of 1e12 to 1e13 ohm at every corner.
+3. The kept candidates are taken in rising tail current. For each, the loads are kept where the noise row holds, then each cascode choice is tried, and for each VREF rises through its list until every row is met. The search ends after the tail current at which a candidate first meets every binding row.
+
+Candidates that meet every row rank first, then those that meet every binding row and come nearest to the own rows. Among equals the lower supply current (to 0.01 uA) ranks first, and then the smaller area. When no candidate meets the binding rows the command prints the nearest one with its shortfall on each row, writes no sizing and exits with status 1.
+
+### Rows
+
+Every row holds at every corner of the specification. The binding rows come from the specification and its margins, and from the plan's own bounds.
+
+| row | holds |
+| --- | --- |
+| gain | within gain_tol_db less the gain margin of gain_db |
+| f_high | f_H at the upper band edge plus the f_high margin or more |
+| f_low | f_L at the lower band edge or less |
+| noise | input-referred noise over the band at noise_max_uv less the noise margin or less |
+| supply_current | current_max_ua less the current margin or less |
+| phase_margin | 60 degrees or more, the limits file's row |
+| headroom | VDS at VDSsat or more for every device that is not a diode |
+| resistance | each pseudo-resistor pair between 1e12 and 1e13 ohm |
+| vref | VREF inside the window of every corner |
+
+The own rows of the second review rank below them: the output swing of swing_pk_v each way from VREF (upward also at vdd_min_v), R_on (Cin + Cf + Cp) of the non-inverting reset switch at 0.2 ms or less, and the leakage into an OTA input under a tenth of 2 UT/R.
+
+### Models
+
+Each device's operating point comes from the tables by its current and bias, with the loops over dependent node voltages run a fixed number of times. The relations are the plan's. f_H is gm1 beta / (2 pi C_Leff), with Cp the pair's Cgg plus 0.3 pF of wiring and C_Leff the load, Cf (1 - beta) and 0.3 pF. The gain is Cin/Cf over 1 + 1/(A_ol beta). The noise integrates the thermal and flicker noise of the pair and the loads from the tables' noise grid over the band, times the noise gain squared, and adds 4kT/R of both pseudo-resistors through Cin. The phase margin counts the poles at the cascode nodes and the mirror's pole and zero. Cin and Cf are unit counts times the unit capacitance at the corner's passive corner, read from the kit's parameter files.
+
+The pseudo-resistor devices and the replica copies are read from the pseudo-resistor table, and so is the narrow mirror MQ3 of the bias chain. The replica's VSG solves for its copies' channel and drain-junction current at the chain's current. The leakage row counts the pseudo-resistor's and the open switch's diffusions across the input_dc bound of 5 mV. The open switch's channel is left out, because its gate is at VDD, above the tables' VSG range.
+
+### Report
+
+The biasing report gives the choices, IBIAS and the unit counts, the predicted figures at every corner, every row with its margin, the hot-corner margins on f_H and current, the fault forecast, and for each corner every device's ID, VGS, VDS, VSB, VDSsat, gm/ID, region and headroom, the branch currents and the node voltages.
+
+### Tests
+
+`tests/telescopic.test` holds the grid minimums and the rounding of the finger width, the worst-case and ranking pickers with unequal values in both orders, rows just inside and just past their limits, the committed sizing at every corner, hand calculations of f_H, gain and noise from the plan's relations at tt, and the infeasible case `tests/cases/spec_margin_uniform.spec` with a uniform 10 % margin, which must stop with its shortfalls.
+
+## emit
+
+`sisamp emit --netlist` reads a sizing file and writes a plain SPICE netlist that holds one `.subckt` for every cell of the sizing. The netlist holds kit devices and instances of the sizing's own cells only, so it can be included in any ngspice deck that loads the kit's model library. The netlist is the only view emitted so far, and the command stops with a message when `--netlist` is not given.
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--netlist` | | write the netlist |
+| `--sizing` | `design/biopot_amp/sizing.tcl` | sizing file, read with `sisamp::sizing::read` |
+| `--out` | `design/biopot_amp/biopot_amp.spice` | netlist file |
+
+The package is `sisamp::emit` 0.1 in `lib/sisamp/emit.tcl`. `sisamp::emit::netlist SIZING SOURCE` returns the text for a sizing dict, and `sisamp::emit::write_netlist ROOT SIZING OUT` reads the file and writes the netlist.
+
+### Sizing keys read
+
+| key | used for |
+| --- | --- |
+| `cells` | one subcircuit for each cell, with the ports of its `ports` in their order |
+| `devices` | MOSFETs, each with `cell`, `model`, `finger_width_um`, `length_um`, `fingers`, `m` and `nets` with `d`, `g`, `s` and `b` |
+| `capacitors` | MIM capacitors, each with `cell`, `top`, `bottom` and `units` |
+| `mim` | `unit_w_um` and `unit_l_um` of one capacitor unit, needed when there are capacitors |
+| `instances` | instances of own cells, each with `cell` (the parent), `of` (the child) and `nets` in the order of the child's ports |
+
+`devices`, `capacitors` and `instances` may be left out. The other keys of a sizing, such as `predicted`, are not read.
+
+### Netlist
+
+The first line is a comment that names the command and the sizing file by its path relative to the project root, and says that the file is not edited by hand. The netlist carries no date or time, so the same sizing always gives the same bytes.
+
+The cells are written children first and otherwise in the order of `cells`, so biopot_ota comes before biopot_amp. Each `.subckt` line is followed by a `*.PININFO` line that gives every port a direction.
+
+| port | direction |
+| --- | --- |
+| INN, INP, VREF, IBIAS, RST | I |
+| OUT | O |
+| any other port | B |
+
+Within a cell, the devices come first, then the capacitors, then the instances, each in the order of its dict.
+
+| sizing entry | instances written |
+| --- | --- |
+| device NAME with `m` 1 | `XNAME d g s b sky130_fd_pr__MODEL L=.. W=.. nf=.. ad=.. as=.. pd=.. ps=.. nrd=.. nrs=.. sa=0 sb=0 sd=0` |
+| device NAME with `m` N above 1 | N equal lines `XNAME_1` to `XNAME_N` |
+| capacitor NAME of N units | `XNAME_1` to `XNAME_N`, each `top bottom sky130_fd_pr__cap_mim_m3_1 W=unit_w_um L=unit_l_um MF=1` |
+| instance XNAME | `XNAME NETS CELL` |
+
+W is the total width, `fingers` times `finger_width_um`, and `nf` is `fingers`. The parameters after L are written by `sisamp::models::geometry`, as the kit's xschem symbol writes them. The capacitor parameters follow the kit's symbol `cap_mim_m3_1.sym`, top plate on its pin c0. No instance carries `m=` or `mult=`. Lengths and widths are written as the shortest decimal that reads back as the same value, so 4.0 um is written 4.
+
+In ngspice, a device M1 of biopot_ota placed as XOTA in biopot_amp, itself placed as X1 in a deck, is the model instance `m.x1.xota.xm1.msky130_fd_pr__nfet_01v8`.
+
+### Errors
+
+Every fault stops the command with exit status 1 and the message `sisamp: emit: SIZING: ...` on standard error, where SIZING is the path of the sizing file relative to the project root. The netlist is written to `OUT.PID.part` and renamed to OUT only when complete, so a refused sizing leaves no new file. A netlist that an earlier run wrote at OUT is left as it was.
+
+| fault | message after the path |
+| --- | --- |
+| no `cells`, a section that is not a dict or that names an entry twice | `the sizing has no cells`, `KEY is not a dict`, `KEY names NAME twice` |
+| a cell without ports, or naming a port twice | `cell CELL has no ports`, `cell CELL names a port twice` |
+| a device, capacitor or instance in a cell that `cells` does not list | `device NAME is in cell CELL, which cells does not list`, and likewise for a capacitor or instance |
+| an instance of a cell that `cells` does not list | `instance NAME is of cell CELL, which cells does not list` |
+| a missing key or net | `device NAME has no KEY`, `device NAME has no net b` |
+| a model other than nfet_01v8, pfet_01v8 and pfet_01v8_lvt | `device NAME has model 'MODEL', not one of ...` |
+| a device that `sisamp::grid::check_device` refuses | `device NAME: ` followed by its message, such as `finger width 0.415 um is under 0.42 um` |
+| `fingers`, `m` or `units` not a whole number above 0, or with a leading zero | `device NAME has m '0', not a count above 0` |
+| a total width that `%g` cannot write in six significant digits | `device NAME has W 1000.005 um, which the kit geometry's six digits cannot write` |
+| a name, port or net that is empty or holds a space or `=` | `device NAME net d 'X N' is empty or holds a space or =` |
+| an instance name that does not begin with X, or a net count that differs from the child's port count | `instance NAME does not begin with X, ...`, `instance NAME has N nets for the M ports of CELL` |
+| a cell that holds itself through its instances | `cell CELL holds itself through A > B > A` |
+| two instances of one name in a cell, compared without case as ngspice does | `cell CELL would hold two instances named NAME` |
+| capacitors without `mim`, or a unit size that is not a number above 0 | `the sizing has capacitors and no mim`, `mim KEY 'VALUE' is not a number above 0` |
+
+A missing or unreadable sizing file stops the command with the message of `sisamp::sizing::read`.
+
+### Tests
+
+`tests/emit.test` emits the small sizing `tests/cases/sizing_emit.tcl` and compares the result with the expected text. It changes one key of that sizing at a time for each fault, runs the command for the exit status and the absence of an output file, and loads the netlist in ngspice. In the ngspice run, MT is two copies of the diode MB on one gate, and its drain current must lie within 15 % of twice the bias current.
+
+## check-op
+
+`sisamp check-op` holds the sizer's predictions against ngspice. For every corner under `predicted` in the sizing file, it simulates the netlist of biopot_amp on a bench, reads the operating point of the predicted devices and the input-referred noise, and compares them with the predictions.
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--sizing` | `design/biopot_amp/sizing.tcl` | sizing file that holds `predicted` |
+| `--netlist` | `design/biopot_amp/biopot_amp.spice` | netlist of biopot_amp and its cells, as `sisamp emit --netlist` writes it |
+| `--config` | `signoff/biopot_amp.toml` | sign-off configuration, whose limits file defines the corners and whose `[spice]` table gives the simulator options |
+| `--pending` | `signoff/pending` | open items, where accepted misses are listed |
+| `--jobs` | the number of cores | ngspice runs at once |
+| `--rows` | | also print a pending row for each miss |
+
+### Bench
+
+Every corner of the predictions must be a corner of the limits file. Its deck is written to `build/runs/check/CORNER/deck.sp`. The deck loads the corner's model cards with the passive corners swapped in, as the device tables do, and sets the corner's temperature and the options of the configuration (gmin of 1e-18). It includes the netlist by its absolute path and places biopot_amp as X1, with its pins in the order of `cells biopot_amp ports`.
+
+| port | bench |
+| --- | --- |
+| VDD | source at the corner's supply |
+| VSS | ground |
+| VREF | source at `vref_v` |
+| IBIAS | ideal current source of `ibias_ua`, drawn from VDD into the pin |
+| RST | source at 0 V |
+| INN | held at VREF by a source |
+| INP | `Vin INP INN dc 0 ac 1`, floating on INN |
+| OUT | open |
+
+After `op`, the deck echoes ID, gm and gds of every device in the corner's predicted `devices`, and gds of every device of each `pseudo` entry. A device of biopot_amp is read at `x1.xNAME`, and a device of another cell at the path that the sizing's `instances` give, such as `x1.xota.xNAME`. A device with `m` above 1 is read as the sum of its instances `XNAME_1` to `XNAME_m`, and the netlist must hold exactly the instances that `m` gives. Then `noise v(OUT) Vin dec 50 10 7000` gives the input-referred noise, `inoise_total` of the integral plot, which is echoed in uV. The last point of that sweep is 6918 Hz, so a white spectrum integrates 0.6 % below its value to 7 kHz.
+
+Each corner is one single-threaded `ngspice -b deck.sp` process in its own run folder, started through the tool's pool. A corner of the stand-in netlist of the tests takes about 0.2 s.
+
+A corner fails when ngspice ends with a non-zero status, when its output holds a line that begins with `Error` or `fatal` or reports an interrupted or aborted simulation, or when an echoed figure is missing or not a number. A singular matrix also fails the corner. ngspice only warns of it and then finds an operating point by a transient, which the floating node makes meaningless. Any failed corner stops the command with exit status 1 and a message that names the corner and its run folder. A figure is never taken as zero or skipped.
+
+### Comparison
+
+| quantity | device column | predicted | simulated |
+| --- | --- | --- | --- |
+| `gm` | device name | `gm_s` | gm, in S |
+| `gds` | device name | `gds_s` | gds, in S |
+| `resistance` | pseudo entry name | `resistance_ohm` | sum of 1/gds of its devices, in ohm |
+| `noise` | `block` | `noise_uv` of `figures` | integrated input-referred noise, in uV |
+
+The error of a row is predicted / simulated - 1. A row whose error is more than 15 % either way is a miss, and an error of exactly 15 % is not. A simulated figure of 0 gives an infinite error, which is a miss.
+
+A device whose simulated |ID| is under 1 nA gets no gm or gds row. It is listed under "left out" with its current instead, so that an off switch or a pseudo-resistor device is seen to be left out rather than lost. The 1 nA rule does not apply to the devices of a `pseudo` entry, whose resistance row is always written.
+
+The command prints a table with the columns corner, device, quantity, unit, predicted, simulated, error in % and `miss`, then the left-out list and a summary line.
+
+### Misses and signoff/pending
+
+Each miss has the key `sisamp:predict:CORNER:DEVICE.QUANTITY`, such as `sisamp:predict:tt:M1.gds`. The noise row is `sisamp:predict:CORNER:block.noise`. A miss is accepted when its key is listed in the pending file, which holds one `key  reason` a line with `#` comments and blank lines between.
+
+The command exits with status 1 when a miss is not listed, and also when a listed `sisamp:predict:` row no longer misses, so that the list stays true. Each such key is named on standard error. Otherwise it exits with 0. Other rows of the pending file are not read. With `--rows`, the command prints a pending row for each current miss, the key and a reason that gives both figures and the error, ready to paste.
+
+### Package and tests
+
+The package is `sisamp::check` 0.1 in `lib/sisamp/check.tcl`. The comparison runs apart from ngspice, on plain dicts.
+
+| proc | returns |
+| --- | --- |
+| `sisamp::check::compare CORNER PREDICTED SIMULATED` | the rows and the left-out devices of one corner, from its `predicted` entry and a dict `{devices {NAME {id .. gm .. gds ..}} noise_uv ..}` |
+| `sisamp::check::pending PATH` | the pending file as a dict from key to reason |
+| `sisamp::check::verdict MISSES PENDING` | the unlisted misses and the listed rows that no longer miss |
+| `sisamp::check::simulate ROOT SIZING CONFIG NETLIST JOBS` | the simulated dict of every predicted corner |
+
+`tests/check.test` feeds the comparison with figures of known error, at 14.9, 15 and 15.1 % of either sign, and with currents about 1 nA. It checks the pending rules, the deck and the reading of outputs that lack a figure, hold an error or warn of a singular matrix. Three cases run ngspice. The first includes a netlist that calls a missing subcircuit. The other two run the command on the stand-in `tests/cases/check_amp.spice` with the hand-worked sizing `tests/cases/check_sizing.tcl` at tt. The first of them lists every miss, and the second lists one miss too few and one row that no longer misses. Both use the command's own run folder `build/runs/check/tt`. The stand-in's noise comes from one 1 Mohm resistor and must lie within 1 % of sqrt(4 k T R (7000 Hz - 10 Hz)) at 310.15 K, which is 10.94 uV.
