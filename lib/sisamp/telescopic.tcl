@@ -137,7 +137,6 @@ proc sisamp::telescopic::geometry {tables choice} {
 
 proc sisamp::telescopic::build {tables choice ratio} {
     variable fixed
-    variable network
     set n [dict get $tables nfet_01v8]
     set p [dict get $tables pfet_01v8_lvt]
     set tail [expr {[dict get $choice tail_ua] * 1e-6}]
