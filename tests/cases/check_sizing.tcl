@@ -1,5 +1,5 @@
 # Sizing of the stand-in netlist tests/cases/check_amp.spice, with
-# predictions at tt (37 C, Ut = kT/q = 26.73 mV) worked by hand.
+# predictions at tt (37 C, Ut = kT/q = 26.73 mV) from the hand calculations below.
 #
 # MB, two nfet_01v8 of 10/1 um in parallel, is a diode that takes the whole
 # bias of 1 uA. Its gm is ID / (n Ut) with a slope factor n of 1.5, that is
