@@ -20,6 +20,16 @@ proc sisamp::report::pairs {dict} {
     return $words
 }
 
+# One keyed block of the sizing file, its entries one a line.
+proc sisamp::report::block {name entries {numbers 0}} {
+    set lines [list "    $name \{"]
+    dict for {key entry} $entries {
+        lappend lines "        $key [list [expr {$numbers ? [pairs $entry] : $entry}]]"
+    }
+    lappend lines "    \}"
+    return $lines
+}
+
 # The sizing file: one Tcl dict, which the emitters, the layout generators and
 # the prediction check read.
 proc sisamp::report::sizing {best topology spec_path cells instances capacitors} {
@@ -38,26 +48,10 @@ proc sisamp::report::sizing {best topology spec_path cells instances capacitors}
     lappend lines "    vref_v [number [dict get $best choice vref_v]]"
     lappend lines "    ibias_ua [number [expr {[dict get $geometry ibias_a] * 1e6}]]"
     lappend lines "    mim [list [pairs $mim]]"
-    lappend lines "    cells \{"
-    dict for {name cell} $cells {
-        lappend lines "        $name [list $cell]"
-    }
-    lappend lines "    \}"
-    lappend lines "    instances \{"
-    dict for {name instance} $instances {
-        lappend lines "        $name [list $instance]"
-    }
-    lappend lines "    \}"
-    lappend lines "    devices \{"
-    dict for {name device} $devices {
-        lappend lines "        $name [list [pairs $device]]"
-    }
-    lappend lines "    \}"
-    lappend lines "    capacitors \{"
-    dict for {name capacitor} $capacitors {
-        lappend lines "        $name [list $capacitor]"
-    }
-    lappend lines "    \}"
+    lappend lines {*}[block cells $cells]
+    lappend lines {*}[block instances $instances]
+    lappend lines {*}[block devices $devices 1]
+    lappend lines {*}[block capacitors $capacitors]
     lappend lines "    predicted \{"
     dict for {corner result} [dict get $best results] {
         lappend lines "        $corner \{"
