@@ -12,8 +12,12 @@ TABLES := build/tables/built
 SPEC := specs/biopot_amp.spec
 SIZE := build/size/telescopic.tcl
 SIZE_SOURCES := bin/sisamp lib/sisamp/spec.tcl lib/sisamp/config.tcl lib/sisamp/values.tcl \
-    lib/sisamp/lookup.tcl lib/sisamp/device.tcl lib/sisamp/amplifier.tcl lib/sisamp/telescopic.tcl \
-    lib/sisamp/report.tcl lib/sisamp/grid.tcl lib/sisamp/models.tcl $(SPEC)
+    lib/sisamp/lookup.tcl lib/sisamp/device.tcl lib/sisamp/amplifier.tcl lib/sisamp/ota.tcl \
+    lib/sisamp/telescopic.tcl lib/sisamp/folded.tcl lib/sisamp/report.tcl lib/sisamp/grid.tcl \
+    lib/sisamp/models.tcl $(SPEC)
+SWEEP := build/sweep/sizing.tcl
+SWEEP_SOURCES := $(SIZE_SOURCES) lib/sisamp/sweep.tcl lib/sisamp/plot.tcl lib/sisamp/region.tcl \
+    lib/sisamp/runs.tcl lib/sisamp/emit.tcl lib/sisamp/sizing.tcl lib/sisamp/check.tcl signoff/pending
 NETLIST := build/schematic/biopot_amp.spice
 TABLE_SOURCES := bin/sisamp lib/sisamp/config.tcl lib/sisamp/models.tcl lib/sisamp/runs.tcl \
     lib/sisamp/tables.tcl signoff/biopot_amp.toml signoff/biopot_amp.limits.toml
@@ -25,10 +29,10 @@ GUARDED := biopot_pair:ptap:nmos
 
 .DELETE_ON_ERROR:
 
-.PHONY: all tables size check-sizing design check-op layout schematic views check-guard picture test \
-    tcltest pending signoff clean
+.PHONY: all tables size sweep figures check-sizing design check-op layout schematic views check-guard \
+    picture test tcltest pending signoff clean
 
-all: tables size layout schematic
+all: tables sweep layout schematic
 
 tables: $(TABLES)
 
@@ -39,19 +43,30 @@ $(TABLES): $(TABLE_SOURCES)
 size: $(SIZE)
 
 $(SIZE): $(TABLES) $(SIZE_SOURCES)
-	$(TCLSH) bin/sisamp size $(SPEC) --topology telescopic --pending signoff/pending
+	$(TCLSH) bin/sisamp size $(SPEC) --topology telescopic
 
-# The committed sizing is the one that the sizer writes; `make design` copies
+# The sweep sizes both topologies over their full lists, checks the region
+# in ngspice and writes the winner's sizing.
+sweep: $(SWEEP)
+
+$(SWEEP): $(TABLES) $(SWEEP_SOURCES)
+	$(TCLSH) bin/sisamp sweep $(SPEC) --pending signoff/pending
+
+# Draws the feasible regions from the last sweep; CI does not redraw them.
+figures:
+	$(TCLSH) bin/sisamp plot --out doc/figures
+
+# The committed sizing is the one that the sweep writes; `make design` copies
 # it and emits the netlist from it.
-check-sizing: $(SIZE)
-	@cmp -s $(SIZE) $(SIZING) || { echo "$(SIZING) differs from $(SIZE); run make design"; exit 1; }
-	@cmp -s build/size/telescopic.md design/biopot_amp/biasing.md \
-	    || { echo "design/biopot_amp/biasing.md differs from build/size/telescopic.md; run make design"; exit 1; }
-	@echo "check-sizing: $(SIZING) and design/biopot_amp/biasing.md equal the sizer's output"
+check-sizing: $(SWEEP)
+	@cmp -s $(SWEEP) $(SIZING) || { echo "$(SIZING) differs from $(SWEEP); run make design"; exit 1; }
+	@cmp -s build/sweep/sizing.md design/biopot_amp/biasing.md \
+	    || { echo "design/biopot_amp/biasing.md differs from build/sweep/sizing.md; run make design"; exit 1; }
+	@echo "check-sizing: $(SIZING) and design/biopot_amp/biasing.md equal the sweep's output"
 
-design: $(SIZE)
-	cp $(SIZE) $(SIZING)
-	cp build/size/telescopic.md design/biopot_amp/biasing.md
+design: $(SWEEP)
+	cp $(SWEEP) $(SIZING)
+	cp build/sweep/sizing.md design/biopot_amp/biasing.md
 	$(TCLSH) bin/sisamp emit --netlist --sizing $(SIZING) --out design/biopot_amp/biopot_amp.spice
 
 check-op: $(NETLIST) $(TABLES)

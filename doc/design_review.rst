@@ -32,7 +32,11 @@ First review
        requires status 1, no sizing, and shortfalls printed on f_high and
        supply current (telescopic-21). The default specification sizes at
        every corner (telescopic-16, telescopic-17), and ``make check-sizing``
-       holds the committed sizing to the one that CI makes.
+       holds the committed sizing to the one that CI makes. No run of the
+       uniform margin exists for the folded cascode; at the default margins
+       ``make sweep`` finds no folded candidate that meets every binding row,
+       and ``tests/folded.test`` stops the folded sizer on a current budget
+       just under its least feasible current (folded-6).
    * - R2
      - At ff_hot the margins are 2.7 % on f_H and 6 % on current, inside the
        15 % prediction band, so 1 pF more input capacitance from extraction
@@ -91,7 +95,8 @@ First review
        width and keeps the count, and the sizer prints the figures it
        predicts under each fault. The design is never weakened for a fault.
      - Partly covered. The sizing stores the Cin and Cf unit counts apart
-       (300 and 3), and ``sisamp size`` prints the forecast. Halving the
+       (300 and 3), and ``sisamp sweep`` and ``sisamp size`` print the
+       forecast. Halving the
        pair's finger width gives 6.26 uV at ff_hot, past the 6 uV row, and
        doubling the Cf count gives 33.7 dB, past the gain row. The fault
        entries wait for the noise and ac benches (pending rows
@@ -126,11 +131,13 @@ First review
      - The sizer computes the VREF window and the output swing at every
        corner and records swing for every candidate. The 1 Vpp THD stretch
        row is expected to stay unmet for the telescopic OTA.
-     - Covered by the sizer. The biasing report gives the VREF window and
-       the swing at every corner, and VREF 0.95 V lies inside every window
-       (0.63 V to 1.20 V at their narrowest). The swing below VREF is
-       0.368 V at ff_hot. The rows are held by telescopic-15 and
-       telescopic-17. The thd stretch row waits for its bench.
+     - Covered by the sizer and the sweep. The biasing report gives the VREF
+       window and the swing at every corner, and VREF 0.95 V lies inside
+       every window (0.63 V to 1.20 V at their narrowest). The swing below
+       VREF is 0.368 V at ff_hot. The rows are held by telescopic-15 and
+       telescopic-17, and ``make sweep`` writes the least swing of every
+       candidate of both topologies in its CSV files. The thd stretch row
+       waits for its bench.
    * - R10
      - At ss_cold a pseudo-resistor at a fixed gate bias rises about 40
        times, so f_L falls near 1.4 mHz, below a sweep that starts at
@@ -253,11 +260,14 @@ sixth case of that review, which concerns biopot_pair and has no row there.
        telescopic downswing of 0.2 to 0.24 V at ff_hot.
      - An output swing of 0.28 V each way as a sizer row at every corner and
        1.62 V, ranked below the binding rows.
-     - Partly covered. The telescopic sizer holds the swing row at every
-       corner and, upward, at 1.62 V. The committed sizing swings 0.368 V
-       below VREF at ff_hot and 0.332 V above it at 1.62 V (telescopic-14 for
-       the row). The sweep and the ecg_thd row are not built (pending row
-       sisamp:case:ecg_swing).
+     - Partly covered. Both sizers hold the swing row at every corner and,
+       upward, at 1.62 V (telescopic-14 for the row), and ``make sweep``
+       writes the least swing of every candidate in its CSV files. The
+       committed sizing swings 0.368 V below VREF at ff_hot and 0.332 V
+       above it at 1.62 V. The topology study gives both topologies' swing
+       at every corner, and sweep-10 runs a 0.5 V swing, which the telescopic
+       OTA misses and the folded cascode meets. The ecg_thd row waits for the
+       ecg bench (pending row sisamp:case:ecg_swing).
    * - T3
      - The baseline needs the two limiting pseudo-resistor devices matched.
        W 1 L 10 gives 2.6 mV sigma on their difference, and an nfet_01v8

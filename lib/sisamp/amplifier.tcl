@@ -131,15 +131,9 @@ proc sisamp::amplifier::pseudo {tables network replica_current} {
     if {[replica_current $table $width $replica_length $high $vsd] < $per_unit} {
         error [format "amplifier: the replica current %.3g A a finger is beyond the pseudo-resistor table" $per_unit]
     }
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        if {[replica_current $table $width $replica_length $middle $vsd] > $per_unit} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    set vsg [expr {($low + $high) / 2}]
+    set vsg [sisamp::device::root [list apply {{table width length vsd gate} {
+        expr {log([sisamp::amplifier::replica_current $table $width $length $gate $vsd])}
+    }} $table $width $replica_length $vsd] [expr {log($per_unit)}] $low $high 40]
     set device [sisamp::lookup::resistance $table $width $length $vsg]
     set junction [dict get [sisamp::lookup::pseudo $table $width $length $vsg $input_offset_v] i_well_a]
     return [dict create vsg_v $vsg resistance_ohm [expr {2 * $device}] device_ohm $device \

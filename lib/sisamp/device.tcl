@@ -42,33 +42,139 @@ proc sisamp::device::density {handle length vgs vds vsb} {
     return [sisamp::lookup::blend $handle $corners [dict get $dc id_per_w] 1 ID]
 }
 
-# Gate voltage at which a device carries a current density. With diode set,
-# VDS follows VGS; the table's least VDS stands in below it.
-proc sisamp::device::gate {handle length target vds vsb {diode 0}} {
+# Gate voltage for a current density at a fixed VDS. The corners in L, VSB
+# and VDS are weighed once, and the logarithm of ID is then linear along VGS
+# inside a grid cell, so the cell is found on the grid and closed exactly.
+proc sisamp::device::fixed_drain {handle length target vds vsb} {
     set dc [sisamp::lookup::section $handle dc]
-    set least_vds [lindex [dict get $dc vds_v] 0]
-    set low 0.0
-    set high [lindex [dict get $dc vgs_v] end]
-    set drain [expr {$diode ? max($high, $least_vds) : $vds}]
-    if {[density $handle $length $high $drain $vsb] < $target} {
+    set grid [dict get $dc vgs_v]
+    set ids [dict get $dc id_per_w]
+    set sizes [lmap name {l_um vsb_v vds_v vgs_v} {llength [dict get $dc $name]}]
+    set strides [sisamp::lookup::strides $sizes]
+    set brackets [list \
+        [sisamp::lookup::bracket $handle [dict get $dc l_um] $length L um 1] \
+        [sisamp::lookup::bracket $handle [dict get $dc vsb_v] $vsb VSB V] \
+        [sisamp::lookup::bracket $handle [dict get $dc vds_v] $vds VDS V]]
+    set corners [sisamp::lookup::corners $brackets [lrange $strides 0 2]]
+    set goal [expr {log($target)}]
+    set first 0
+    set last [expr {[llength $grid] - 1}]
+    set below [level $handle $ids $corners $first]
+    set above [level $handle $ids $corners $last]
+    if {$goal > $above} {
         error [format "table %s: a current density of %.4g A/um is beyond the device at L %s um" \
             [sisamp::lookup::path $handle] $target $length]
     }
-    set drain [expr {$diode ? $least_vds : $vds}]
-    if {[density $handle $length 0.0 $drain $vsb] > $target} {
+    if {$goal < $below} {
         error [format "table %s: a current density of %.4g A/um is under the leakage of the device at L %s um" \
             [sisamp::lookup::path $handle] $target $length]
     }
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {($low + $high) / 2}]
-        set drain [expr {$diode ? max($middle, $least_vds) : $vds}]
-        if {[density $handle $length $middle $drain $vsb] > $target} {
-            set high $middle
+    while {$last - $first > 1} {
+        set middle [expr {($first + $last) / 2}]
+        set value [level $handle $ids $corners $middle]
+        if {$value > $goal} {
+            set last $middle
+            set above $value
         } else {
-            set low $middle
+            set first $middle
+            set below $value
         }
     }
-    return [expr {($low + $high) / 2}]
+    set low [lindex $grid $first]
+    set high [lindex $grid $last]
+    if {$above <= $below} {
+        return [expr {double($low)}]
+    }
+    return [expr {$low + ($goal - $below) / ($above - $below) * ($high - $low)}]
+}
+
+# logarithm of ID at one index of the VGS grid, from weighed corners
+proc sisamp::device::level {handle ids corners index} {
+    set sum 0.0
+    foreach corner $corners {
+        lassign $corner offset weight
+        set value [lindex $ids [expr {$offset + $index}]]
+        if {$value <= 0} {
+            error "table [sisamp::lookup::path $handle]: ID is zero or negative inside the grid cell, so it cannot be interpolated on a logarithm"
+        }
+        set sum [expr {$sum + $weight * log($value)}]
+    }
+    return $sum
+}
+
+# Gate voltage at which a device carries a current density. With diode set,
+# VDS follows VGS, and the table's least VDS stands in below it.
+proc sisamp::device::gate {handle length target vds vsb {diode 0}} {
+    set dc [sisamp::lookup::section $handle dc]
+    if {!$diode} {
+        return [fixed_drain $handle $length $target $vds $vsb]
+    }
+    set least_vds [lindex [dict get $dc vds_v] 0]
+    set low 0.0
+    set high [lindex [dict get $dc vgs_v] end]
+    if {[density $handle $length $high [expr {max($high, $least_vds)}] $vsb] < $target} {
+        error [format "table %s: a current density of %.4g A/um is beyond the device at L %s um" \
+            [sisamp::lookup::path $handle] $target $length]
+    }
+    if {[density $handle $length 0.0 $least_vds $vsb] > $target} {
+        error [format "table %s: a current density of %.4g A/um is under the leakage of the device at L %s um" \
+            [sisamp::lookup::path $handle] $target $length]
+    }
+
+    set grid [dict get $dc vgs_v]
+
+    # grid cell first, by bisection on the grid's indices
+    set first 0
+    set last [expr {[llength $grid] - 1}]
+    while {$last - $first > 1} {
+        set middle [expr {($first + $last) / 2}]
+        set vgs [lindex $grid $middle]
+        if {[density $handle $length $vgs [expr {max($vgs, $least_vds)}] $vsb] > $target} {
+            set last $middle
+        } else {
+            set first $middle
+        }
+    }
+    set low [expr {double([lindex $grid $first])}]
+    set high [expr {double([lindex $grid $last])}]
+
+    # A diode's VDS moves with its gate, so the cell is closed by a search.
+    return [root [list apply {{handle length least_vds vsb gate} {
+        expr {log([sisamp::device::density $handle $length $gate [expr {max($gate, $least_vds)}] $vsb])}
+    }} $handle $length $least_vds $vsb] [expr {log($target)}] $low $high]
+}
+
+# The value between low and high at which an increasing function reaches a
+# goal, by false position with the Illinois step, which keeps the root
+# bracketed and converges in a few steps on a near-linear function.
+proc sisamp::device::root {function goal low high {steps 16}} {
+    set below [expr {[{*}$function $low] - $goal}]
+    set above [expr {[{*}$function $high] - $goal}]
+    set middle [expr {$below >= 0 ? $low : $high}]
+    set side 0
+    for {set step 0} {$step < $steps && $below < 0 && $above > 0} {incr step} {
+        set middle [expr {$low + ($high - $low) * (-$below) / ($above - $below)}]
+        set value [expr {[{*}$function $middle] - $goal}]
+        if {abs($value) < 1e-9 || $high - $low < 1e-7} {
+            break
+        }
+        if {$value > 0} {
+            set high $middle
+            set above $value
+            if {$side == 1} {
+                set below [expr {$below / 2}]
+            }
+            set side 1
+        } else {
+            set low $middle
+            set below $value
+            if {$side == -1} {
+                set above [expr {$above / 2}]
+            }
+            set side -1
+        }
+    }
+    return $middle
 }
 
 # Operating point of a device of total width W, in absolute units.

@@ -1,0 +1,328 @@
+package require Tcl 8.6
+package provide sisamp::folded 0.1
+package require sisamp::lookup
+package require sisamp::device
+package require sisamp::amplifier
+package require sisamp::grid
+package require sisamp::ota
+
+namespace eval sisamp::folded {
+    namespace import ::sisamp::ota::*
+
+    # The cascode current is given in bias units, like the tail, so that the
+    # folding sinks are a whole number of copies of their diode.
+    variable choices {
+        pair_gm_over_id     {18 19 20}
+        pair_length_um      {1 2}
+        sink_gm_over_id     {16 20 24}
+        sink_length_um      {10}
+        cascode_units       {16 24}
+        load_gm_over_id     {10}
+        load_length_um      {4}
+        ncascode_gm_over_id {24}
+        ncascode_length_um  {1}
+        pcascode_gm_over_id {20}
+        pcascode_length_um  {2}
+        tail_ua             {4.4 4.6 4.8 5.0 5.2 5.4 5.6 5.8 6.0}
+        cf_units            {2 3}
+        vref_v              {0.75 0.85 0.95}
+        replica_units       {8}
+    }
+
+    # Choices that the search does not vary. The tail is tail_units copies of
+    # the pfet bias unit, and each folding sink is a number of copies of the
+    # sink diode, which is fed sink_feed_units bias units. Every ratio is a
+    # count of identical instances, as in the telescopic OTA.
+    variable fixed {
+        sizing_corner       tt
+        bias_length_um      4
+        bias_finger_um      10
+        tail_units          96
+        sink_feed_units     8
+        cascode_bias_units  2
+        feed_ratios         {1 2 3 4 6 8}
+        pair_vsd_v          0.3
+        sink_vds_v          0.25
+        load_vsd_v          0.2
+        finger_max_um       10
+        pair_finger_max_um  12
+        pair_rows           2
+    }
+}
+
+# Sized devices of one candidate, from the tables of the sizing corner. The
+# feed of the nfet cascode's gate diode is the least multiple of the bias
+# unit at which that diode can be drawn.
+proc sisamp::folded::geometry {tables choice network} {
+    variable fixed
+    set tables [dict get $tables [dict get $fixed sizing_corner]]
+    foreach ratio [dict get $fixed feed_ratios] {
+        if {![catch {build $tables $choice $ratio $network} geometry]} {
+            return $geometry
+        }
+    }
+    error $geometry
+}
+
+proc sisamp::folded::build {tables choice ratio network} {
+    variable fixed
+    set n [dict get $tables nfet_01v8]
+    set p [dict get $tables pfet_01v8_lvt]
+    set units [dict get $fixed tail_units]
+    set tail [expr {[dict get $choice tail_ua] * 1e-6}]
+    set ibias [expr {$tail / $units}]
+    set half [expr {$tail / 2}]
+    set cascode_units [dict get $choice cascode_units]
+    set cascode [expr {$cascode_units * $ibias}]
+    set feed_units [dict get $fixed sink_feed_units]
+    set sink_units [expr {$units / 2 + $cascode_units}]
+    if {$sink_units % $feed_units} {
+        error "folded: $sink_units bias units of sink current are not a whole number of copies of $feed_units"
+    }
+    set copies [expr {$sink_units / $feed_units}]
+    set bias_length [dict get $fixed bias_length_um]
+    set most [dict get $fixed finger_max_um]
+    set sink_vds [dict get $fixed sink_vds_v]
+    set load_vsd [dict get $fixed load_vsd_v]
+    set devices [dict create]
+
+    # input pair, each in a well on its own source
+    set pair_length [dict get $choice pair_length_um]
+    set density [density_at $p $pair_length [dict get $choice pair_gm_over_id] [dict get $fixed pair_vsd_v] 0]
+    lassign [fingers [expr {$half / $density}] [dict get $fixed pair_finger_max_um] {4 8 12 16 24 32 48 64} 1.6] \
+        count finger
+    dict set devices M1 [device biopot_ota "input pair" pfet_01v8_lvt $finger $pair_length $count {d FN g INN s TAIL b TAIL}]
+    dict set devices M2 [device biopot_ota "input pair" pfet_01v8_lvt $finger $pair_length $count {d FP g INP s TAIL b TAIL}]
+    dict set devices M1 rows [dict get $fixed pair_rows]
+    dict set devices M2 rows [dict get $fixed pair_rows]
+
+    # folding sinks, copies of the sink diode
+    set length [dict get $choice sink_length_um]
+    set density [density_at $n $length [dict get $choice sink_gm_over_id] $sink_vds 0]
+    lassign [fingers [expr {$feed_units * $ibias / $density}] $most] count finger
+    dict set devices M9 [device biopot_ota "folding sink" nfet_01v8 $finger $length $count {d FN g VBS s VSS b VSS} $copies]
+    dict set devices M10 [device biopot_ota "folding sink" nfet_01v8 $finger $length $count {d FP g VBS s VSS b VSS} $copies]
+    dict set devices MB5 [device biopot_ota "sink bias diode" nfet_01v8 $finger $length $count {d VBS g VBS s VSS b VSS}]
+
+    # nfet cascodes
+    set length [dict get $choice ncascode_length_um]
+    set density [density_at $n $length [dict get $choice ncascode_gm_over_id] 0.3 $sink_vds]
+    lassign [fingers [expr {$cascode / $density}] $most] count finger
+    dict set devices M3 [device biopot_ota "nfet cascode" nfet_01v8 $finger $length $count {d OUT g VCN s FN b VSS}]
+    dict set devices M4 [device biopot_ota "nfet cascode" nfet_01v8 $finger $length $count {d MIR g VCN s FP b VSS}]
+
+    # pfet cascodes
+    set length [dict get $choice pcascode_length_um]
+    set density [density_at $p $length [dict get $choice pcascode_gm_over_id] 0.3 $load_vsd]
+    lassign [fingers [expr {$cascode / $density}] $most] count finger
+    dict set devices M5 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d OUT g VCP s SP5 b VDD}]
+    dict set devices M6 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d MIR g VCP s SP6 b VDD}]
+
+    # mirror loads
+    set length [dict get $choice load_length_um]
+    set density [density_at $p $length [dict get $choice load_gm_over_id] $load_vsd 0]
+    lassign [fingers [expr {$cascode / $density}] $most] count finger
+    dict set devices M7 [device biopot_ota "mirror load" pfet_01v8_lvt $finger $length $count {d SP5 g MIR s VDD b VDD}]
+    dict set devices M8 [device biopot_ota "mirror load" pfet_01v8_lvt $finger $length $count {d SP6 g MIR s VDD b VDD}]
+
+    # tail and the bias units of both polarities
+    set unit [round_finger [dict get $fixed bias_finger_um]]
+    set branch [dict get $fixed cascode_bias_units]
+    dict set devices M0 [device biopot_ota tail pfet_01v8_lvt $unit $bias_length 1 {d TAIL g VBP s VDD b VDD} $units]
+    dict set devices MB1 [device biopot_ota "bias diode" nfet_01v8 $unit $bias_length 1 {d IBIAS g IBIAS s VSS b VSS}]
+    dict set devices MB2 [device biopot_ota "pfet bias sink" nfet_01v8 $unit $bias_length 1 {d VBP g IBIAS s VSS b VSS} $branch]
+    dict set devices MB3 [device biopot_ota "pfet bias diode" pfet_01v8_lvt $unit $bias_length 1 {d VBP g VBP s VDD b VDD} $branch]
+    dict set devices MB4 [device biopot_ota "sink bias source" pfet_01v8_lvt $unit $bias_length 1 {d VBS g VBP s VDD b VDD} $feed_units]
+    dict set devices MB6 [device biopot_ota "cascode bias sink" nfet_01v8 $unit $bias_length 1 {d VCP g IBIAS s VSS b VSS} $branch]
+    dict set devices MB8 [device biopot_ota "cascode bias source" pfet_01v8_lvt $unit $bias_length 1 {d VCN g VBP s VDD b VDD} $ratio]
+
+    # Cascode gate diodes: MB7 stands a load VSD above the pfet cascode's
+    # VSG, and MB9 a sink VDS above the nfet cascode's VGS.
+    set m5 [dict get $devices M5]
+    set point [sisamp::device::biased $p [dict get $m5 length_um] [width $m5] $cascode 0.3 $load_vsd]
+    set target [expr {[dict get $point vgs_v] + $load_vsd}]
+    lassign [diode $p [expr {$branch * $ibias}] $target 0 [dict get $m5 length_um] $most] length count finger
+    dict set devices MB7 [device biopot_ota "cascode bias diode" pfet_01v8_lvt $finger $length $count {d VCP g VCP s VDD b VDD}]
+
+    set m3 [dict get $devices M3]
+    set point [sisamp::device::biased $n [dict get $m3 length_um] [width $m3] $cascode 0.3 $sink_vds]
+    set target [expr {[dict get $point vgs_v] + $sink_vds}]
+    lassign [diode $n [expr {$ratio * $ibias}] $target 0 [dict get $m3 length_um] $most] length count finger
+    dict set devices MB9 [device biopot_ota "cascode bias diode" nfet_01v8 $finger $length $count {d VCN g VCN s VSS b VSS}]
+
+    set devices [dict merge $devices [network_devices $network]]
+    return [dict create devices $devices ibias_a $ibias network $network]
+}
+
+# Operating point of every device and the figures of one corner. The loops
+# settle the node voltages that depend on each other, a fixed number of
+# times.
+proc sisamp::folded::evaluate {spec tables corner geometry vref cf_units mim} {
+    variable fixed
+    set network [dict get $geometry network]
+    set devices [dict get $geometry devices]
+    set ibias [dict get $geometry ibias_a]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set ut [sisamp::device::thermal_voltage $temp]
+    foreach name [dict keys $devices] {
+        set $name [parts $tables $devices $name]
+    }
+    set op [dict create]
+
+    # nfet bias diode, pfet bias gate and pfet cascode gate
+    dict set op MB1 [sisamp::device::biased {*}$MB1 $ibias diode 0]
+    set vbn [dict get $op MB1 vgs_v]
+    set vbp [expr {$vdd - 0.5}]
+    set vcp [expr {$vdd - 0.5}]
+    for {set step 0} {$step < 3} {incr step} {
+        dict set op MB2 [sisamp::device::at {*}$MB2 $vbn $vbp 0]
+        dict set op MB3 [sisamp::device::biased {*}$MB3 [dict get $op MB2 id_a] diode 0]
+        set vbp [expr {$vdd - [dict get $op MB3 vgs_v]}]
+        dict set op MB6 [sisamp::device::at {*}$MB6 $vbn $vcp 0]
+        dict set op MB7 [sisamp::device::biased {*}$MB7 [dict get $op MB6 id_a] diode 0]
+        set vcp [expr {$vdd - [dict get $op MB7 vgs_v]}]
+    }
+    set vsg_bp [dict get $op MB3 vgs_v]
+    set vsg_cp [dict get $op MB7 vgs_v]
+
+    # sink gate
+    set vbs 0.7
+    for {set step 0} {$step < 3} {incr step} {
+        dict set op MB4 [sisamp::device::at {*}$MB4 $vsg_bp [expr {max($vdd - $vbs, 0.025)}] 0]
+        dict set op MB5 [sisamp::device::biased {*}$MB5 [dict get $op MB4 id_a] diode 0]
+        set vbs [dict get $op MB5 vgs_v]
+    }
+
+    # tail, pair, sinks and nfet cascodes
+    set fold [dict get $fixed sink_vds_v]
+    set source [expr {$vref + 0.3}]
+    set vcn [expr {$fold + 0.6}]
+    for {set step 0} {$step < 5} {incr step} {
+        dict set op MB8 [sisamp::device::at {*}$MB8 $vsg_bp [expr {max($vdd - $vcn, 0.025)}] 0]
+        dict set op MB9 [sisamp::device::biased {*}$MB9 [dict get $op MB8 id_a] diode 0]
+        set vcn [dict get $op MB9 vgs_v]
+        dict set op M0 [sisamp::device::at {*}$M0 $vsg_bp [expr {max($vdd - $source, 0.025)}] 0]
+        set half [expr {[dict get $op M0 id_a] / 2}]
+        dict set op M1 [sisamp::device::biased {*}$M1 $half [expr {max($source - $fold, 0.025)}] 0]
+        set source [expr {$vref + [dict get $op M1 vgs_v]}]
+        dict set op M9 [sisamp::device::at {*}$M9 $vbs [expr {max($fold, 0.025)}] 0]
+        set cascode [expr {[dict get $op M9 id_a] - $half}]
+        if {$cascode <= 0} {
+            error "the folding sinks carry no more than the pair"
+        }
+        dict set op M3 [sisamp::device::biased {*}$M3 $cascode [expr {max($vref - $fold, 0.025)}] [expr {max($fold, 0.0)}]]
+        set fold [expr {$vcn - [dict get $op M3 vgs_v]}]
+        if {$fold <= 0} {
+            error "the nfet cascode leaves the folding sinks no VDS"
+        }
+    }
+    dict set op M2 [dict get $op M1]
+    dict set op M10 [dict get $op M9]
+
+    # loads and pfet cascodes, the output side at OUT = VREF
+    set load_vsd [dict get $fixed load_vsd_v]
+    for {set step 0} {$step < 4} {incr step} {
+        dict set op M7 [sisamp::device::biased {*}$M7 $cascode [expr {max($load_vsd, 0.025)}] 0]
+        set mirror [expr {$vdd - [dict get $op M7 vgs_v]}]
+        dict set op M5 [sisamp::device::biased {*}$M5 $cascode 0.3 $load_vsd]
+        set upper [expr {$vcp + [dict get $op M5 vgs_v]}]
+        set load_vsd [expr {max($vdd - $upper, 0.0)}]
+    }
+    if {$load_vsd <= 0} {
+        error "the pfet cascode leaves the loads no VSD"
+    }
+    dict set op M5 [sisamp::device::biased {*}$M5 $cascode [expr {max($upper - $vref, 0.025)}] $load_vsd]
+    dict set op M6 [sisamp::device::biased {*}$M6 $cascode [expr {max($upper - $mirror, 0.025)}] $load_vsd]
+    dict set op M8 [dict get $op M7]
+    dict set op M3 [sisamp::device::biased {*}$M3 $cascode [expr {max($vref - $fold, 0.025)}] $fold]
+    dict set op M4 [sisamp::device::biased {*}$M4 $cascode [expr {max($mirror - $fold, 0.025)}] $fold]
+
+    set chain [chain $tables $network $devices op $vbn $vdd $vref $ut]
+
+    # Open loop. The folding node carries the drains of the pair, the sink
+    # and the cascode's source; a third of each gate capacitance stands in
+    # for the junctions and overlaps there.
+    set pi [expr {acos(-1)}]
+    set gm [dict get $op M1 gm_s]
+    set down [expr {[dict get $op M3 gm_s] / [dict get $op M3 gds_s] / ([dict get $op M1 gds_s] + [dict get $op M9 gds_s])}]
+    set up [expr {[dict get $op M5 gm_s] / [dict get $op M5 gds_s] / [dict get $op M7 gds_s]}]
+    set node_n [expr {[dict get $op M3 gm_s] / (2 * $pi * ([dict get $op M3 cgg_f] \
+        + ([dict get $op M1 cgg_f] + [dict get $op M9 cgg_f]) / 3))}]
+    set node_p [expr {[dict get $op M5 gm_s] / (2 * $pi * ([dict get $op M5 cgg_f] + [dict get $op M7 cgg_f] / 3))}]
+    set node_m [expr {[dict get $op M7 gm_s] / (2 * $pi * (2 * [dict get $op M7 cgg_f] + [dict get $op M6 cgg_f] / 3))}]
+    lassign [dict get $spec band_hz] low high
+    set output_noise 0.0
+    foreach name {M1 M9 M7} {
+        set part [drain_part $tables $devices $op $name $low $high]
+        set output_noise [expr {$output_noise + 2 * ([dict get $part thermal_a2] + [dict get $part flicker_a2])}]
+    }
+    set ota [dict create gm_s $gm output_resistance_ohm [expr {1.0 / (1.0 / $down + 1.0 / $up)}] \
+        input_capacitance_f [dict get $op M1 cgg_f] output_capacitance_f 0.0 \
+        poles_hz [list $node_n $node_p $node_m] zeros_hz [list [expr {2 * $node_m}]] \
+        output_noise_a2 $output_noise]
+
+    # supply current: tail, both cascode branches, the bias branches, IBIAS
+    # and the chain's pfet branches
+    set current [expr {[dict get $op M0 id_a] + 2 * $cascode + [dict get $op MB2 id_a] + [dict get $op MB4 id_a] \
+        + [dict get $op MB6 id_a] + [dict get $op MB8 id_a] + $ibias + [dict get $op MQ1 id_a] + [dict get $op MQ3 id_a]}]
+
+    # Swing and VREF window. The pair stays saturated while its drain is a
+    # VSDsat below its source, and its tail needs a VSDsat under the lowest
+    # supply.
+    set top [expr {$upper - [dict get $op M5 vdsat_v]}]
+    set bottom [expr {$fold + [dict get $op M3 vdsat_v]}]
+    set vsg1 [dict get $op M1 vgs_v]
+    set pseudo [dict get $chain pseudo]
+    set low_bounds [list \
+        [expr {$fold + [dict get $op M1 vdsat_v] - $vsg1}] \
+        [expr {[dict get $pseudo vsg_v] + [dict get $op MQ5 vdsat_v]}]]
+    set high_bounds [list \
+        [expr {$vdd - [dict get $op M0 vdsat_v] - $vsg1}] \
+        [expr {[dict get $spec vdd_min_v] - [dict get $op M0 vdsat_v] - $vsg1}] \
+        $top]
+    set headroom [dict create]
+    foreach name {M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 MB2 MB4 MB6 MB8 MQ1 MQ3 MQ5 MQ6} {
+        dict set headroom $name [expr {[dict get $op $name vds_v] - [dict get $op $name vdsat_v]}]
+    }
+
+    set figures [figures $spec $tables $corner $network $mim $cf_units $vref $ota $chain $current \
+        $top $bottom $low_bounds $high_bounds $headroom]
+    set resistance [dict get $pseudo resistance_ohm]
+    set nodes [dict create VBN $vbn VBP $vbp VBS $vbs VCP $vcp VCN $vcn TAIL $source FN $fold FP $fold \
+        MIR $mirror SP5 $upper SP6 $upper OUT $vref GREF [dict get $chain gref_v] Q1 [dict get $chain q1_v]]
+    return [dict create temp_c $temp figures $figures op $op headroom $headroom nodes $nodes \
+        branches {tail M0 "pair, each side" M1 "folding sink, each side" M9 "cascode branch, each side" M3 \
+            IBIAS MB1 "pfet bias" MB2 "sink bias" MB4 "pfet cascode bias" MB6 "nfet cascode bias" MB8 \
+            "chain first stage" MQ1 "chain second stage" MQ3 "replica, each" MQ5} \
+        pseudo [dict create RN [dict create devices {MPA MPB} resistance_ohm $resistance] \
+            RP [dict create devices {MPC MPD} resistance_ohm $resistance]]]
+}
+
+# The search: every combination of the lists, a choice given in CHOICE
+# replacing its list, ranked as the shared ranking does.
+proc sisamp::folded::size {spec tables choice {progress ""}} {
+    variable choices
+    set all [combinations [dict merge $choices $choice]]
+    set best ""
+    set count 0
+    foreach trial $all {
+        incr count
+        if {$progress ne "" && ($count % 100 == 0 || $count == [llength $all])} {
+            {*}$progress "folded $count/[llength $all]"
+        }
+        set result [sisamp::ota::candidate sisamp::folded $spec $tables $trial]
+        if {[dict exists $result error]} {
+            continue
+        }
+        if {$best eq "" || [better $result $best]} {
+            set best $result
+        }
+    }
+    if {$best eq ""} {
+        error "folded: no candidate could be evaluated"
+    }
+    dict set best evaluated $count
+    dict set best status [expr {[dict get $best binding] > 0 ? "infeasible" : ([dict get $best own] > 0 ? "own rows short" : "feasible")}]
+    return $best
+}

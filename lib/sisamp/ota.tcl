@@ -1,0 +1,424 @@
+package require Tcl 8.6
+package provide sisamp::ota 0.1
+package require sisamp::lookup
+package require sisamp::device
+package require sisamp::amplifier
+package require sisamp::grid
+
+# Parts that both OTA topologies share: the feedback network of biopot_amp,
+# the rows, the ranking and the candidate around a topology's own geometry
+# and operating point.
+namespace eval sisamp::ota {
+    namespace export round_finger fingers device width density_at diode parts rows worst shortfall chain \
+        drain_part figures area better combinations structure network_devices
+
+    # Feedback network: MIM unit, pseudo-resistors with their replica and
+    # bias chain, reset switches.
+    variable network {
+        unit_w_um        10
+        unit_l_um        10
+        pseudo_w_um      2
+        pseudo_l_um      14
+        replica_l_um     2
+        replica_units    8
+        chain_sink_w_um  10
+        chain_length_um  10
+        chain_mirror_length_um 20
+        chain_divide     2
+        chain_w_um       0.42
+        mirror_length_um 0.5
+        mirror_fingers   40
+        mirror_w_um      10
+        switch_w_um      1
+        switch_l_um      0.35
+        switch_fingers   1
+        small_w_um       0.42
+        small_l_um       0.35
+        time_constant_ms 0.2
+        leakage_share    0.1
+    }
+
+    variable phase_margin_deg 60
+}
+
+proc sisamp::ota::round_finger {width} {
+    set finger [expr {round($width / 0.005) * 0.005}]
+    return [format %.3f [expr {max($finger, 0.42)}]]
+}
+
+# Splits a width into fingers: the count first, from a fixed list, then the
+# finger width rounded to the 5 nm grid and held at 0.42 um or more.
+proc sisamp::ota::fingers {width most {counts {1 2 4 6 8 12 16 24 32 48 64}} {least 0.42}} {
+    set width [expr {double($width)}]
+    foreach count $counts {
+        if {$width / $count <= $most} {
+            set finger [round_finger [expr {$width / $count}]]
+            if {$finger < $least} {
+                set finger [round_finger $least]
+            }
+            return [list $count $finger]
+        }
+    }
+    error "ota: a width of $width um needs more than [lindex $counts end] fingers"
+}
+
+proc sisamp::ota::device {cell role model finger length fingers nets {copies 1}} {
+    sisamp::grid::check_device $finger $length
+    return [dict create cell $cell role $role model $model finger_width_um $finger \
+        length_um $length fingers $fingers m $copies nets $nets]
+}
+
+proc sisamp::ota::width {device} {
+    return [expr {[dict get $device finger_width_um] * [dict get $device fingers] * [dict get $device m]}]
+}
+
+# Density of a device at a gm/ID on the strong-inversion side of its peak.
+proc sisamp::ota::density_at {table length ratio vds vsb} {
+    set point [sisamp::device::cached sisamp::lookup::at_gm_over_id $table $length $ratio $vds $vsb]
+    return [dict get $point id_per_w_a_per_um]
+}
+
+# A diode that stands at a gate voltage with a current: the shortest L of
+# the table, no shorter than the given one, at which the width comes to one
+# finger of 0.42 um or more.
+proc sisamp::ota::diode {table current target vsb shortest most} {
+    foreach length [dict get [sisamp::lookup::section $table dc] l_um] {
+        if {$length < $shortest} {
+            continue
+        }
+        set density [sisamp::device::density $table $length $target $target $vsb]
+        set width [expr {$current / $density}]
+        if {$width >= 0.42} {
+            return [list $length {*}[fingers $width $most]]
+        }
+    }
+    error "ota: no L of the table gives a diode of [format %.3g $current] A at [format %.3f $target] V"
+}
+
+# Devices of the feedback network in biopot_amp.
+proc sisamp::ota::network_devices {network} {
+    set chain [dict get $network chain_length_um]
+    set chain_w [dict get $network chain_w_um]
+    set small_w [dict get $network small_w_um]
+    set small_l [dict get $network small_l_um]
+    set pw [dict get $network pseudo_w_um]
+    set pl [dict get $network pseudo_l_um]
+    set rl [dict get $network replica_l_um]
+    set units [dict get $network replica_units]
+    set sw [dict get $network switch_w_um]
+    set sl [dict get $network switch_l_um]
+    set sf [dict get $network switch_fingers]
+    set devices [dict create]
+    foreach {name role model finger length count nets copies} [list \
+        MQ1 "chain sink" nfet_01v8 [dict get $network chain_sink_w_um] $chain 1 {d Q1 g IBIAS s VSS b VSS} 1 \
+        MQ2 "chain mirror diode" pfet_01v8 [dict get $network mirror_w_um] [dict get $network mirror_length_um] \
+            [dict get $network mirror_fingers] {d Q1 g Q1 s VDD b VDD} 1 \
+        MQ3 "chain mirror" pfet_01v8 $pw [dict get $network chain_mirror_length_um] 1 {d Q2 g Q1 s VDD b VDD} 1 \
+        MQ4 "chain diode" nfet_01v8 $chain_w $chain 1 {d Q2 g Q2 s VSS b VSS} [dict get $network chain_divide] \
+        MQ5 "replica sink" nfet_01v8 $chain_w $chain 1 {d GREF g Q2 s VSS b VSS} 1 \
+        MQ6 "replica sink" nfet_01v8 $chain_w $chain 1 {d GOUT g Q2 s VSS b VSS} 1 \
+        MRA "replica" pfet_01v8 $pw $rl 1 {d GREF g GREF s VREF b VREF} $units \
+        MRB "replica" pfet_01v8 $pw $rl 1 {d GOUT g GOUT s OUT b OUT} $units \
+        MPA "pseudo-resistor" pfet_01v8 $pw $pl 1 {d NMN g GREF s XN b VREF} 1 \
+        MPB "pseudo-resistor" pfet_01v8 $pw $pl 1 {d NMN g GOUT s OUT b OUT} 1 \
+        MPC "pseudo-resistor" pfet_01v8 $pw $pl 1 {d NMP g GREF s XP b VREF} 1 \
+        MPD "pseudo-resistor" pfet_01v8 $pw $pl 1 {d NMP g GREF s VREF b VREF} 1 \
+        MI1 "reset inverter" pfet_01v8 $sw $sl 1 {d RSTB g RST s VDD b VDD} 1 \
+        MI2 "reset inverter" nfet_01v8 $small_w $small_l 1 {d RSTB g RST s VSS b VSS} 1 \
+        MSA "reset switch" pfet_01v8_lvt $sw $sl $sf {d NSN g RSTB s XN b VREF} 1 \
+        MSB "reset switch" nfet_01v8 $sw $sl $sf {d OUT g RST s NSN b VSS} 1 \
+        MSC "reset hold" nfet_01v8 $small_w $small_l 1 {d VREF g RSTB s NSN b VSS} 1 \
+        MSD "reset switch" pfet_01v8_lvt $sw $sl $sf {d VREF g RSTB s XP b VREF} 1 \
+    ] {
+        dict set devices $name [device biopot_amp $role $model $finger $length $count $nets $copies]
+    }
+    return $devices
+}
+
+# A device's table, length and width.
+proc sisamp::ota::parts {tables devices name} {
+    set device [dict get $devices $name]
+    return [list [dict get $tables [dict get $device model]] [dict get $device length_um] [width $device]]
+}
+
+# A device's table, length and width.
+proc sisamp::ota::parts {tables devices name} {
+    set device [dict get $devices $name]
+    return [list [dict get $tables [dict get $device model]] [dict get $device length_um] [width $device]]
+}
+
+# Rows that a candidate must meet at every corner, each with the spec's
+# margin. Binding rows come from the specification and the plan's window for
+# R; the own rows of the second review rank below them.
+proc sisamp::ota::rows {spec figures vref} {
+    variable network
+    variable phase_margin_deg
+    set margins [dict get $spec margins]
+    set tolerance [expr {[dict get $spec gain_tol_db] - [dict get $margins gain_db]}]
+    set limits [list \
+        binding gain_low_db gain_db min [expr {[dict get $spec gain_db] - $tolerance}] 1 \
+        binding gain_high_db gain_db max [expr {[dict get $spec gain_db] + $tolerance}] 1 \
+        binding f_high_khz f_high_khz min [expr {[lindex [dict get $spec band_hz] 1] / 1e3 * (1 + [dict get $margins f_high_pct] / 100.0)}] {} \
+        binding f_low_hz f_low_hz max [lindex [dict get $spec band_hz] 0] {} \
+        binding noise_uv noise_uv max [expr {[dict get $spec noise_max_uv] * (1 - [dict get $margins noise_pct] / 100.0)}] {} \
+        binding current_ua current_ua max [expr {[dict get $spec current_max_ua] * (1 - [dict get $margins current_pct] / 100.0)}] {} \
+        binding phase_margin_deg phase_margin_deg min $phase_margin_deg {} \
+        binding headroom_v headroom_v min 0 0.1 \
+        binding resistance_low_ohm resistance_ohm min $sisamp::amplifier::resistance_low {} \
+        binding resistance_high_ohm resistance_ohm max $sisamp::amplifier::resistance_high {} \
+        binding vref_low_v vref_low_v max $vref 0.1 \
+        binding vref_high_v vref_high_v min $vref 0.1 \
+        own swing_up_v swing_up_v min [dict get $spec swing_pk_v] {} \
+        own swing_up_low_supply_v swing_up_low_supply_v min [dict get $spec swing_pk_v] {} \
+        own swing_down_v swing_down_v min [dict get $spec swing_pk_v] {} \
+        own switch_ms switch_ms max [dict get $network time_constant_ms] {} \
+        own leakage_fa leakage_fa max leakage_limit_fa {} \
+    ]
+    set rows {}
+    dict for {corner values} $figures {
+        foreach {rank name figure sense limit scale} $limits {
+            set value [dict get $values $figure]
+            if {$limit eq "leakage_limit_fa"} {
+                set limit [dict get $values leakage_limit_fa]
+            }
+            if {$scale eq ""} {
+                set scale [expr {abs($limit)}]
+            }
+            set gap [expr {$sense eq "min" ? $limit - $value : $value - $limit}]
+            lappend rows [dict create rank $rank row $name corner $corner value $value \
+                sense $sense limit $limit shortfall [expr {max(0.0, $gap / $scale)}]]
+        }
+    }
+    return $rows
+}
+
+# Worst value of a figure over the corners, in the sense that a row reads it.
+proc sisamp::ota::worst {figures figure sense} {
+    set worst ""
+    set where ""
+    dict for {corner values} $figures {
+        set value [dict get $values $figure]
+        if {$worst eq "" || ($sense eq "max" ? $value > $worst : $value < $worst)} {
+            set worst $value
+            set where $corner
+        }
+    }
+    return [list $worst $where]
+}
+
+proc sisamp::ota::shortfall {rows rank} {
+    set sum 0.0
+    foreach row $rows {
+        if {[dict get $row rank] eq $rank} {
+            set sum [expr {$sum + [dict get $row shortfall]}]
+        }
+    }
+    return $sum
+}
+
+proc sisamp::ota::area {devices mim cf_units} {
+    set area 0.0
+    dict for {name device} $devices {
+        set area [expr {$area + [width $device] * [dict get $device length_um]}]
+    }
+    set units [expr {2 * ($cf_units + [dict get $mim cin_units])}]
+    return [expr {$area + $units * [dict get $mim unit_w_um] * [dict get $mim unit_l_um]}]
+}
+
+# Ranking: candidates that meet every row, then those that meet the binding
+# rows and come nearest to the own rows; least supply current first, to
+# 0.01 uA, then least area.
+proc sisamp::ota::better {a b} {
+    foreach key {binding own} {
+        set x [expr {[dict get $a $key] > 0}]
+        set y [expr {[dict get $b $key] > 0}]
+        if {$x != $y} {
+            return [expr {$x < $y}]
+        }
+    }
+    if {[dict get $a binding] > 0} {
+        return [expr {[dict get $a binding] < [dict get $b binding]}]
+    }
+    if {[dict get $a own] > 0 && [dict get $a own] != [dict get $b own]} {
+        return [expr {[dict get $a own] < [dict get $b own]}]
+    }
+    set x [expr {round([dict get $a current_ua] * 100)}]
+    set y [expr {round([dict get $b current_ua] * 100)}]
+    if {$x != $y} {
+        return [expr {$x < $y}]
+    }
+    return [expr {[dict get $a area_um2] < [dict get $b area_um2]}]
+}
+
+# Every combination of the lists, as choice dicts, in list order.
+proc sisamp::ota::combinations {lists} {
+    set found {{}}
+    dict for {name values} $lists {
+        set next {}
+        foreach partial $found {
+            foreach value $values {
+                lappend next [dict merge $partial [dict create $name $value]]
+            }
+        }
+        set found $next
+    }
+    return $found
+}
+
+# One candidate of a topology at every corner. Returns its rows and
+# figures, or its error.
+proc sisamp::ota::candidate {topology spec tables choice} {
+    variable network
+    set mim [dict create unit_w_um [dict get $network unit_w_um] unit_l_um [dict get $network unit_l_um]]
+    set ratio [expr {round(pow(10, [dict get $spec gain_db] / 20.0))}]
+    set cf_units [dict get $choice cf_units]
+    dict set mim cf_units $cf_units
+    dict set mim cin_units [expr {$ratio * $cf_units}]
+    set vref [dict get $choice vref_v]
+    set local $network
+    if {[dict exists $choice replica_units]} {
+        dict set local replica_units [dict get $choice replica_units]
+    }
+    if {[catch {
+        set geometry [${topology}::geometry $tables $choice $local]
+        set figures [dict create]
+        set results [dict create]
+        foreach corner [dict get $spec corners] {
+            set result [${topology}::evaluate $spec [dict get $tables $corner] [dict get $spec corner_defs $corner] \
+                $geometry $vref $cf_units $mim]
+            dict set results $corner $result
+            dict set figures $corner [dict get $result figures]
+        }
+    } message]} {
+        return [dict create choice $choice error $message]
+    }
+    set rows [rows $spec $figures $vref]
+    return [dict create choice $choice geometry $geometry mim $mim results $results figures $figures \
+        rows $rows binding [shortfall $rows binding] own [shortfall $rows own] \
+        current_ua [lindex [worst $figures current_ua max] 0] \
+        area_um2 [area [dict get $geometry devices] $mim $cf_units]]
+}
+
+# Figures that the chosen point would have under each planted fault: the
+# input pair's finger width halved at its finger count, and the Cf count
+# doubled with the Cin count kept.
+proc sisamp::ota::forecast {topology spec tables best} {
+    set vref [dict get $best choice vref_v]
+    set geometry [dict get $best geometry]
+    set mim [dict get $best mim]
+    set halved $geometry
+    foreach name {M1 M2} {
+        set finger [round_finger [expr {[dict get $geometry devices $name finger_width_um] / 2}]]
+        dict set halved devices $name finger_width_um $finger
+    }
+    set doubled $mim
+    dict set doubled cf_units [expr {2 * [dict get $mim cf_units]}]
+    set forecasts [dict create]
+    foreach {fault variant cf_mim} [list pair_w_halved $halved $mim cf_doubled $geometry $doubled] {
+        set figures [dict create]
+        foreach corner [dict get $spec corners] {
+            set result [${topology}::evaluate $spec [dict get $tables $corner] [dict get $spec corner_defs $corner] \
+                $variant $vref [dict get $cf_mim cf_units] $cf_mim]
+            dict set figures $corner [dict get $result figures]
+        }
+        dict set forecasts $fault [dict create figures $figures rows [rows $spec $figures $vref]]
+    }
+    return $forecasts
+}
+
+# Cells, own instances and capacitors of biopot_amp around this OTA.
+proc sisamp::ota::structure {mim} {
+    set cells [dict create \
+        biopot_ota {ports {INN INP OUT IBIAS VDD VSS}} \
+        biopot_amp {ports {VDD VSS INP INN OUT VREF IBIAS RST}}]
+    set instances [dict create XOTA {cell biopot_amp of biopot_ota nets {XN XP OUT IBIAS VDD VSS}}]
+    set cin [dict get $mim cin_units]
+    set cf [dict get $mim cf_units]
+    set capacitors [dict create \
+        CINN [list cell biopot_amp role "input capacitor" top XN bottom INN units $cin] \
+        CFN [list cell biopot_amp role "feedback capacitor" top XN bottom OUT units $cf] \
+        CINP [list cell biopot_amp role "input capacitor" top XP bottom INP units $cin] \
+        CFP [list cell biopot_amp role "feedback capacitor" top XP bottom VREF units $cf]]
+    return [list $cells $instances $capacitors]
+}
+
+# Bias chain of the pseudo-resistor replicas, from the IBIAS diode's gate
+# voltage. Sets MQ1 to MQ6 in the operating point and returns the replica
+# current, the pseudo-resistor figures and the chain's nodes.
+proc sisamp::ota::chain {tables network devices opName vbn vdd vref ut} {
+    upvar 1 $opName op
+    foreach name {MQ1 MQ2 MQ4 MQ5} {
+        set $name [parts $tables $devices $name]
+    }
+    set q1 [expr {$vdd - 0.6}]
+    set gref [expr {$vref - 0.4}]
+    for {set step 0} {$step < 3} {incr step} {
+        dict set op MQ1 [sisamp::device::at {*}$MQ1 $vbn $q1 0]
+        dict set op MQ2 [sisamp::device::biased {*}$MQ2 [dict get $op MQ1 id_a] diode 0]
+        set q1 [expr {$vdd - [dict get $op MQ2 vgs_v]}]
+        set vsg_q [dict get $op MQ2 vgs_v]
+        dict set op MQ3 [sisamp::amplifier::narrow $tables $network [dict get $devices MQ3] $vsg_q 0.9 $ut]
+        dict set op MQ4 [sisamp::device::biased {*}$MQ4 [dict get $op MQ3 id_a] diode 0]
+        dict set op MQ3 [sisamp::amplifier::narrow $tables $network [dict get $devices MQ3] $vsg_q \
+            [expr {$vdd - [dict get $op MQ4 vgs_v]}] $ut]
+        dict set op MQ5 [sisamp::device::at {*}$MQ5 [dict get $op MQ4 vgs_v] [expr {max($gref, 0.025)}] 0]
+        set replica_current [dict get $op MQ5 id_a]
+        set pseudo [sisamp::amplifier::pseudo $tables $network $replica_current]
+        set gref [expr {$vref - [dict get $pseudo vsg_v]}]
+    }
+    dict set op MQ6 [dict get $op MQ5]
+    return [dict create replica_current_a $replica_current pseudo $pseudo gref_v $gref q1_v $q1]
+}
+
+# Drain-current noise of one device over the band, from the noise table at
+# its L and current density.
+proc sisamp::ota::drain_part {tables devices op name low high} {
+    lassign [parts $tables $devices $name] table length width
+    set current [dict get $op $name id_a]
+    set noise [sisamp::device::cached sisamp::lookup::noise $table $length [format %.4g [expr {$current / $width}]]]
+    return [sisamp::amplifier::drain_noise $noise [dict get $op $name] $width $length $low $high]
+}
+
+# Figures of one corner from the OTA's small-signal figures, its supply
+# current, output swing and VREF bounds, and the network around it.
+proc sisamp::ota::figures {spec tables corner network mim cf_units vref ota chain current top bottom low_bounds high_bounds headroom} {
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set ut [sisamp::device::thermal_voltage $temp]
+    set pi [expr {acos(-1)}]
+    set unit [sisamp::amplifier::unit_capacitance $mim [dict get $corner cap]]
+    set cf [expr {$cf_units * $unit}]
+    set cin [expr {[dict get $mim cin_units] * $unit}]
+    set loop [sisamp::amplifier::loop $spec $ota $cin $cf]
+    set pseudo [dict get $chain pseudo]
+    set resistance [dict get $pseudo resistance_ohm]
+    set noise [sisamp::amplifier::noise $spec $ota $loop $cin $resistance $temp]
+    set switch_ohm [sisamp::amplifier::switch_on $tables $network $vref]
+    set leakage [sisamp::amplifier::leakage $network $pseudo]
+    return [dict create \
+        gain_db [dict get $loop gain_db] \
+        f_high_khz [expr {[dict get $loop f_high_hz] / 1e3}] \
+        f_low_hz [expr {1 / (2 * $pi * $resistance * $cf)}] \
+        noise_uv [dict get $noise noise_uv] \
+        current_ua [expr {$current * 1e6}] \
+        phase_margin_deg [dict get $loop phase_margin_deg] \
+        open_loop_db [dict get $loop open_loop_db] \
+        swing_up_v [expr {$top - $vref}] \
+        swing_down_v [expr {$vref - $bottom}] \
+        swing_up_low_supply_v [expr {$top - $vref - ($vdd - [dict get $spec vdd_min_v])}] \
+        vref_low_v [tcl::mathfunc::max {*}$low_bounds] \
+        vref_high_v [tcl::mathfunc::min {*}$high_bounds] \
+        headroom_v [tcl::mathfunc::min {*}[dict values $headroom]] \
+        resistance_ohm $resistance \
+        switch_ms [expr {$switch_ohm * ($cin + $cf + [dict get $loop cp_f]) * 1e3}] \
+        leakage_fa [expr {$leakage * 1e15}] \
+        leakage_limit_fa [expr {[dict get $network leakage_share] * 2 * $ut / $resistance * 1e15}] \
+        noise_ota_uv [dict get $noise ota_uv] \
+        noise_pseudo_uv [dict get $noise pseudo_uv] \
+        beta [dict get $loop beta] \
+        cp_pf [expr {[dict get $loop cp_f] * 1e12}] \
+        cin_pf [expr {$cin * 1e12}] \
+        cf_pf [expr {$cf * 1e12}] \
+        replica_current_a [dict get $chain replica_current_a] \
+        replica_vsg_v [dict get $pseudo vsg_v]]
+}

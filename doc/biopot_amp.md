@@ -1,6 +1,6 @@
 # biopot_amp
 
-biopot_amp is a capacitively coupled amplifier for ECG and neural field potentials, with a gain of Cin/Cf = 100 (40 dB), a band of 10 Hz to 7 kHz and a budget of 5 uA from a 1.8 V supply. Its specification is `signoff/biopot_amp.limits.toml`, a copy of the locked file. The OTA is a telescopic cascode with an NMOS input pair, pfet_01v8_lvt loads and cascodes, and nfet_01v8 tail and sinks. The sizes come from `sisamp size` (`lib/sisamp/telescopic.tcl`), which writes `design/biopot_amp/sizing.tcl` and the biasing report `design/biopot_amp/biasing.md`. `sisamp emit --netlist` writes the netlist `design/biopot_amp/biopot_amp.spice` from the sizing.
+biopot_amp is a capacitively coupled amplifier for ECG and neural field potentials, with a gain of Cin/Cf = 100 (40 dB), a band of 10 Hz to 7 kHz and a budget of 5 uA from a 1.8 V supply. Its specification is `signoff/biopot_amp.limits.toml`, a copy of the locked file. The OTA is a telescopic cascode with an NMOS input pair, pfet_01v8_lvt loads and cascodes, and nfet_01v8 tail and sinks. The telescopic OTA won the sweep of both topologies against a folded cascode (see the reference Topology study of the biopot_amp OTA). The sizes come from `sisamp sweep` (`lib/sisamp/sweep.tcl` with `lib/sisamp/telescopic.tcl`), which writes `design/biopot_amp/sizing.tcl` and the biasing report `design/biopot_amp/biasing.md`. `sisamp emit --netlist` writes the netlist `design/biopot_amp/biopot_amp.spice` from the sizing.
 
 ## Pins
 
@@ -66,7 +66,7 @@ The replica current comes from IBIAS in two steps. MQ1 (W 10 um, L 10 um) draws 
 
 ## Predicted figures
 
-The sizer's figures for the committed sizing, from `make size` (`bin/sisamp size specs/biopot_amp.spec --topology telescopic`). The rows hold with the specification's margins. The full report is `design/biopot_amp/biasing.md`.
+The sizer's figures for the committed sizing, from `make sweep` (`bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`). The rows hold with the specification's margins. The full report is `design/biopot_amp/biasing.md`.
 
 | figure | tt | ss_cold | ff_hot | ss_1v62 |
 | --- | --- | --- | --- | --- |

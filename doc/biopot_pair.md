@@ -15,7 +15,7 @@ biopot_pair is the NMOS input pair of the telescopic OTA of biopot_amp. M1 takes
 
 ## Sizes
 
-The sizes are read from the input pair M1 and M2 of `design/biopot_amp/sizing.tcl`, which `sisamp size` writes (see the reference biopot_amp). Each device is 24 fingers of 9.96 um by 4 um of nfet_01v8, 239 um by 4 um in all, in two rows, for a gate area of 956 um^2 and 2.3 uA a side at tt. The sizer predicts gm1 of 55.7 uS at tt from the tables. A single ngspice operating point of the committed netlist at tt and 37 C at that current, with the gates at VREF and the drains at the predicted drain voltage (`tests/pair_gm.test`), gives 1.00 times that figure.
+The sizes are read from the input pair M1 and M2 of `design/biopot_amp/sizing.tcl`, which `sisamp sweep` writes (see the reference biopot_amp). Each device is 24 fingers of 9.96 um by 4 um of nfet_01v8, 239 um by 4 um in all, in two rows, for a gate area of 956 um^2 and 2.3 uA a side at tt. The sizer predicts gm1 of 55.7 uS at tt from the tables. A single ngspice operating point of the committed netlist at tt and 37 C at that current, with the gates at VREF and the drains at the predicted drain voltage (`tests/pair_gm.test`), gives 1.00 times that figure.
 
 ## Layout
 

@@ -9,7 +9,9 @@ sisamp is the Tcl tool that sizes biopot_amp from a specification file and carri
 | `sisamp tables` | builds the device tables of every corner of the limits file from ngspice (see the reference Device tables, `doc/tables.md`) |
 | `sisamp spec [SPEC]` | reads a specification file, `specs/biopot_amp.spec` by default, and prints its keys and corner definitions |
 | `sisamp lookup DEVICE` | prints one point of a table, at a VGS, a current density or a gm/ID, with `--noise` for the noise figures, or one pseudo-resistor point |
-| `sisamp size [SPEC]` | sizes biopot_amp with a telescopic OTA from the tables and writes the sizing and the biasing report (see size below) |
+| `sisamp size [SPEC]` | sizes biopot_amp with a telescopic or a folded-cascode OTA from the tables and writes the sizing and the biasing report (see size below) |
+| `sisamp sweep [SPEC]` | evaluates every candidate of both topologies, checks the region in ngspice, picks the winner and writes its sizing (see sweep below) |
+| `sisamp plot [SPEC]` | draws the feasible regions of the last sweep (see plot below) |
 | `sisamp emit --netlist` | writes the SPICE netlist of the cells of a sizing file (see emit below) |
 | `sisamp check-op` | holds the sizer's predictions against ngspice at every predicted corner (see check-op below) |
 | `sisamp help` | lists the commands; `sisamp COMMAND --help` lists a command's options |
@@ -122,24 +124,37 @@ The reader does not compare the figures of the spec with the rows of the limits 
 
 ## size
 
-`sisamp size [SPEC] --topology telescopic` sizes biopot_amp from the specification file (`specs/biopot_amp.spec` by default) and the device tables of its corners. It writes the sizing `build/size/telescopic.tcl` and the biasing report `build/size/telescopic.md`, and prints the figures it predicts at every corner and under the two planted faults. `make design` copies both into `design/biopot_amp/` (as `sizing.tcl` and `biasing.md`), and `make check-sizing` fails while the committed files differ from the ones just made.
+`sisamp size [SPEC] --topology telescopic` (or `folded`) sizes biopot_amp from the specification file (`specs/biopot_amp.spec` by default) and the device tables of its corners. It writes the sizing `build/size/TOPOLOGY.tcl` and the biasing report `build/size/TOPOLOGY.md`, and prints the figures it predicts at every corner and under the two planted faults. The committed sizing is the sweep's (see sweep below).
 
 | option | default | meaning |
 | --- | --- | --- |
-| `--topology` | `telescopic` | OTA topology; only the telescopic OTA is sized so far |
+| `--topology` | `telescopic` | OTA topology, `telescopic` or `folded` |
 | `--config` | `signoff/NAME.toml` for `NAME.spec` | sign-off configuration that names the limits file and its corners |
 | `--tables` | `build/tables` | folder of the device tables |
 | `--out` | `build/size` | folder of the sizing and the report |
 | `--choice` | | a dict of search lists that replace the sizer's own, for instance `{tail_ua {4.5} cf_units {3}}` |
 | `--pending` | | open items; when given, every row that the sizing does not meet must stand there as `sisamp:size:TOPOLOGY:CORNER.ROW`, and no listed row may be met |
 
+### Topologies
+
+Each topology is a module with the entry `size SPEC TABLES CHOICE`, its own lists of choices, its geometry and its operating point. What both share, the feedback network, the rows, the ranking and the closed-loop figures, is in `sisamp::ota` (`lib/sisamp/ota.tcl`).
+
+| module | input pair | loads and cascodes | bias |
+| --- | --- | --- | --- |
+| `sisamp::telescopic` | nfet_01v8 on an nfet_01v8 tail | nfet_01v8 and pfet_01v8_lvt cascodes, pfet_01v8_lvt cascode mirror | IBIAS diode, 96 tail copies of it, cascode gate diodes |
+| `sisamp::folded` | pfet_01v8_lvt, each in a well on its source, on a pfet_01v8_lvt tail | nfet_01v8 folding sinks and cascodes, pfet_01v8_lvt cascodes and cascode mirror | IBIAS diode, a pfet_01v8_lvt bias diode with 96 tail copies, a sink diode with whole copies in each sink, cascode gate diodes |
+
+The folding sinks carry the pair's current and the cascode current, which is chosen in bias units (`cascode_units`), so each sink is a whole number of copies of its diode. Their thermal and flicker noise is counted with the pair's and the loads', and the cascode branches count in the supply current. The folded cascode's VREF window holds the pair's saturation from below and its tail's VSDsat at the corner's supply and at vdd_min_v from above.
+
 ### Search
 
-The module `sisamp::telescopic` (`lib/sisamp/telescopic.tcl`) has the entry `size SPEC TABLES CHOICE`. It searches fixed lists of the input pair's gm/ID and L, the loads' and cascodes' gm/ID and L, the tail current, the Cf unit count, VREF and the replica copy count. Each candidate is sized at tt and evaluated at every corner of the specification. The search runs in stages, each bounded by the lists.
+The telescopic module searches its lists in stages, each bounded by the lists.
 
 1. Every combination of the pair, the tail current and the Cf count is evaluated with the other choices at their first values. Those whose f_H and supply current come within 3 % of their rows are kept.
 2. The replica copy count is chosen on the nearest candidate of stage 1 for the widest margin of the pseudo-resistor pair in its window of 1e12 to 1e13 ohm at every corner.
 3. The kept candidates are taken in rising tail current. For each, the loads are kept where the noise row holds, then each cascode choice is tried, and for each VREF rises through its list until every row is met. The search ends after the tail current at which a candidate first meets every binding row.
+
+The folded module evaluates every combination of its lists. Each candidate is sized at tt and evaluated at every corner of the specification.
 
 Candidates that meet every row rank first, then those that meet every binding row and come nearest to the own rows. Among equals the lower supply current (to 0.01 uA) ranks first, and then the smaller area. When no candidate meets the binding rows the command prints the nearest one with its shortfall on each row, writes no sizing and exits with status 1.
 
@@ -163,7 +178,7 @@ The own rows of the second review rank below them: the output swing of swing_pk_
 
 ### Models
 
-Each device's operating point comes from the tables by its current and bias, with the loops over dependent node voltages run a fixed number of times. The relations are the plan's. f_H is gm1 beta / (2 pi C_Leff), with Cp the pair's Cgg plus 0.3 pF of wiring and C_Leff the load, Cf (1 - beta) and 0.3 pF. The gain is Cin/Cf over 1 + 1/(A_ol beta). The noise integrates the thermal and flicker noise of the pair and the loads from the tables' noise grid over the band, times the noise gain squared, and adds 4kT/R of both pseudo-resistors through Cin. The phase margin counts the poles at the cascode nodes and the mirror's pole and zero. Cin and Cf are unit counts times the unit capacitance at the corner's passive corner, read from the kit's parameter files.
+Each device's operating point comes from the tables by its current and bias, with the loops over dependent node voltages run a fixed number of times. The relations are the plan's. f_H is gm1 beta / (2 pi C_Leff), with Cp the pair's Cgg plus 0.3 pF of wiring and C_Leff the load, Cf (1 - beta) and 0.3 pF. The gain is Cin/Cf over 1 + 1/(A_ol beta). The noise integrates the thermal and flicker noise of the pair and the loads (and of the folding sinks) from the tables' noise grid over the band, times the noise gain squared, and adds 4kT/R of both pseudo-resistors through Cin. The phase margin counts the poles at the cascode nodes and the mirror's pole and zero. Cin and Cf are unit counts times the unit capacitance at the corner's passive corner, read from the kit's parameter files.
 
 The pseudo-resistor devices and the replica copies are read from the pseudo-resistor table, and so is the narrow mirror MQ3 of the bias chain. The replica's VSG solves for its copies' channel and drain-junction current at the chain's current. The leakage row counts the pseudo-resistor's and the open switch's diffusions across the input_dc bound of 5 mV. The open switch's channel is left out, because its gate is at VDD, above the tables' VSG range.
 
@@ -174,6 +189,61 @@ The biasing report gives the choices, IBIAS and the unit counts, the predicted f
 ### Tests
 
 `tests/telescopic.test` holds the grid minimums and the rounding of the finger width, the worst-case and ranking pickers with unequal values in both orders, rows just inside and just past their limits, the committed sizing at every corner, hand calculations of f_H, gain and noise from the plan's relations at tt, and the infeasible case `tests/cases/spec_margin_uniform.spec` with a uniform 10 % margin, which must stop with its shortfalls.
+
+`tests/folded.test` holds the sink copies and the refusal of a sink current that is no whole number of them, hand calculations of the folded cascode's f_H, supply current and noise at tt (the noise with the sinks within 20 %, and outside that band without them), and the cases `tests/cases/spec_folded_current_under.spec` and `spec_folded_current_over.spec`, whose current budgets lie just under and just over the folded cascode's least feasible current.
+
+## sweep
+
+`sisamp sweep [SPEC]` evaluates every combination of the lists of both topologies at every corner, writes one CSV file a topology, picks the best candidate of each and the winner, writes the winner's sizing and biasing report, and checks the region in ngspice. `make sweep` runs it on the default specification, `make design` copies `build/sweep/sizing.tcl` and `build/sweep/sizing.md` into `design/biopot_amp/` (as `sizing.tcl` and `biasing.md`) and emits the netlist, and `make check-sizing` fails while the committed files differ from the ones just made.
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--config` | `signoff/NAME.toml` for `NAME.spec` | sign-off configuration |
+| `--tables` | `build/tables` | folder of the device tables |
+| `--out` | `build/sweep` | folder of the CSV files, the sizing, the report and the region check's points |
+| `--jobs` | the number of cores | worker processes |
+| `--choice` | | a dict from topology to lists that replace its own, for instance `{folded {tail_ua {5.0}}}` |
+| `--simulate` | `1` | run the region check (1) or not (0) |
+| `--pending` | | open items; the winner's short rows and every region miss must stand there |
+
+### Workers
+
+Worker K of N loads the tables and evaluates the candidates whose number, counted from 0, leaves K over N, of each topology in turn. Each has a run folder `build/runs/sweep/worker-K` and writes its lines to `build/sweep/parts/K.csv`, closing each topology with a count line. The command prints the progress of each topology in tenths (`sweep folded 1200/1944`) and fails on a worker's non-zero exit, on a part that is missing, and on a count that differs from the product of the lists.
+
+### CSV files
+
+`build/sweep/TOPOLOGY.csv` has one line a candidate in the order of the lists' product, and ends with the line `# N candidates`.
+
+| column | content |
+| --- | --- |
+| topology, candidate | the topology and the candidate's number from 1 |
+| one column a choice | the value of each list |
+| status | feasible, own_short (every binding row met, an own row missed), infeasible or error |
+| noise_uv, current_ua | the worst noise and supply current over the corners |
+| f_high_khz, f_high_corner | the least f_H and its corner, the binding corner |
+| gain_db, swing_v | the least gain, and the least swing up, down and up at vdd_min_v |
+| worst_corner | the corner with the largest shortfall, or the binding corner where every row holds |
+| binding_shortfall, own_shortfall, area_um2 | the ranking's figures |
+| binding_misses, own_misses | the rows missed at one corner or more; every row not named is met |
+| note | the message of a candidate that could not be evaluated |
+
+### Winner
+
+The best candidate of each topology is the first in the sizer's ranking, the lower candidate number breaking a full tie. The winner is the topology whose best candidate ranks first by the same ranking, so that a topology that meets every binding row wins over one that does not, the nearer to the own rows wins next, and then the lower supply current and the smaller area. The sizing written for it says `sisamp sweep` in its first line and in its generator key, and the winner's short rows are held against `--pending` as `sisamp:size:TOPOLOGY:CORNER.ROW`, as size holds them.
+
+### Region check
+
+For each topology the sweep takes the best candidate and, among the candidates that meet every binding row, the one of least noise and the one of least current. Each point's sizing and netlist go to `build/sweep/points/TOPOLOGY-POINT/`, and ngspice runs `.op`, `.ac` from 1 Hz to 1 MHz and `.noise` over 10 Hz to 7 kHz on it at tt and at its binding corner, one process a point and corner, with 10 pF on OUT (package `sisamp::region`). The command prints predicted against simulated gain, f_H, noise and current. A point that meets every binding row and whose simulated figure lies past the specification's own limit is printed and must stand in `--pending` as `sisamp:sweep:TOPOLOGY:POINT.ROW`. `build/sweep/report.md` gives the best candidates side by side at every corner, their OTA devices, the ends of the feasible edges and the region check.
+
+### Tests
+
+`tests/sweep.test` holds the winner picker with unequal currents and with equal currents and unequal areas, each in both orders, the best and edge pickers in both orders, an error line, a part without its count line and a missing part, and the whole pipeline in one process on two specifications: the default one, which the telescopic OTA wins, and `tests/cases/spec_swing_one_volt.spec` (0.5 V each way and 9 uA), which the folded cascode wins. `tests/region.test` holds the measures on an RC low-pass and its double, a gain stage, a resistor's noise and a resistor's supply current, a sweep with no 3 dB crossing, a deck that ngspice refuses, the parser and each limit just inside and just past, and one run of the committed block at tt.
+
+## plot
+
+`sisamp plot [SPEC]` reads `build/sweep/TOPOLOGY.csv` and `build/sweep/summary.tcl` and draws with gnuplot, as PNG and SVG in `doc/figures/` (option `--out`), the candidates in the plane of noise against supply current (`feasible_regions`) and of f_H at the binding corner against supply current (`f_high_current`). Each topology has its colour. A candidate that meets every binding row is drawn full, one that misses only the current or only the noise row in a lighter shade, and one that misses both and nothing else paler still. The specification's noise, current and upper band edge are dashed lines, and the winner is ringed. `make figures` runs it; CI does not redraw the figures.
+
+The reader refuses, naming the file and the line, a missing or short header, a line with another number of fields, a figure that is not a number, an unknown status, a status that disagrees with the misses, a candidate out of sequence, and a missing or wrong count line. gnuplot's non-zero exit or any output on its standard error fails the step. `tests/plot.test` holds each of these cases, the classes, and two draws that must give the same bytes.
 
 ## emit
 

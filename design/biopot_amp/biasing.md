@@ -1,21 +1,21 @@
 # Biasing report of biopot_amp, telescopic OTA
 
-Written by `sisamp size --topology telescopic`. Status: own rows short. Candidates evaluated: 435.
+Written by `sisamp sweep`. Status: own rows short. Candidates evaluated: 1458.
 
 | choice | value |
 | --- | --- |
+| pair_gm_over_id | 24 |
+| pair_length_um | 4 |
 | load_gm_over_id | 8 |
 | load_length_um | 4 |
 | ncascode_gm_over_id | 23 |
 | ncascode_length_um | 1 |
 | pcascode_gm_over_id | 15 |
 | pcascode_length_um | 2 |
-| replica_units | 8 |
-| vref_v | 0.95 |
-| pair_gm_over_id | 24 |
-| pair_length_um | 4 |
 | tail_ua | 4.7 |
 | cf_units | 3 |
+| vref_v | 0.95 |
+| replica_units | 8 |
 | IBIAS | 49 nA |
 | Cf units | 3 |
 | Cin units | 300 |
@@ -76,7 +76,7 @@ Each row holds at every corner with the specification's margin. The margin colum
 | gain_high_db | binding | ss_cold | 39.46 | <= 40.7 | 1.238 | yes |
 | f_high_khz | binding | ss_cold | 8.209 | >= 7.14 | 1.069 | yes |
 | f_low_hz | binding | ss_cold | 0.1214 | <= 10 | 9.879 | yes |
-| noise_uv | binding | ss_cold | 4.741 | <= 5.4 | 0.6589 | yes |
+| noise_uv | binding | ss_cold | 4.741 | <= 5.4 | 0.6588 | yes |
 | current_ua | binding | ss_cold | 4.811 | <= 4.9 | 0.0885 | yes |
 | phase_margin_deg | binding | ss_cold | 89.88 | >= 60 | 29.88 | yes |
 | headroom_v | binding | ss_cold | 0.02013 | >= 0 | 0.02013 | yes |
