@@ -20,7 +20,15 @@ namespace eval folded_test {
         pcascode_gm_over_id 20 pcascode_length_um 2 tail_ua 4.6 cf_units 2 vref_v 0.95 replica_units 8
     }
 
-    # lists around it, so that the size command runs in seconds
+    # the folded cascode's best candidate in the sweep, candidate 1513
+    variable best {
+        pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id 24 sink_length_um 10 cascode_units 16
+        load_gm_over_id 10 load_length_um 4 ncascode_gm_over_id 24 ncascode_length_um 1
+        pcascode_gm_over_id 20 pcascode_length_um 2 tail_ua 4.4 cf_units 2 vref_v 0.75 replica_units 8
+    }
+
+    # lists around the least-current candidate, so that the size command
+    # runs in seconds
     variable near {pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id {20 24} cascode_units {16 24}
         tail_ua {4.4 4.6 4.8} cf_units {2 3} vref_v {0.75 0.85 0.95}}
 }
@@ -48,13 +56,14 @@ test folded-2 {a sink current that is no whole number of diode copies is refused
     dict get $result error
 } {folded: 58 bias units of sink current are not a whole number of copies of 8}
 
-# Hand calculations at tt from the plan's relations and the sized values:
+# Hand calculations at tt of the best candidate, from the plan's relations
+# and the sized values:
 # f_H = gm1 beta / (2 pi C_Leff); the supply current counts the tail, both
 # cascode branches, which the sinks carry on top of the pair, and the bias
 # branches; the noise takes 2 q ID of thermal noise for each of the pair, the
 # sinks and the loads, and the plan's flicker constants over ln(700).
 namespace eval folded_test {
-    variable result [sisamp::ota::candidate sisamp::folded $spec $tables $frugal]
+    variable result [sisamp::ota::candidate sisamp::folded $spec $tables $best]
     variable tt [dict get $result results tt]
     variable figures [dict get $tt figures]
     variable op [dict get $tt op]
