@@ -21,7 +21,7 @@ The tool itself is `bin/sisamp` (`sisamp help` lists its commands). Its referenc
 
 ## Topology and hot-corner margins
 
-`bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`, which `make sweep` runs, evaluates 1458 telescopic and 1944 folded-cascode candidates at every corner and picks the telescopic OTA. It is the only topology with candidates that meet every binding row; the folded cascode draws 8.37 uA or more. The study, with the feasible-region plots, is the reference Topology study of the biopot_amp OTA (`doc/topology.md`). The sweep took 59 s for the candidates and 85 s in all with 8 workers on this machine.
+`bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`, which `make sweep` runs, evaluates 1458 telescopic and 1944 folded-cascode candidates at every corner and picks the telescopic OTA. It is the only topology with candidates that meet every binding row; the folded cascode draws 8.37 uA or more. The study, with the feasible-region plots, is the reference Topology study of the biopot_amp OTA (`doc/topology.md`). In the run whose figures the study gives, the candidates took 59 s and the whole command 84 s with 8 workers on this machine. A whole `.ci/run` on a clean clone took 4 min 10 s on 8 cores and 5 min 41 s pinned to two with `taskset -c 0,1`.
 
 The winner's sizing predicts at ff_hot an f_H of 7.256 kHz, 3.7 % above the 7 kHz of the f_high row, and a supply current of 4.890 uA, 2.2 % under the 5 uA of the supply_current row. The biasing report `design/biopot_amp/biasing.md` gives them with every other row. In the sweep's region check ngspice puts f_H at ff_hot at 7.787 kHz and the current at 4.916 uA.
 
