@@ -148,25 +148,39 @@ proc sisamp::check::expression {device quantity} {
 
 # deck
 
-# The bench of one corner. Returns a dict of the deck text and the labels
-# that it echoes as "label = value".
-proc sisamp::check::deck {sizing name corner options netlist elements} {
+# The bench of the block: X1 on the bench nets, VDD, VREF and RST from ideal
+# sources, IBIAS drawn from VDD, and a differential input of 1 V ac with INN
+# at VREF.
+proc sisamp::check::bench {sizing vdd} {
     variable top
     variable nets
-    variable sweep
-    set predicted [dict get $sizing predicted $name]
     set vref [value $sizing vref_v sizing]
     set ibias [value $sizing ibias_ua sizing]
     if {![dict exists $sizing cells $top ports]} {
-        error "check-op: the sizing gives no ports of $top"
+        error "the sizing gives no ports of $top"
     }
     set pins {}
     foreach port [dict get $sizing cells $top ports] {
         if {![dict exists $nets $port]} {
-            error "check-op: port $port of $top has no source in the check bench"
+            error "port $port of $top has no source in the bench"
         }
         lappend pins [dict get $nets $port]
     }
+    return [list "X1 [join $pins] $top" \
+        "Vdd VDD 0 dc $vdd" \
+        "Vref VREF 0 dc $vref" \
+        "Ibias VDD IBIAS dc [format %.6g [expr {$ibias * 1e-6}]]" \
+        "Vrst RST 0 dc 0" \
+        "Vinn INN VREF dc 0" \
+        "Vin INP INN dc 0 ac 1"]
+}
+
+# The bench of one corner. Returns a dict of the deck text and the labels
+# that it echoes as "label = value".
+proc sisamp::check::deck {sizing name corner options netlist elements} {
+    variable top
+    variable sweep
+    set predicted [dict get $sizing predicted $name]
 
     set lines [list "* sisamp check-op $name"]
     lappend lines {*}[sisamp::models::cards $corner]
@@ -176,14 +190,10 @@ proc sisamp::check::deck {sizing name corner options netlist elements} {
     }
     lappend lines ".include [file normalize $netlist]"
 
-    # bench
-    lappend lines "X1 [join $pins] $top" \
-        "Vdd VDD 0 dc [dict get $corner vdd]" \
-        "Vref VREF 0 dc $vref" \
-        "Ibias VDD IBIAS dc [format %.6g [expr {$ibias * 1e-6}]]" \
-        "Vrst RST 0 dc 0" \
-        "Vinn INN VREF dc 0" \
-        "Vin INP INN dc 0 ac 1"
+    if {[catch {bench $sizing [dict get $corner vdd]} bench]} {
+        error "check-op: $bench"
+    }
+    lappend lines {*}$bench
 
     # operating point of the predicted and pseudo-resistor devices
     set wanted [dict create]

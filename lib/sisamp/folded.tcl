@@ -221,20 +221,7 @@ proc sisamp::folded::evaluate {spec tables corner geometry vref cf_units mim} {
     dict set op M10 [dict get $op M9]
 
     # loads and pfet cascodes, the output side at OUT = VREF
-    set load_vsd [dict get $fixed load_vsd_v]
-    for {set step 0} {$step < 4} {incr step} {
-        dict set op M7 [sisamp::device::biased {*}$M7 $cascode [expr {max($load_vsd, 0.025)}] 0]
-        set mirror [expr {$vdd - [dict get $op M7 vgs_v]}]
-        dict set op M5 [sisamp::device::biased {*}$M5 $cascode 0.3 $load_vsd]
-        set upper [expr {$vcp + [dict get $op M5 vgs_v]}]
-        set load_vsd [expr {max($vdd - $upper, 0.0)}]
-    }
-    if {$load_vsd <= 0} {
-        error "the pfet cascode leaves the loads no VSD"
-    }
-    dict set op M5 [sisamp::device::biased {*}$M5 $cascode [expr {max($upper - $vref, 0.025)}] $load_vsd]
-    dict set op M6 [sisamp::device::biased {*}$M6 $cascode [expr {max($upper - $mirror, 0.025)}] $load_vsd]
-    dict set op M8 [dict get $op M7]
+    lassign [mirror_side $tables $devices op $cascode $vdd $vcp $vref [dict get $fixed load_vsd_v]] mirror upper
     dict set op M3 [sisamp::device::biased {*}$M3 $cascode [expr {max($vref - $fold, 0.025)}] $fold]
     dict set op M4 [sisamp::device::biased {*}$M4 $cascode [expr {max($mirror - $fold, 0.025)}] $fold]
 

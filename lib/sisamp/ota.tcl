@@ -10,7 +10,7 @@ package require sisamp::grid
 # and operating point.
 namespace eval sisamp::ota {
     namespace export round_finger fingers device width density_at diode parts rows worst shortfall chain \
-        drain_part figures area better combinations structure network_devices
+        drain_part figures area better combinations structure network_devices mirror_side
 
     # Feedback network: MIM unit, pseudo-resistors with their replica and
     # bias chain, reset switches.
@@ -421,4 +421,28 @@ proc sisamp::ota::figures {spec tables corner network mim cf_units vref ota chai
         cf_pf [expr {$cf * 1e12}] \
         replica_current_a [dict get $chain replica_current_a] \
         replica_vsg_v [dict get $pseudo vsg_v]]
+}
+
+# The pfet_01v8_lvt cascode mirror M5 to M8 on a branch current, with OUT at
+# VREF. Sets the four in the operating point and returns the mirror node and
+# the cascodes' source node.
+proc sisamp::ota::mirror_side {tables devices opName current vdd vcp vref load_vsd} {
+    upvar 1 $opName op
+    foreach name {M5 M6 M7} {
+        set $name [parts $tables $devices $name]
+    }
+    for {set step 0} {$step < 4} {incr step} {
+        dict set op M7 [sisamp::device::biased {*}$M7 $current [expr {max($load_vsd, 0.025)}] 0]
+        set mirror [expr {$vdd - [dict get $op M7 vgs_v]}]
+        dict set op M5 [sisamp::device::biased {*}$M5 $current 0.3 $load_vsd]
+        set upper [expr {$vcp + [dict get $op M5 vgs_v]}]
+        set load_vsd [expr {max($vdd - $upper, 0.0)}]
+    }
+    if {$load_vsd <= 0} {
+        error "the pfet cascode leaves the loads no VSD"
+    }
+    dict set op M5 [sisamp::device::biased {*}$M5 $current [expr {max($upper - $vref, 0.025)}] $load_vsd]
+    dict set op M6 [sisamp::device::biased {*}$M6 $current [expr {max($upper - $mirror, 0.025)}] $load_vsd]
+    dict set op M8 [dict get $op M7]
+    return [list $mirror $upper]
 }

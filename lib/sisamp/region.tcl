@@ -1,10 +1,10 @@
 package require Tcl 8.6
 package require sisamp::models
 package require sisamp::runs
+package require sisamp::check
 package provide sisamp::region 0.1
 
 namespace eval sisamp::region {
-    variable top biopot_amp
     variable load 10p
     variable gmin_max 1e-18
     variable labels {idd_ua gain_db f_high_khz noise_uv}
@@ -13,9 +13,6 @@ namespace eval sisamp::region {
     # bench, not a figure: a floating output gives a noise of 0, and a sign
     # slip gives a negative current.
     variable positive {idd_ua f_high_khz noise_uv}
-
-    # bench net of each port of the block
-    variable nets {VDD VDD VSS 0 INP INP INN INN OUT OUT VREF VREF IBIAS IBIAS RST RST}
 
     # Plain decimals only. string is double also passes nan, inf, hex and
     # integers with a leading zero, which expr reads as octal.
@@ -89,41 +86,21 @@ proc sisamp::region::measures {} {
 
 # The bench of a sized block at one corner {process temp vdd res cap}.
 proc sisamp::region::deck {sizing netlist corner options} {
-    variable top
-    variable nets
     variable load
-    set vref [value $sizing vref_v sizing]
-    set ibias [value $sizing ibias_ua sizing]
     set vdd [value $corner vdd corner]
     set temp [value $corner temp corner]
     gmin $options
     if {![file readable $netlist]} {
         error "region: no netlist $netlist"
     }
-    if {![dict exists $sizing cells $top ports]} {
-        error "region: the sizing gives no ports of $top"
-    }
-    set pins {}
-    foreach port [dict get $sizing cells $top ports] {
-        if {![dict exists $nets $port]} {
-            error "region: port $port of $top has no net on the region bench"
-        }
-        lappend pins [dict get $nets $port]
+    if {[catch {sisamp::check::bench $sizing $vdd} bench]} {
+        error "region: $bench"
     }
 
     set lines [list "* sisamp region [dict get $corner process] $temp C $vdd V"]
     lappend lines {*}[sisamp::models::cards $corner]
     lappend lines ".temp $temp" ".option $options" ".include [file normalize $netlist]"
-
-    # bench
-    lappend lines "X1 [join $pins] $top" \
-        "Vdd VDD 0 dc $vdd" \
-        "Vref VREF 0 dc $vref" \
-        "Ibias VDD IBIAS dc [format %.6g [expr {$ibias * 1e-6}]]" \
-        "Vrst RST 0 dc 0" \
-        "Vinn INN VREF dc 0" \
-        "Vin INP INN dc 0 ac 1" \
-        "Cload OUT 0 $load"
+    lappend lines {*}$bench "Cload OUT 0 $load"
     return [join $lines \n]\n[measures]
 }
 
