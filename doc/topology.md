@@ -23,7 +23,7 @@ Each topology's candidates are the full product of its lists. Choices with one v
 | replica copies | 8 | 8 |
 | candidates | 1458 | 1944 |
 
-The telescopic lists are narrower than those of the staged search in `sisamp size` before the sweep existed (load L 2, cascode L 1 and 2, Cf 1, VREF from 0.65, replica copies 6 to 14). The values dropped are ones that the staged search over the wider lists did not choose, and the narrowing keeps the product of both topologies near 3400 candidates, which the sweep evaluates in 59 s with 8 workers on this machine. The folded sink gm/ID list holds weak-inversion values only. At gm/ID 8 and 12 the sinks' flicker noise alone came to 7 to 8 uVrms (from single candidates evaluated at tt, with the pair at gm/ID 20 and L 1), because a long nfet_01v8 in strong inversion has gm^2/(WL) near 2 mu Cox I / L^2 whatever its width. In weak inversion gm is near I/(n UT), and a wide sink lowers the flicker noise with its area.
+The telescopic lists are narrower than those of the staged search in `sisamp size` before the sweep existed (load L 2, cascode L 1 and 2, Cf 1, VREF from 0.65, replica copies 6 to 14). The values dropped are ones that the staged search over the wider lists did not choose, and the narrowing keeps the product of both topologies near 3400 candidates, which the sweep evaluates in 59 s with 8 workers on this machine. The folded sink gm/ID list holds weak-inversion values only. With sinks at gm/ID 8 and 12 the noise is 8.9 to 9.2 uVrms at every corner, most of it the sinks' flicker noise (`sisamp size --topology folded --choice {pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id 8 cascode_units 16 tail_ua 4.6 cf_units 3 vref_v 0.75}`, and the same with 12), because a long nfet_01v8 in strong inversion has gm^2/(WL) near 2 mu Cox I / L^2 whatever its width. In weak inversion gm is near I/(n UT), and a wide sink lowers the flicker noise with its area.
 
 ## Feasible regions
 
