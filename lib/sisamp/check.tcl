@@ -232,25 +232,32 @@ proc sisamp::check::deck {sizing name corner options netlist elements} {
 
 # output
 
+# The text of one run's output.txt and the problems of its exit status and
+# of a missing file.
+proc sisamp::check::output {folder status} {
+    set problems {}
+    if {$status != 0} {
+        lappend problems "ngspice ended with status $status"
+    }
+    set path [file join $folder output.txt]
+    set text ""
+    if {[file readable $path]} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } else {
+        lappend problems "no output.txt"
+    }
+    return [list $text $problems]
+}
+
 # The figures of one run, or an error that names the corner and the run
 # folder when the run failed, ngspice wrote an error or a figure is missing.
 # A singular matrix is taken as an error too. ngspice only warns of it, and
 # then finds an operating point by a transient that the floating node makes
 # meaningless.
 proc sisamp::check::collect {name folder status labels} {
-    set problems {}
-    if {$status != 0} {
-        lappend problems "ngspice ended with status $status"
-    }
-    set output [file join $folder output.txt]
-    set text ""
-    if {[file readable $output]} {
-        set channel [open $output r]
-        set text [read $channel]
-        close $channel
-    } else {
-        lappend problems "no output.txt"
-    }
+    lassign [output $folder $status] text problems
     set values [dict create]
     set said {}
     foreach line [split $text \n] {

@@ -50,20 +50,8 @@ namespace eval sisamp::folded {
     }
 }
 
-# Sized devices of one candidate, from the tables of the sizing corner. The
-# feed of the nfet cascode's gate diode is the least multiple of the bias
-# unit at which that diode can be drawn.
-proc sisamp::folded::geometry {tables choice network} {
-    variable fixed
-    set tables [dict get $tables [dict get $fixed sizing_corner]]
-    foreach ratio [dict get $fixed feed_ratios] {
-        if {![catch {build $tables $choice $ratio $network} geometry]} {
-            return $geometry
-        }
-    }
-    error $geometry
-}
-
+# Sized devices of one candidate at one feed ratio, the multiple of the bias
+# unit that feeds the nfet cascode's gate diode.
 proc sisamp::folded::build {tables choice ratio network} {
     variable fixed
     set n [dict get $tables nfet_01v8]

@@ -265,6 +265,19 @@ proc sisamp::ota::combinations {lists} {
     return $found
 }
 
+# Sized devices of one candidate, from the tables of the topology's sizing
+# corner, at the least feed ratio of its list at which its build succeeds.
+proc sisamp::ota::geometry {topology tables choice network} {
+    set fixed [set ${topology}::fixed]
+    set tables [dict get $tables [dict get $fixed sizing_corner]]
+    foreach ratio [dict get $fixed feed_ratios] {
+        if {![catch {${topology}::build $tables $choice $ratio $network} geometry]} {
+            return $geometry
+        }
+    }
+    error $geometry
+}
+
 # One candidate of a topology at every corner. Returns its rows and
 # figures, or its error.
 proc sisamp::ota::candidate {topology spec tables choice} {
@@ -280,7 +293,7 @@ proc sisamp::ota::candidate {topology spec tables choice} {
         dict set local replica_units [dict get $choice replica_units]
     }
     if {[catch {
-        set geometry [${topology}::geometry $tables $choice $local]
+        set geometry [geometry $topology $tables $choice $local]
         set figures [dict create]
         set results [dict create]
         foreach corner [dict get $spec corners] {

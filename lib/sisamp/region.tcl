@@ -152,19 +152,7 @@ proc sisamp::region::collect {name folder status} {
     variable labels
     variable positive
     variable alarms
-    set problems {}
-    if {$status != 0} {
-        lappend problems "ngspice ended with status $status"
-    }
-    set output [file join $folder output.txt]
-    set text ""
-    if {[file readable $output]} {
-        set channel [open $output r]
-        set text [read $channel]
-        close $channel
-    } else {
-        lappend problems "no output.txt"
-    }
+    lassign [sisamp::check::output $folder $status] text problems
 
     # ngspice's own complaints, the first three of them
     set said {}
