@@ -49,6 +49,7 @@ set sizing {
         MSC {cell biopot_amp role {reset hold} model nfet_01v8 finger_width_um 0.42 length_um 0.35 fingers 1 m 1 nets {d VREF g RSTB s NSN b VSS}}
         MSD {cell biopot_amp role {reset switch} model pfet_01v8_lvt finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d VREF g RSTB s XP b VREF}}
     }
+    signal_path {M0 M1 M2 M3 M4 M5 M6 M7 M8}
     capacitors {
         CINN {cell biopot_amp role {input capacitor} top XN bottom INN units 300}
         CFN {cell biopot_amp role {feedback capacitor} top XN bottom OUT units 3}

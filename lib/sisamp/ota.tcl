@@ -141,12 +141,6 @@ proc sisamp::ota::parts {tables devices name} {
     return [list [dict get $tables [dict get $device model]] [dict get $device length_um] [width $device]]
 }
 
-# A device's table, length and width.
-proc sisamp::ota::parts {tables devices name} {
-    set device [dict get $devices $name]
-    return [list [dict get $tables [dict get $device model]] [dict get $device length_um] [width $device]]
-}
-
 # Rows that a candidate must meet at every corner, each with the spec's
 # margin. Binding rows come from the specification and the plan's window for
 # R; the own rows of the second review rank below them.

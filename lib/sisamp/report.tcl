@@ -3,6 +3,9 @@ package provide sisamp::report 0.1
 
 namespace eval sisamp::report {
     variable device_keys {id_a vgs_v vds_v vsb_v vdsat_v gm_s gds_s gm_over_id_per_v}
+
+    # roles whose devices carry the signal and keep the saturation rule
+    variable signal_roles {tail "input pair" "nfet cascode" "pfet cascode" "mirror load" "folding sink"}
 }
 
 proc sisamp::report::number {value} {
@@ -34,6 +37,7 @@ proc sisamp::report::block {name entries {numbers 0}} {
 # the prediction check read.
 proc sisamp::report::sizing {best topology spec_path cells instances capacitors {generator ""}} {
     variable device_keys
+    variable signal_roles
     set geometry [dict get $best geometry]
     set devices [dict get $geometry devices]
     set mim [dict get $best mim]
@@ -54,6 +58,8 @@ proc sisamp::report::sizing {best topology spec_path cells instances capacitors 
     lappend lines {*}[block cells $cells]
     lappend lines {*}[block instances $instances]
     lappend lines {*}[block devices $devices 1]
+    set signal [dict keys [dict filter $devices script {name device} {expr {[dict get $device role] in $signal_roles}}]]
+    lappend lines "    signal_path [list [lsort -dictionary $signal]]"
     lappend lines {*}[block capacitors $capacitors]
     lappend lines "    predicted \{"
     dict for {corner result} [dict get $best results] {
