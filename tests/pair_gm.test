@@ -2,69 +2,67 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here helpers.tcl]
+lappend auto_path [file join $helpers::root lib sisamp]
+package require sisamp::config
+package require sisamp::sizing
+package require sisamp::spec
 
-# Second simulation of a predicted figure: the sizer's gm of the input pair
-# at tt, read from the tables, against ngspice on the pair's netlist biased at
-# the sized current a side, with the gates at VREF and the drains at the
-# predicted drain voltage.
-source [file join $helpers::root lib sisamp sizing.tcl]
-set sizing [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]]
-set predicted [dict get $sizing predicted tt devices M1]
-set current [dict get $predicted id_a]
-set hand_gm [expr {[dict get $predicted gm_over_id_per_v] * $current}]
-set gate [dict get $sizing vref_v]
-set drain [expr {$gate - [dict get $predicted vgs_v] + [dict get $predicted vds_v]}]
-
-proc simulate_pair {current} {
-    set run [helpers::run_folder pair-gm]
-    set deck [file join $run pair.spice]
-    set channel [open $deck w]
-    puts $channel "* biopot_pair at its sized current
-.lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include [file join $helpers::root design biopot_amp biopot_pair.spice]
-.temp 37
-.option gmin=1e-18
-X1 INN INP DN DP TAIL 0 biopot_pair
-VN INN 0 $::gate
-VP INP 0 $::gate
-VDN DN 0 $::drain
-VDP DP 0 $::drain
-ITAIL TAIL 0 [expr {2 * $current}]
-.control
-set num_threads=1
-op
-let idn = -i(VDN)
-let idp = -i(VDP)
-print idn idp @m.x1.xm1.msky130_fd_pr__nfet_01v8\[gm\]
-.endc
-.end"
-    close $channel
-    set output [exec ngspice -b $deck 2>@1]
-    set figures [dict create]
-    foreach {name pattern} {
-        idn {idn = (\S+)}
-        idp {idp = (\S+)}
-        gm {\[gm\] = (\S+)}
-    } {
-        if {![regexp $pattern $output -> value] || ![string is double -strict $value]} {
-            error "no $name in the ngspice output:\n$output"
-        }
-        dict set figures $name $value
-    }
-    return $figures
+# The input pair in the committed block at tt: ngspice on the emitted
+# netlist, where the tail mirror carries the current that IBIAS sets and the
+# inputs settle at VREF through the pseudo-resistors, against the sizer's
+# figures of M1 and M2. Nothing on the bench forces the pair's current or its
+# source voltage. A failed run fails each test.
+namespace eval pair_gm_test {
+    variable sizing [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]]
+    variable config [sisamp::config::read $helpers::root signoff/biopot_amp.toml]
+    variable spec [sisamp::spec::read $helpers::root specs/biopot_amp.spec]
+    variable netlist [file join $helpers::root design biopot_amp biopot_amp.spice]
+    variable simulated
+    variable failed [catch {helpers::amplifier pair-gm $sizing $netlist $config $spec tt} simulated]
+    variable predicted [dict get $sizing predicted tt devices]
 }
 
-set simulated [simulate_pair $current]
-
-test pair-gm-1 {each side carries the sized current within 1 %} {
-    set errors {}
-    foreach side {idn idp} {
-        lappend errors [expr {abs([dict get $simulated $side] / $current - 1) < 0.01}]
+proc pair_gm_test::simulated {} {
+    variable failed
+    variable simulated
+    if {$failed} {
+        error "the ngspice run of the committed block failed: $simulated"
     }
-    set errors
-} {1 1}
+    return $simulated
+}
 
-test pair-gm-2 {simulated gm1 lies within 10 % of the sizer's prediction} {
-    set ratio [expr {[dict get $simulated gm] / $hand_gm}]
-    list [expr {$ratio > 0.9 && $ratio < 1.1}] [format %.2f $ratio]
-} {1 1.00}
+# Twice the current needs ln 2 / (gm/ID) more gate voltage in weak
+# inversion and more above it, so the tail would sit at least that much lower.
+test pair-gm-1 {the simulated tail node lies within 10 mV of VREF - VGS1, and not where twice the current would put it} {
+    set run [pair_gm_test::simulated]
+    set m1 [dict get $pair_gm_test::predicted M1]
+    set tail [expr {[dict get $pair_gm_test::sizing vref_v] - [dict get $m1 vgs_v]}]
+    set doubled [expr {$tail - log(2) / [dict get $m1 gm_over_id_per_v]}]
+    puts [format "pair-gm-1 tail ngspice %.4f V, predicted %.4f, at twice the current %.4f" \
+        [dict get $run tail_v] $tail $doubled]
+    lmap figure [list $tail $doubled] {expr {abs([dict get $run tail_v] - $figure) <= 0.010}}
+} {1 0}
+
+test pair-gm-2 {simulated gm of M1 and M2 lies within 10 % of the sizer's prediction, and not of half of it} {
+    set run [pair_gm_test::simulated]
+    set found {}
+    foreach name {M1 M2} {
+        set gm [dict get $pair_gm_test::predicted $name gm_s]
+        set simulated [dict get $run [string tolower $name]_gm]
+        puts [format "pair-gm-2 %s gm ngspice %.5g S, predicted %.5g" $name $simulated $gm]
+        lappend found [helpers::agrees $simulated $gm 0.1] [helpers::agrees $simulated [expr {$gm / 2}] 0.1]
+    }
+    set found
+} {1 0 1 0}
+
+test pair-gm-3 {each side carries the sized current within 5 % from IBIAS through the tail mirror, and not half of it} {
+    set run [pair_gm_test::simulated]
+    set found {}
+    foreach name {M1 M2} {
+        set current [dict get $pair_gm_test::predicted $name id_a]
+        set simulated [dict get $run [string tolower $name]_id]
+        puts [format "pair-gm-3 %s ID ngspice %.5g A, predicted %.5g" $name $simulated $current]
+        lappend found [helpers::agrees $simulated $current 0.05] [helpers::agrees $simulated [expr {$current / 2}] 0.05]
+    }
+    set found
+} {1 0 1 0}

@@ -27,7 +27,7 @@ proc region_test::bench {name} {
     set channel [open [file join $cases region_$name.spice] r]
     set text [read $channel]
     close $channel
-    return $text[sisamp::region::measures]
+    return $text[sisamp::region::measures {10 7000}]
 }
 
 # Runs small circuits, one folder each under build/runs/tests/TEST.
@@ -75,11 +75,33 @@ test region-3 {a gain of 100 after the RC reads 40 dB within 0.05 dB, at the sam
         [helpers::agrees [dict get $figures f_high_khz] [region_test::edge_khz 10e3 1e-9] 0.01]
 } {1 1}
 
-test region-4 {1 Meg in series with the input of a gain of 10 reads sqrt(4 k T R (7000 - 10)) at the input, within 1 %} {
+test region-4 {1 Meg in series with the input of a gain of 10 reads sqrt(4 k T R (7000 - 10)) at the input, within 0.1 %} {
     set figures [dict get [region_test::simulate region-4 noise] noise]
     set hand [expr {1e6 * sqrt(4 * $region_test::boltzmann * $region_test::kelvin * 1e6 * (7000 - 10))}]
-    list [helpers::agrees [dict get $figures noise_uv] $hand 0.01] [format %.2f $hand]
+    list [helpers::agrees [dict get $figures noise_uv] $hand 0.001] [format %.2f $hand]
 } {1 10.76}
+
+# Input-referred density 4 k T (R1 + R2 (1 + (f / fp)^2) / 100), fp the pole
+# of R1 and C1, integrated from 10 Hz to 7 kHz. The grid of dec 50 stops at
+# 6918 Hz and still reads high, because ngspice refers each of its wide
+# intervals to the input with the gain at the upper point.
+test region-4a {a noise that rises as f^2 to the upper edge is integrated to exactly 7 kHz within 0.1 %, and a dec 50 grid is not} {
+    set pole [expr {1 / (2 * $region_test::pi * 10e3 * 10e-9)}]
+    set lower 10.0
+    set upper 7000.0
+    set power [expr {4 * $region_test::boltzmann * $region_test::kelvin * (10e3 * ($upper - $lower)
+        + 1e6 / 100 * (($upper - $lower) + ($upper ** 3 - $lower ** 3) / (3 * $pole ** 2)))}]
+    set hand [expr {1e6 * sqrt($power)}]
+    set bench [region_test::bench noise_rising]
+    set line [sisamp::check::noise_analysis {10 7000}]
+    set decks [dict create rising $bench short [string map [list $line {noise v(OUT) Vin dec 50 10 7000}] $bench]]
+    set found [sisamp::region::simulate $helpers::root 2 $decks tests/region-4a]
+    set rising [dict get $found rising noise_uv]
+    set short [dict get $found short noise_uv]
+    puts [format "region-4a hand %.5f uV, linear grid %+.3f %%, dec 50 %+.3f %%" $hand \
+        [expr {100 * ($rising / $hand - 1)}] [expr {100 * ($short / $hand - 1)}]]
+    list [helpers::agrees $rising $hand 0.001] [helpers::agrees $short $hand 0.001] [format %.3f $hand]
+} {1 0 3.130}
 
 test region-5 {1 Meg across the 1.8 V supply draws 1.8 uA, read as a positive current} {
     set figures [dict get [region_test::simulate region-5 rc] rc]
@@ -112,24 +134,27 @@ test region-9 {every failed run is named, not only the first} {
 
 # the amplifier deck
 
-test region-10 {the amplifier deck drives the block's ports and ends with the measuring text of the small circuits} {
-    set text [sisamp::region::deck $region_test::sizing $region_test::netlist \
+test region-10 {the amplifier deck drives the block's ports, loads OUT with 10 pF and integrates the noise over exactly 10 Hz to 7 kHz, as specs/biopot_amp.spec gives them} {
+    set text [sisamp::region::deck $helpers::root $region_test::sizing $region_test::netlist \
         [dict get $region_test::config corners ss_1v62] gmin=1e-18]
     set bench [lmap pattern {{^\.temp .*$} {^\.option .*$} {^\.include .*biopot_amp.spice$} {^X1 .*$}
         {^Vdd .*$} {^Vref .*$} {^Ibias .*$} {^Vrst .*$} {^Vinn .*$} {^Vin .*$} {^Cload .*$}} {
         lindex [regexp -line -inline $pattern $text] 0
     }]
-    set measures [sisamp::region::measures]
-    list $bench [expr {[string last $measures $text] == [string length $text] - [string length $measures]}]
+    set measures [sisamp::region::measures {10 7000}]
+    list $bench [expr {[string last $measures $text] == [string length $text] - [string length $measures]}] \
+        [regexp -inline -line {^noise .*$} $text]
 } [list [list {.temp 37} {.option gmin=1e-18} \
     ".include [file join $helpers::root design biopot_amp biopot_amp.spice]" \
-    {X1 VDD 0 INP INN OUT VREF IBIAS RST biopot_amp} {Vdd VDD 0 dc 1.62} {Vref VREF 0 dc 0.95} \
-    {Ibias VDD IBIAS dc 4.89583e-08} {Vrst RST 0 dc 0} {Vinn INN VREF dc 0} {Vin INP INN dc 0 ac 1} \
-    {Cload OUT 0 10p}] 1]
+    {X1 VDD 0 INP INN OUT VREF IBIAS RST biopot_amp} {Vdd VDD 0 dc 1.62} \
+    "Vref VREF 0 dc [dict get $region_test::sizing vref_v]" \
+    "Ibias VDD IBIAS dc [format %.6g [expr {[dict get $region_test::sizing ibias_ua] * 1e-6}]]" \
+    {Vrst RST 0 dc 0} {Vinn INN VREF dc 0} {Vin INP INN dc 0 ac 1} {Cload OUT 0 10p}] 1 \
+    {{noise v(OUT) Vin lin 2797 10 7000}}]
 
 test region-11 {options without gmin, or with the default 1e-12, are refused} {
     lmap options {{} reltol=1e-4 gmin=1e-12 gmin=1e-18x} {
-        catch {sisamp::region::deck $region_test::sizing $region_test::netlist \
+        catch {sisamp::region::deck $helpers::root $region_test::sizing $region_test::netlist \
             [dict get $region_test::config corners tt] $options} message
         set message
     }
@@ -231,18 +256,95 @@ test region-25 {a simulated figure that is missing or not a number fails} {
         $second
 } {1 {region: the simulation has no noise_uv} 1 {region: the simulation has idd_ua 'nan', not a number}}
 
+test region-25a {a sizing that names no spec fails before any run} {
+    list [catch {sisamp::region::run $helpers::root 1 [list [region_test::point tt \
+        sizing [dict remove $region_test::sizing spec]]] tests/region-25a} message] $message
+} {1 {region: point tt at corner tt: the sizing names no spec, so the noise band and the load are unknown}}
+
 # the committed block
 
-test region-26 {the committed block at tt: figures near its predictions, single-threaded ngspice} {
-    set found [sisamp::region::run $helpers::root 1 [list [region_test::point tt]] tests/region-26]
-    set figures [dict get $found tt]
+# The committed block at tt, simulated once for the tests below.
+proc region_test::committed {} {
+    variable committed
+    if {![info exists committed]} {
+        set committed [dict get [sisamp::region::run $helpers::root 1 [list [region_test::point tt]] \
+            tests/region-26] tt]
+    }
+    return $committed
+}
+
+# The figures that stray from the prediction of one corner: f_H, noise and
+# supply current by more than 15 %, the gain by more than 0.5 dB. 15 % of
+# the gain would be 1.2 dB, wider than the specification's 1 dB either side
+# of 40 dB, and 0.5 dB still passes a midband gain that the finite loop gain
+# lowers by less than the sizer predicts.
+proc region_test::strays {predicted simulated} {
+    set found {}
+    if {abs([dict get $simulated gain_db] - [dict get $predicted gain_db]) > 0.5} {
+        lappend found gain_db
+    }
+    foreach {label key} {f_high_khz f_high_khz noise_uv noise_uv idd_ua current_ua} {
+        if {![helpers::agrees [dict get $simulated $label] [dict get $predicted $key] 0.15]} {
+            lappend found $label
+        }
+    }
+    return $found
+}
+
+test region-26 {the committed block at tt: each figure near its prediction, single-threaded ngspice} {
+    set figures [region_test::committed]
+    set predicted [dict get $region_test::sizing predicted tt figures]
     puts [join [lmap {label value} $figures {format "region-26 %-10s %s" $label $value}] \n]
     set channel [open [file join $helpers::root build runs tests region-26 tt .spiceinit] r]
     set spiceinit [read $channel]
     close $channel
-    dict with figures {
-        list [expr {$gain_db >= 38 && $gain_db <= 41}] [expr {$f_high_khz >= 5 && $f_high_khz <= 12}] \
-            [expr {$noise_uv >= 3 && $noise_uv <= 9}] [expr {$idd_ua >= 4 && $idd_ua <= 6}] \
-            [regexp -line {^set num_threads=1$} $spiceinit]
-    }
-} {1 1 1 1 1}
+    list [region_test::strays $predicted $figures] [regexp -line {^set num_threads=1$} $spiceinit]
+} {{} 1}
+
+# figures off a prediction of 39.5 dB, 7.5 kHz, 5.1 uV and 4.9 uA by GAIN
+# in dB and by ERROR as a fraction, each in the direction of SIGN
+proc region_test::off {sign gain error} {
+    set factor [expr {1 + $sign * $error}]
+    dict create gain_db [expr {39.5 + $sign * $gain}] f_high_khz [expr {7.5 * $factor}] \
+        noise_uv [expr {5.1 * $factor}] idd_ua [expr {4.9 * $factor}]
+}
+
+test region-26a {figures 14.9 % or 0.49 dB off pass and 15.1 % or 0.51 dB off stray, in both signs} {
+    set predicted {gain_db 39.5 f_high_khz 7.5 noise_uv 5.1 current_ua 4.9}
+    list [region_test::strays $predicted [region_test::off -1 0.49 0.149]] \
+        [region_test::strays $predicted [region_test::off -1 0.51 0.151]] \
+        [region_test::strays $predicted [region_test::off 1 0.49 0.149]] \
+        [region_test::strays $predicted [region_test::off 1 0.51 0.151]] \
+        [region_test::strays $predicted {gain_db 39.5 f_high_khz 7.5 noise_uv 8.9 idd_ua 5.9}]
+} {{} {gain_db f_high_khz noise_uv idd_ua} {} {gain_db f_high_khz noise_uv idd_ua} {noise_uv idd_ua}}
+
+# The loop gain in the band is only about 25 dB, so the midband gain sits
+# about 0.5 dB under Cin/Cf; 0.1 dB holds the sizer's open-loop gain and
+# feedback factor to about a factor of 1.2 in their product.
+test region-27 {the committed block's midband gain at tt is the sizer's predicted gain within 0.1 dB} {
+    set simulated [dict get [region_test::committed] gain_db]
+    set predicted [dict get $region_test::sizing predicted tt figures gain_db]
+    puts [format "region-27 simulated %.4f dB, predicted %.4f dB" $simulated $predicted]
+    expr {abs($simulated - $predicted) <= 0.1}
+} 1
+
+# Cin/Cf from the unit counts, the feedback factor from the capacitances and
+# the open-loop gain of the sizing's tt prediction.
+proc region_test::closed_loop_db {sizing open_loop_factor} {
+    set figures [dict get $sizing predicted tt figures]
+    set ideal [expr {double([dict get $sizing mim cin_units]) / [dict get $sizing mim cf_units]}]
+    set beta [expr {[dict get $figures cf_pf] / ([dict get $figures cin_pf] + [dict get $figures cf_pf]
+        + [dict get $figures cp_pf])}]
+    set open_loop [expr {$open_loop_factor * 10 ** ([dict get $figures open_loop_db] / 20.0)}]
+    expr {20 * log10($ideal / (1 + 1 / ($open_loop * $beta)))}
+}
+
+test region-28 {by hand, Cin/Cf over 1 + 1/(A beta) gives the predicted gain, and half the open-loop gain or none of the loop-gain term would miss by more than 0.1 dB} {
+    set predicted [dict get $region_test::sizing predicted tt figures gain_db]
+    set hand [region_test::closed_loop_db $region_test::sizing 1]
+    set halved [region_test::closed_loop_db $region_test::sizing 0.5]
+    set ideal [expr {20 * log10(double([dict get $region_test::sizing mim cin_units])
+        / [dict get $region_test::sizing mim cf_units])}]
+    list [expr {abs($hand - $predicted) <= 0.01}] [expr {abs($halved - $predicted) > 0.1}] \
+        [expr {abs($ideal - $predicted) > 0.1}]
+} {1 1 1}

@@ -113,8 +113,8 @@ test sweep-8 {a missing worker part fails the merge} {
 # telescopic OTA cannot swing and the folded cascode can.
 test sweep-9 {the telescopic OTA wins the default specification} {
     sweep_test::sweep specs/biopot_amp.spec
-} {telescopic {telescopic own_short folded infeasible}}
+} {telescopic {telescopic feasible folded infeasible}}
 
 test sweep-10 {the folded cascode wins a 1 Vpp swing with 9 uA} {
     sweep_test::sweep tests/cases/spec_swing_one_volt.spec
-} {folded {telescopic own_short folded own_short}}
+} {folded {telescopic own_short folded feasible}}

@@ -9,6 +9,7 @@ package require sisamp::lookup
 package require sisamp::tables
 package require sisamp::runs
 package require sisamp::sizing
+package require sisamp::device
 
 namespace eval tables_test {
     variable config [sisamp::config::read $helpers::root signoff/biopot_amp.toml]
@@ -186,7 +187,7 @@ test tables-7 {the noise fit recovers the floor and power law that made a spectr
         puts $channel " $frequency [expr {sqrt(1e-24 + 1e-22 * pow(100.0 / $frequency, 0.9))}]"
     }
     close $channel
-    lassign [sisamp::tables::noise_point $run nfet_01v8 3 xn3_4 1e-5 1] gate ratio thermal constant exponent
+    lassign [sisamp::tables::noise_point $run nfet_01v8 3 xn3_4 1e-5 1 10] gate ratio thermal constant exponent
     list $gate $ratio [format %.4g $thermal] [format %.4g $constant] [format %.3f $exponent]
 } [list 0.5 20 1e-19 [format %.4g [expr {1e-22 / 4e-8 * 100 * 10 * 1}]] 0.900]
 
@@ -290,3 +291,80 @@ test tables-16 {pseudo-resistor table near 10 fA: the source current within 2 % 
     list [expr {$current > 5e-15 && $current < 2e-14}] \
         {*}[tables_test::compare $table $simulated {source i_source_a well i_well_a} 0.02]
 } {1 1 0 0 1 0 0}
+
+# tables at the narrow finger width
+
+test tables-17 {every corner has a 0.5 um table of each model, with width_um 0.5 in its dc and noise sections} {
+    set wrong {}
+    foreach corner [dict keys [dict get $tables_test::config corners]] {
+        foreach model {nfet_01v8 pfet_01v8 pfet_01v8_lvt} {
+            set path [file join $tables_test::tables $corner ${model}_w0.5.tbl]
+            if {![file exists $path]} {
+                lappend wrong $corner/$model missing
+                continue
+            }
+            set channel [open $path r]
+            set widths [regexp -all -inline -line {^width_um (\S+)$} [read $channel]]
+            close $channel
+            if {[llength $widths] != 4 || [lindex $widths 1] != 0.5 || [lindex $widths 3] != 0.5} {
+                lappend wrong $corner/$model $widths
+            }
+        }
+    }
+    set wrong
+} {}
+
+# A diode fed by a current source, with the corner's cards as the table
+# builder writes them and the instance as the kit's xschem symbol writes it.
+proc tables_test::diode_gate {corner model length width current} {
+    variable config
+    set found [dict get $config corners $corner]
+    set deck "* diode at $corner\n[join [sisamp::models::cards $found] \n]\n"
+    append deck ".temp [dict get $found temp]\n.option [dict get $config options]\n"
+    append deck "i1 0 d dc $current\n[kit_instance xm1 {d d 0 0} $model $length $width]\n"
+    append deck ".control\nop\nlet vgs = v(d)\necho vgs = \$&vgs\n.endc\n.end\n"
+    return [dict get [helpers::ngspice tables-diode $deck {vgs}] vgs]
+}
+
+test tables-18 {a 0.5/10 um nfet_01v8 diode at 0.1 uA, tt: VGS from the 0.5 um table within 2 mV of a single-device .op, from the 10 um table more than 10 mV off} {
+    set corner [dict get [sisamp::device::tables $tables_test::tables tt] tt]
+    set narrow [dict get [sisamp::device::biased [dict get $corner nfet_01v8@0.5] 10 0.5 1e-7 diode 0] vgs_v]
+    set wide [dict get [sisamp::device::biased [dict get $corner nfet_01v8] 10 0.5 1e-7 diode 0] vgs_v]
+    set simulated [tables_test::diode_gate tt nfet_01v8 10 0.5 1e-7]
+    list [expr {abs($narrow - $simulated) <= 0.002}] [expr {abs($wide - $simulated) > 0.010}]
+} {1 1}
+
+test tables-19 {table_for takes the 0.5 um table at 0.5 and 0.5004 um, and refuses 0.42 and 0.5006 um} {
+    set corner [dict get [sisamp::device::tables $tables_test::tables tt] tt]
+    set found {}
+    foreach {model width key} {nfet_01v8 0.5 nfet_01v8@0.5 nfet_01v8 0.5004 nfet_01v8@0.5
+            nfet_01v8 10 nfet_01v8 pfet_01v8 0.5 pfet_01v8@0.5 pfet_01v8_lvt 0.5 pfet_01v8_lvt@0.5} {
+        lappend found [expr {[sisamp::device::table_for $corner $model $width] eq [dict get $corner $key]}]
+    }
+    foreach width {0.42 0.5006 {}} {
+        lappend found [catch {sisamp::device::table_for $corner nfet_01v8 $width} message] $message
+    }
+    lappend found [catch {sisamp::device::table_for $corner nokit 0.5} message] $message
+} {1 1 1 1 1 1 {device: no table of nfet_01v8 at a finger width of 0.42 um; its tables are at 10, 0.5 um} 1 {device: no table of nfet_01v8 at a finger width of 0.5006 um; its tables are at 10, 0.5 um} 1 {device: finger width '' of nfet_01v8 is not a positive number of um} 1 {device: no table of nokit at a finger width of 0.5 um; there is no table of nokit at all}}
+
+test tables-20 {a missing 0.5 um table fails with its path, and so does one whose width_um is not 0.5} {
+    set run [helpers::run_folder tables-20]
+    file mkdir [file join $run missing tt] [file join $run wrong tt]
+    foreach name {nfet_01v8 pfet_01v8 pfet_01v8_lvt pfet_01v8_pseudo} {
+        foreach case {missing wrong} {
+            file link -symbolic [file join $run $case tt $name.tbl] [file join $tables_test::tables tt $name.tbl]
+        }
+    }
+    file link -symbolic [file join $run wrong tt nfet_01v8_w0.5.tbl] [file join $tables_test::tables tt nfet_01v8.tbl]
+    list [catch {sisamp::device::tables [file join $run missing] tt} message] \
+        [string equal $message "no table [file join $run missing tt nfet_01v8_w0.5.tbl]; run 'sisamp tables' first"] \
+        [catch {sisamp::device::tables [file join $run wrong] tt} message] \
+        [string equal $message "table [file join $run wrong tt nfet_01v8_w0.5.tbl]: width_um 10, not the 0.5 um that its name stands for"]
+} {1 1 1 1}
+
+test tables-21 {noise densities just past the current at either end of the gate sweep are reported, those at it are kept} {
+    set currents {1e-11 1e-9 1e-7 5e-7}
+    list [sisamp::tables::unreached $currents 0.5 {1.9e-11 2e-11 1e-6 1.01e-6}] \
+        [sisamp::tables::unreached $currents 0.5 {1e-8}] \
+        [catch {sisamp::tables::unreached $currents 0.5 {nokit}}]
+} {{1.9e-11 1.01e-6} {{} {}} 1}

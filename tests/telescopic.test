@@ -5,6 +5,8 @@ source [file join $here helpers.tcl]
 lappend auto_path [file join $helpers::root lib sisamp]
 package require sisamp::sizing
 package require sisamp::spec
+package require sisamp::config
+package require sisamp::device
 package require sisamp::telescopic
 
 set committed [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]]
@@ -83,7 +85,7 @@ proc figures_with {changes} {
     set figures [dict create gain_db 40 f_high_khz 8 f_low_hz 0.1 noise_uv 5 current_ua 4.5 \
         phase_margin_deg 85 headroom_v 0.05 resistance_ohm 3e12 vref_low_v 0.7 vref_high_v 1.2 \
         swing_up_v 0.5 swing_up_low_supply_v 0.4 swing_down_v 0.35 switch_ms 0.001 \
-        leakage_fa 0.1 leakage_limit_fa 1]
+        baseline_forecast_mv 5 rectified_fa 0.1 rectified_limit_fa 1 current_spread_ua 4.6]
     return [dict create tt [dict merge $figures $changes]]
 }
 
@@ -118,13 +120,14 @@ test telescopic-15 {VREF outside its window fails a binding row} {
     list [expr {[row_of $rows vref_low_v tt] > 0}] [sisamp::telescopic::shortfall $rows own]
 } {1 0.0}
 
-# the committed sizing
-test telescopic-16 {the default specification sizes at every corner} {
+# Staleness checks: the expected values come from the sizer's own rows, so
+# these tell only whether the committed sizing still fits the tool.
+test telescopic-16 {staleness: the committed sizing is not infeasible and holds every corner of the specification} {
     set corners [dict keys [dict get $committed predicted]]
     list [expr {[dict get $committed status] ne "infeasible"}] [expr {$corners eq [dict get $default_spec corners]}]
 } {1 1}
 
-test telescopic-17 {every binding row holds at every corner in the committed prediction} {
+test telescopic-17 {staleness: the committed prediction meets every binding row as the sizer reads its rows now} {
     set figures [dict create]
     dict for {corner entry} [dict get $committed predicted] {
         dict set figures $corner [dict get $entry figures]
@@ -133,47 +136,108 @@ test telescopic-17 {every binding row holds at every corner in the committed pre
     sisamp::telescopic::shortfall $rows binding
 } 0.0
 
-# Hand calculations from the plan's relations with the sized values at tt:
-# f_H = gm1 beta / (2 pi C_Leff), the closed-loop gain Cin/Cf / (1 + 1 /
-# (A_ol beta)), and the noise from 3.5 q ID (the tables' weak-inversion
-# figure) and the plan's flicker constants.
-set tt [dict get $committed predicted tt]
-set figures [dict get $tt figures]
-set points [dict get $tt devices]
-set cin [expr {[dict get $figures cin_pf] * 1e-12}]
-set cf [expr {[dict get $figures cf_pf] * 1e-12}]
-set cp [expr {[dict get $figures cp_pf] * 1e-12}]
-set beta [expr {$cf / ($cin + $cf + $cp)}]
-set gm1 [dict get $points M1 gm_s]
+# The committed block in ngspice at tt: the emitted netlist with the
+# specification's load, and with the sizer's wiring allowances on OUT and on
+# both OTA inputs, so that the circuit holds every capacitance that the
+# prediction counts. A failed run fails each test that reads it.
+namespace eval telescopic_test {
+    variable config [sisamp::config::read $helpers::root signoff/biopot_amp.toml]
+    variable netlist [file join $helpers::root design biopot_amp biopot_amp.spice]
+    variable wiring [list $sisamp::amplifier::input_wiring_f $sisamp::amplifier::output_wiring_f]
+    variable simulated
+    variable failed [catch {helpers::amplifier telescopic-tt $::committed $netlist $config $::default_spec tt \
+        $wiring} simulated]
+    variable tt [dict get $::committed predicted tt]
+    variable figures [dict get $tt figures]
+    variable points [dict get $tt devices]
+    variable pi [expr {acos(-1)}]
+}
 
-test telescopic-18 {f_H agrees with gm1 beta / (2 pi C_Leff) within 1 %} {
-    set load [expr {10e-12 + $cf * (1 - $beta) + 0.3e-12}]
-    set hand [expr {$gm1 * $beta / (2 * acos(-1) * $load) / 1e3}]
-    helpers::agrees [dict get $figures f_high_khz] $hand 0.01
-} 1
+proc telescopic_test::simulated {} {
+    variable failed
+    variable simulated
+    if {$failed} {
+        error "the ngspice run of the committed block failed: $simulated"
+    }
+    return $simulated
+}
 
-test telescopic-19 {the gain agrees with Cin/Cf and the loop gain within 0.02 dB} {
-    set down [expr {[dict get $points M3 gm_s] / [dict get $points M3 gds_s] / [dict get $points M1 gds_s]}]
-    set up [expr {[dict get $points M5 gm_s] / [dict get $points M5 gds_s] / [dict get $points M7 gds_s]}]
-    set open [expr {$gm1 / (1 / $down + 1 / $up)}]
-    set hand [expr {20 * log10($cin / $cf / (1 + 1 / ($open * $beta)))}]
-    expr {abs([dict get $figures gain_db] - $hand) < 0.02}
-} 1
+# Capacitances that ngspice reads from the kit: Cin and Cf as the netlist's
+# unit counts times one unit, and the Cgg of M1 at its simulated operating
+# point, with the wiring allowances added to Cp and to the load.
+proc telescopic_test::capacitances {} {
+    variable wiring
+    set run [simulated]
+    lassign $wiring input_f output_f
+    return [dict create \
+        cin [expr {[dict get $run cin_units] * [dict get $run cin_unit_f]}] \
+        cf [expr {[dict get $run cf_units] * [dict get $run cf_unit_f]}] \
+        cgg [dict get $run m1_cgg] input_f $input_f \
+        load [expr {[dict get $::default_spec load_pf] * 1e-12 + $output_f}]]
+}
 
-test telescopic-20 {the noise agrees with the plan's relations within 20 %} {
-    set q 1.602176634e-19
-    set gain [expr {($cin + $cf + $cp) / $cin}]
-    set id [dict get $points M1 id_a]
-    set gm7 [dict get $points M7 gm_s]
-    set pair [dict get $committed devices M1]
-    set load [dict get $committed devices M7]
-    set area1 [expr {[dict get $pair finger_width_um] * [dict get $pair fingers] * [dict get $pair length_um]}]
-    set area7 [expr {[dict get $load finger_width_um] * [dict get $load fingers] * [dict get $load length_um]}]
-    set thermal [expr {3.5 * $q * $id / ($gm1 * $gm1) * 2 * (1 + $gm7 / $gm1) * 6990}]
-    set flicker [expr {2 * log(700) * (4.9e-10 / $area1 + 7.9e-11 / $area7 * pow($gm7 / $gm1, 2))}]
-    set hand [expr {sqrt(($thermal + $flicker) * $gain * $gain) * 1e6}]
-    helpers::agrees [dict get $figures noise_uv] $hand 0.2
-} 1
+proc telescopic_test::edge_khz {gm cin cf cp load} {
+    variable pi
+    set beta [expr {$cf / ($cin + $cf + $cp)}]
+    expr {$gm * $beta / (2 * $pi * ($load + $cf * (1 - $beta))) / 1e3}
+}
+
+# The sizer's gm1 at tt is taken as it stands; pair-gm-2 holds it against
+# ngspice. The drain capacitances at OUT are left out on both sides, being
+# small beside the load.
+test telescopic-18 {f_H agrees within 1 % with gm1 beta / (2 pi C_Leff) on the kit's capacitances, and not without Cp, Cf (1 - beta) or the wiring, nor with twice Cp} {
+    set parts [telescopic_test::capacitances]
+    dict with parts {}
+    set gm [dict get $telescopic_test::points M1 gm_s]
+    set predicted [dict get $telescopic_test::figures f_high_khz]
+    set cp [expr {$cgg + $input_f}]
+    set hand [telescopic_test::edge_khz $gm $cin $cf $cp $load]
+    set no_cp [telescopic_test::edge_khz $gm $cin $cf $input_f $load]
+    set beta [expr {$cf / ($cin + $cf + $cp)}]
+    set no_feedback [telescopic_test::edge_khz $gm $cin $cf $cp [expr {$load - $cf * (1 - $beta)}]]
+    set no_wiring [telescopic_test::edge_khz $gm $cin $cf $cgg [dict get $::default_spec load_pf]e-12]
+    set double_cp [telescopic_test::edge_khz $gm $cin $cf [expr {2 * $cgg + $input_f}] $load]
+    puts [format "telescopic-18 f_H predicted %.4f kHz, hand %.4f, without Cp %.4f, without Cf (1 - beta) %.4f, without wiring %.4f, twice Cp %.4f" \
+        $predicted $hand $no_cp $no_feedback $no_wiring $double_cp]
+    lmap figure [list $hand $no_cp $no_feedback $no_wiring $double_cp] {helpers::agrees $predicted $figure 0.01}
+} {1 0 0 0 0}
+
+test telescopic-19 {the gain lies within 0.1 dB of ngspice's, and Cin/Cf alone or with half or twice the loop gain does not} {
+    set run [telescopic_test::simulated]
+    set predicted [dict get $telescopic_test::figures gain_db]
+    set ratio [expr {double([dict get $run cin_units]) * [dict get $run cin_unit_f] \
+        / ([dict get $run cf_units] * [dict get $run cf_unit_f])}]
+    set loop [expr {pow(10, [dict get $telescopic_test::figures open_loop_db] / 20) * [dict get $telescopic_test::figures beta]}]
+    set variants [list [expr {20 * log10($ratio)}] [expr {20 * log10($ratio / (1 + 2 / $loop))}] \
+        [expr {20 * log10($ratio / (1 + 1 / (2 * $loop)))}]]
+    puts [format "telescopic-19 gain predicted %.4f dB, ngspice %.4f, Cin/Cf %.4f, half the loop gain %.4f, twice %.4f" \
+        $predicted [dict get $run gain_db] {*}$variants]
+    lmap figure [list $predicted {*}$variants] {expr {abs($figure - [dict get $run gain_db]) <= 0.1}}
+} {1 0 0 0}
+
+# Input-referred noise of the pair and the mirror loads from the tt tables,
+# over the specification's band, times the noise gain on the kit's
+# capacitances.
+proc telescopic_test::noise_uv {names {thermal 1}} {
+    variable points
+    set parts [capacitances]
+    dict with parts {}
+    set gain [expr {($cin + $cf + $cgg + $input_f) / $cin}]
+    set tables [dict get [sisamp::device::tables [file join $helpers::root build tables] tt] tt]
+    helpers::input_noise_uv $tables [dict get $::committed devices] $points $names \
+        [dict get $::default_spec band_hz] $gain $thermal
+}
+
+# Flicker noise carries most of the power, so half the thermal noise moves
+# the figure by less than 10 %; the band is 5 %.
+test telescopic-20 {the noise agrees within 5 % with the tables' noise of the pair and the loads, and not without the loads or with half the thermal noise} {
+    set predicted [dict get $telescopic_test::figures noise_uv]
+    set variants [list [telescopic_test::noise_uv {M1 M7}] [telescopic_test::noise_uv {M1}] \
+        [telescopic_test::noise_uv {M1 M7} 0.5]]
+    puts [format "telescopic-20 noise predicted %.4f uV, hand %.4f, without the loads %.4f, half the thermal noise %.4f" \
+        $predicted {*}$variants]
+    lmap figure $variants {helpers::agrees $predicted $figure 0.05}
+} {1 0 0}
 
 # An infeasible specification stops the sizer with the nearest candidate
 # and its shortfall on each row.
@@ -188,3 +252,26 @@ test telescopic-21 {a uniform 10 % margin on f_high and current has no candidate
     list $status $short [regexp {no telescopic candidate meets every binding row} $output] \
         [file exists [file join $helpers::root $out telescopic.tcl]]
 } {1 {1 1} 1 0}
+
+# The prediction counts the whole Cgg of the pair in Cp, but the tail follows
+# the inputs and takes part of Cgs out of the loop, so ngspice may lie up to
+# about 5 % above the prediction. Each variant scales the prediction by the
+# part that it drops.
+test telescopic-22 {ngspice's f_H lies between 1 % under and 6 % over the prediction, and not so for the prediction without Cp or Cf (1 - beta) or with half gm1} {
+    set run [telescopic_test::simulated]
+    set figures $telescopic_test::figures
+    set predicted [dict get $figures f_high_khz]
+    set cin [expr {[dict get $figures cin_pf] * 1e-12}]
+    set cf [expr {[dict get $figures cf_pf] * 1e-12}]
+    set cp [expr {[dict get $figures cp_pf] * 1e-12}]
+    set beta [dict get $figures beta]
+    set load [expr {[dict get $telescopic_test::points M1 gm_s] * $beta / (2 * $telescopic_test::pi * $predicted * 1e3)}]
+    set variants [list $predicted [expr {$predicted * ($cin + $cf + $cp) / ($cin + $cf)}] \
+        [expr {$predicted * $load / ($load - $cf * (1 - $beta))}] [expr {$predicted / 2}]]
+    puts [format "telescopic-22 f_H ngspice %.4f kHz, predicted %.4f, without Cp %.4f, without Cf (1 - beta) %.4f, half gm1 %.4f" \
+        [dict get $run f_high_khz] {*}$variants]
+    lmap figure $variants {
+        set ratio [expr {[dict get $run f_high_khz] / $figure}]
+        expr {$ratio >= 0.99 && $ratio <= 1.06}
+    }
+} {1 0 0 0}

@@ -3,11 +3,11 @@ set sizing {
     generator {sisamp sweep}
     topology telescopic
     spec specs/biopot_amp.spec
-    status {own rows short}
-    choice {pair_gm_over_id 24 pair_length_um 4 load_gm_over_id 8 load_length_um 4 ncascode_gm_over_id 23 ncascode_length_um 1 pcascode_gm_over_id 15 pcascode_length_um 2 tail_ua 4.7 cf_units 3 vref_v 0.95 replica_units 8}
-    vref_v 0.95
-    ibias_ua 0.0489583
-    mim {unit_w_um 10 unit_l_um 10 cf_units 3 cin_units 300}
+    status feasible
+    choice {pair_gm_over_id 24 pair_length_um 4 load_gm_over_id 16 load_length_um 4 ncascode_gm_over_id 23 ncascode_length_um 1 pcascode_gm_over_id 15 pcascode_length_um 2 tail_ua 4.6 cf_units 3 vref_v 0.85 replica_units 8}
+    vref_v 0.85
+    ibias_ua 0.0479167
+    mim {unit_w_um 10 unit_l_um 10 cf_units 3 cin_units 289}
     cells {
         biopot_ota {ports {INN INP OUT IBIAS VDD VSS}}
         biopot_amp {ports {VDD VSS INP INN OUT VREF IBIAS RST}}
@@ -16,26 +16,26 @@ set sizing {
         XOTA {cell biopot_amp of biopot_ota nets {XN XP OUT IBIAS VDD VSS}}
     }
     devices {
-        M1 {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 9.96 length_um 4 fingers 24 m 1 nets {d DN g INN s TAIL b VSS} rows 2}
-        M2 {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 9.96 length_um 4 fingers 24 m 1 nets {d DP g INP s TAIL b VSS} rows 2}
-        M3 {cell biopot_ota role {nfet cascode} model nfet_01v8 finger_width_um 5.77 length_um 1 fingers 4 m 1 nets {d OUT g VCN s DN b VSS}}
-        M4 {cell biopot_ota role {nfet cascode} model nfet_01v8 finger_width_um 5.77 length_um 1 fingers 4 m 1 nets {d MIR g VCN s DP b VSS}}
-        M5 {cell biopot_ota role {pfet cascode} model pfet_01v8_lvt finger_width_um 6.67 length_um 2 fingers 4 m 1 nets {d OUT g VCP s SP5 b VDD}}
-        M6 {cell biopot_ota role {pfet cascode} model pfet_01v8_lvt finger_width_um 6.67 length_um 2 fingers 4 m 1 nets {d MIR g VCP s SP6 b VDD}}
-        M7 {cell biopot_ota role {mirror load} model pfet_01v8_lvt finger_width_um 9.965 length_um 4 fingers 1 m 1 nets {d SP5 g MIR s VDD b VDD}}
-        M8 {cell biopot_ota role {mirror load} model pfet_01v8_lvt finger_width_um 9.965 length_um 4 fingers 1 m 1 nets {d SP6 g MIR s VDD b VDD}}
-        M0 {cell biopot_ota role tail model nfet_01v8 finger_width_um 10 length_um 2 fingers 1 m 96 nets {d TAIL g IBIAS s VSS b VSS}}
-        MB1 {cell biopot_ota role {bias diode} model nfet_01v8 finger_width_um 10 length_um 2 fingers 1 m 1 nets {d IBIAS g IBIAS s VSS b VSS}}
-        MB2 {cell biopot_ota role {cascode bias sink} model nfet_01v8 finger_width_um 10 length_um 2 fingers 1 m 2 nets {d VCP g IBIAS s VSS b VSS}}
-        MB3 {cell biopot_ota role {cascode bias diode} model pfet_01v8_lvt finger_width_um 0.51 length_um 10 fingers 1 m 1 nets {d VCP g VCP s VDD b VDD}}
-        MB4 {cell biopot_ota role {cascode bias source} model pfet_01v8_lvt finger_width_um 0.51 length_um 10 fingers 1 m 1 nets {d VCN g VCP s VDD b VDD}}
-        MB5 {cell biopot_ota role {cascode bias diode} model nfet_01v8 finger_width_um 0.515 length_um 10 fingers 1 m 1 nets {d VCN g VCN s TAIL b VSS}}
-        MQ1 {cell biopot_amp role {chain sink} model nfet_01v8 finger_width_um 10 length_um 10 fingers 1 m 1 nets {d Q1 g IBIAS s VSS b VSS}}
-        MQ2 {cell biopot_amp role {chain mirror diode} model pfet_01v8 finger_width_um 10 length_um 0.5 fingers 40 m 1 nets {d Q1 g Q1 s VDD b VDD}}
+        M1 {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 8.585 length_um 4 fingers 24 m 1 nets {d DN g INN s TAIL b VSS} rows 2}
+        M2 {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 8.585 length_um 4 fingers 24 m 1 nets {d DP g INP s TAIL b VSS} rows 2}
+        M3 {cell biopot_ota role {nfet cascode} model nfet_01v8 finger_width_um 5.525 length_um 1 fingers 4 m 1 nets {d OUT g VCN s DN b VSS}}
+        M4 {cell biopot_ota role {nfet cascode} model nfet_01v8 finger_width_um 5.525 length_um 1 fingers 4 m 1 nets {d MIR g VCN s DP b VSS}}
+        M7 {cell biopot_ota role {mirror load} model pfet_01v8_lvt finger_width_um 9.33 length_um 4 fingers 12 m 1 nets {d SP5 g MIR s VDD b VDD}}
+        M8 {cell biopot_ota role {mirror load} model pfet_01v8_lvt finger_width_um 9.33 length_um 4 fingers 12 m 1 nets {d SP6 g MIR s VDD b VDD}}
+        M5 {cell biopot_ota role {pfet cascode} model pfet_01v8_lvt finger_width_um 6.82 length_um 2 fingers 4 m 1 nets {d OUT g VCP s SP5 b VDD}}
+        M6 {cell biopot_ota role {pfet cascode} model pfet_01v8_lvt finger_width_um 6.82 length_um 2 fingers 4 m 1 nets {d MIR g VCP s SP6 b VDD}}
+        M0 {cell biopot_ota role tail model nfet_01v8 finger_width_um 10 length_um 10 fingers 1 m 96 nets {d TAIL g IBIAS s VSS b VSS}}
+        MB1 {cell biopot_ota role {bias diode} model nfet_01v8 finger_width_um 10 length_um 10 fingers 1 m 1 nets {d IBIAS g IBIAS s VSS b VSS}}
+        MB2 {cell biopot_ota role {cascode bias sink} model nfet_01v8 finger_width_um 10 length_um 10 fingers 1 m 2 nets {d VCP g IBIAS s VSS b VSS}}
+        MB3 {cell biopot_ota role {cascode bias diode} model pfet_01v8_lvt finger_width_um 0.5 length_um 8 fingers 1 m 1 nets {d VCP g VCP s VDD b VDD}}
+        MB4 {cell biopot_ota role {cascode bias source} model pfet_01v8_lvt finger_width_um 0.5 length_um 8 fingers 1 m 2 nets {d VCN g VCP s VDD b VDD}}
+        MB5 {cell biopot_ota role {cascode bias diode} model nfet_01v8 finger_width_um 0.5 length_um 8 fingers 1 m 1 nets {d VCN g VCN s TAIL b VSS}}
+        MQ1 {cell biopot_amp role {chain sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d Q1 g IBIAS s VSS b VSS}}
+        MQ2 {cell biopot_amp role {chain mirror diode} model pfet_01v8 finger_width_um 10 length_um 0.5 fingers 4 m 1 nets {d Q1 g Q1 s VDD b VDD}}
         MQ3 {cell biopot_amp role {chain mirror} model pfet_01v8 finger_width_um 2 length_um 20 fingers 1 m 1 nets {d Q2 g Q1 s VDD b VDD}}
-        MQ4 {cell biopot_amp role {chain diode} model nfet_01v8 finger_width_um 0.42 length_um 10 fingers 1 m 2 nets {d Q2 g Q2 s VSS b VSS}}
-        MQ5 {cell biopot_amp role {replica sink} model nfet_01v8 finger_width_um 0.42 length_um 10 fingers 1 m 1 nets {d GREF g Q2 s VSS b VSS}}
-        MQ6 {cell biopot_amp role {replica sink} model nfet_01v8 finger_width_um 0.42 length_um 10 fingers 1 m 1 nets {d GOUT g Q2 s VSS b VSS}}
+        MQ4 {cell biopot_amp role {chain diode} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 2 nets {d Q2 g Q2 s VSS b VSS}}
+        MQ5 {cell biopot_amp role {replica sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d GREF g Q2 s VSS b VSS}}
+        MQ6 {cell biopot_amp role {replica sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d GOUT g Q2 s VSS b VSS}}
         MRA {cell biopot_amp role replica model pfet_01v8 finger_width_um 2 length_um 2 fingers 1 m 8 nets {d GREF g GREF s VREF b VREF}}
         MRB {cell biopot_amp role replica model pfet_01v8 finger_width_um 2 length_um 2 fingers 1 m 8 nets {d GOUT g GOUT s OUT b OUT}}
         MPA {cell biopot_amp role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMN g GREF s XN b VREF}}
@@ -51,126 +51,126 @@ set sizing {
     }
     signal_path {M0 M1 M2 M3 M4 M5 M6 M7 M8}
     capacitors {
-        CINN {cell biopot_amp role {input capacitor} top XN bottom INN units 300}
+        CINN {cell biopot_amp role {input capacitor} top XN bottom INN units 289}
         CFN {cell biopot_amp role {feedback capacitor} top XN bottom OUT units 3}
-        CINP {cell biopot_amp role {input capacitor} top XP bottom INP units 300}
+        CINP {cell biopot_amp role {input capacitor} top XP bottom INP units 289}
         CFP {cell biopot_amp role {feedback capacitor} top XP bottom VREF units 3}
     }
     predicted {
         tt {
-            figures {gain_db 39.5151 f_high_khz 7.51487 f_low_hz 0.0806189 noise_uv 5.08762 current_ua 4.88498 phase_margin_deg 89.8791 open_loop_db 65.5062 swing_up_v 0.538168 swing_down_v 0.397498 swing_up_low_supply_v 0.358168 vref_low_v 0.593856 vref_high_v 1.35395 headroom_v 0.0235632 resistance_ohm 3.19374e+12 switch_ms 0.000737496 leakage_fa 0.93489 leakage_limit_fa 1.67369 noise_ota_uv 5.08693 noise_pseudo_uv 0.0842653 beta 0.00924037 cp_pf 4.46341 cin_pf 61.8135 cf_pf 0.618135 replica_current_a 8.68806e-13 replica_vsg_v 0.374083}
+            figures {gain_db 39.4517 f_high_khz 7.36182 f_low_hz 0.083011 noise_uv 5.20226 current_ua 4.69657 phase_margin_deg 89.801 open_loop_db 71.9553 swing_up_v 0.690954 swing_down_v 0.332751 swing_up_low_supply_v 0.510954 vref_low_v 0.642907 vref_high_v 1.3016 headroom_v 0.0400934 resistance_ohm 3.10171e+12 switch_ms 0.000880066 offset_gain 1.57995 offset_sigma_mv 0.487043 baseline_forecast_mv 2.30851 rectified_fa 42.7377 rectified_limit_fa 1.72335 current_sigma_ua 0.0377583 current_spread_ua 4.80985 noise_ota_uv 5.2015 noise_pseudo_uv 0.0887609 beta 0.00967121 cp_pf 3.74981 cin_pf 59.547 cf_pf 0.618135 replica_current_a 8.93763e-13 replica_vsg_v 0.375085}
             devices {
-                MB1 {id_a 4.8958e-08 vgs_v 0.410835 vds_v 0.410835 vsb_v 0 vdsat_v 0.0421789 gm_s 1.1784e-06 gds_s 9.66328e-09 gm_over_id_per_v 24.0697 region weak}
-                MB2 {id_a 1.09526e-07 vgs_v 0.411 vds_v 1.032 vsb_v 0 vdsat_v 0.0421841 gm_s 2.62949e-06 gds_s 1.75545e-08 gm_over_id_per_v 24.008 region weak}
-                MB3 {id_a 1.09528e-07 vgs_v 0.768583 vds_v 0.768583 vsb_v 0 vdsat_v 0.26038 gm_s 7.09732e-07 gds_s 1.48491e-09 gm_over_id_per_v 6.47993 region strong}
-                MB4 {id_a 1.09677e-07 vgs_v 0.769 vds_v 0.665 vsb_v 0 vdsat_v 0.260675 gm_s 7.101e-07 gds_s 1.74315e-09 gm_over_id_per_v 6.47448 region strong}
-                M0 {id_a 4.70706e-06 vgs_v 0.411 vds_v 0.398 vsb_v 0 vdsat_v 0.0421841 gm_s 0.000113291 gds_s 9.35768e-07 gm_over_id_per_v 24.0682 region weak}
-                M1 {id_a 2.2987e-06 vgs_v 0.551672 vds_v 0.097 vsb_v 0.398 vdsat_v 0.0475703 gm_s 5.57614e-05 gds_s 1.86765e-06 gm_over_id_per_v 24.2577 region weak}
-                MB5 {id_a 1.09674e-07 vgs_v 0.737043 vds_v 0.737043 vsb_v 0.398 vdsat_v 0.134726 gm_s 1.48958e-06 gds_s 4.03829e-09 gm_over_id_per_v 13.5818 region moderate}
-                M3 {id_a 2.2987e-06 vgs_v 0.639824 vds_v 0.454 vsb_v 0.496 vdsat_v 0.0569544 gm_s 5.30231e-05 gds_s 3.80304e-07 gm_over_id_per_v 23.0666 region weak}
-                M2 {id_a 2.2987e-06 vgs_v 0.551672 vds_v 0.097 vsb_v 0.398 vdsat_v 0.0475703 gm_s 5.57614e-05 gds_s 1.86765e-06 gm_over_id_per_v 24.2577 region weak}
-                M7 {id_a 2.29873e-06 vgs_v 0.65199 vds_v 0.214 vsb_v 0 vdsat_v 0.190437 gm_s 1.87468e-05 gds_s 2.09522e-06 gm_over_id_per_v 8.15528 region strong}
-                M5 {id_a 2.2987e-06 vgs_v 0.551602 vds_v 0.636 vsb_v 0.214 vdsat_v 0.0978768 gm_s 3.44074e-05 gds_s 2.65809e-07 gm_over_id_per_v 14.9683 region moderate}
-                M6 {id_a 2.2987e-06 vgs_v 0.553236 vds_v 0.438 vsb_v 0.214 vdsat_v 0.0987462 gm_s 3.44818e-05 gds_s 3.10872e-07 gm_over_id_per_v 15.0006 region moderate}
-                M8 {id_a 2.29873e-06 vgs_v 0.65199 vds_v 0.214 vsb_v 0 vdsat_v 0.190437 gm_s 1.87468e-05 gds_s 2.09522e-06 gm_over_id_per_v 8.15528 region strong}
-                M4 {id_a 2.2987e-06 vgs_v 0.638506 vds_v 0.652 vsb_v 0.496 vdsat_v 0.0567033 gm_s 5.29454e-05 gds_s 3.37297e-07 gm_over_id_per_v 23.0328 region weak}
-                MQ1 {id_a 1.94305e-08 vgs_v 0.411 vds_v 1.252 vsb_v 0 vdsat_v 0.0417195 gm_s 4.6122e-07 gds_s 1.86774e-09 gm_over_id_per_v 23.7369 region weak}
-                MQ2 {id_a 1.94304e-08 vgs_v 0.547987 vds_v 0.547987 vsb_v 0 vdsat_v 0.0452118 gm_s 5.4029e-07 gds_s 3.47415e-09 gm_over_id_per_v 27.8064 region weak}
-                MQ3 {id_a 1.66599e-12 vgs_v 0.547987 vds_v 1.65453 vsb_v 0 vdsat_v 0.106907 gm_s 4.61714e-11 gds_s 3.59499e-14 gm_over_id_per_v 27.7141 region weak}
-                MQ4 {id_a 1.66597e-12 vgs_v 0.145473 vds_v 0.145473 vsb_v 0 vdsat_v 0.0394053 gm_s 4.37475e-11 gds_s 3.84493e-13 gm_over_id_per_v 26.2595 region weak}
-                MQ5 {id_a 8.68806e-13 vgs_v 0.145 vds_v 0.576 vsb_v 0 vdsat_v 0.0394052 gm_s 2.2816e-11 gds_s 9.52148e-14 gm_over_id_per_v 26.2613 region weak}
-                MQ6 {id_a 8.68806e-13 vgs_v 0.145 vds_v 0.576 vsb_v 0 vdsat_v 0.0394052 gm_s 2.2816e-11 gds_s 9.52148e-14 gm_over_id_per_v 26.2613 region weak}
+                MB1 {id_a 4.7917e-08 vgs_v 0.452912 vds_v 0.452912 vsb_v 0 vdsat_v 0.0451576 gm_s 1.10626e-06 gds_s 4.78348e-09 gm_over_id_per_v 23.087 region weak}
+                MB2 {id_a 1.02065e-07 vgs_v 0.453 vds_v 1.099 vsb_v 0 vdsat_v 0.0451683 gm_s 2.34132e-06 gds_s 9.28517e-09 gm_over_id_per_v 22.9395 region weak}
+                MB3 {id_a 1.02065e-07 vgs_v 0.701131 vds_v 0.701131 vsb_v 0 vdsat_v 0.254865 gm_s 6.85116e-07 gds_s 1.09371e-09 gm_over_id_per_v 6.71255 region strong}
+                MB4 {id_a 2.0396e-07 vgs_v 0.701 vds_v 0.706 vsb_v 0 vdsat_v 0.254773 gm_s 1.36954e-06 gds_s 2.15471e-09 gm_over_id_per_v 6.71473 region strong}
+                M0 {id_a 4.54458e-06 vgs_v 0.453 vds_v 0.314 vsb_v 0 vdsat_v 0.0451683 gm_s 0.000105063 gds_s 4.88424e-07 gm_over_id_per_v 23.1183 region weak}
+                M1 {id_a 2.17022e-06 vgs_v 0.536334 vds_v 0.147 vsb_v 0.314 vdsat_v 0.048014 gm_s 5.21909e-05 gds_s 6.18715e-07 gm_over_id_per_v 24.0487 region weak}
+                MB5 {id_a 2.0396e-07 vgs_v 0.779959 vds_v 0.779959 vsb_v 0.314 vdsat_v 0.176943 gm_s 2.09377e-06 gds_s 3.89333e-09 gm_over_id_per_v 10.2656 region moderate}
+                M3 {id_a 2.17031e-06 vgs_v 0.633007 vds_v 0.389 vsb_v 0.461 vdsat_v 0.0566299 gm_s 5.00441e-05 gds_s 3.79198e-07 gm_over_id_per_v 23.0585 region weak}
+                M2 {id_a 2.17022e-06 vgs_v 0.536334 vds_v 0.147 vsb_v 0.314 vdsat_v 0.048014 gm_s 5.21909e-05 gds_s 6.18715e-07 gm_over_id_per_v 24.0487 region weak}
+                M7 {id_a 2.17034e-06 vgs_v 0.446274 vds_v 0.163 vsb_v 0 vdsat_v 0.0727236 gm_s 3.48765e-05 gds_s 1.12522e-06 gm_over_id_per_v 16.0696 region moderate}
+                M5 {id_a 2.17031e-06 vgs_v 0.533516 vds_v 0.786 vsb_v 0.164 vdsat_v 0.0953549 gm_s 3.25716e-05 gds_s 2.45735e-07 gm_over_id_per_v 15.0078 region moderate}
+                M6 {id_a 2.17031e-06 vgs_v 0.537906 vds_v 0.283 vsb_v 0.164 vdsat_v 0.0975904 gm_s 3.26975e-05 gds_s 4.64155e-07 gm_over_id_per_v 15.0658 region moderate}
+                M8 {id_a 2.17034e-06 vgs_v 0.446274 vds_v 0.163 vsb_v 0 vdsat_v 0.0727236 gm_s 3.48765e-05 gds_s 1.12522e-06 gm_over_id_per_v 16.0696 region moderate}
+                M4 {id_a 2.17031e-06 vgs_v 0.629722 vds_v 0.893 vsb_v 0.461 vdsat_v 0.0559486 gm_s 4.98665e-05 gds_s 2.93663e-07 gm_over_id_per_v 22.9767 region weak}
+                MQ1 {id_a 2.01097e-09 vgs_v 0.453 vds_v 1.251 vsb_v 0 vdsat_v 0.0454378 gm_s 4.45958e-08 gds_s 1.07116e-10 gm_over_id_per_v 22.1763 region weak}
+                MQ2 {id_a 2.01096e-09 vgs_v 0.549211 vds_v 0.549211 vsb_v 0 vdsat_v 0.0452122 gm_s 5.58683e-08 gds_s 3.59087e-10 gm_over_id_per_v 27.7819 region weak}
+                MQ3 {id_a 1.72349e-12 vgs_v 0.549211 vds_v 1.66326 vsb_v 0 vdsat_v 0.106907 gm_s 4.77097e-11 gds_s 3.71906e-14 gm_over_id_per_v 27.682 region weak}
+                MQ4 {id_a 1.7235e-12 vgs_v 0.136735 vds_v 0.136735 vsb_v 0 vdsat_v 0.0396076 gm_s 4.35943e-11 gds_s 3.69783e-13 gm_over_id_per_v 25.294 region weak}
+                MQ5 {id_a 8.93763e-13 vgs_v 0.137 vds_v 0.475 vsb_v 0 vdsat_v 0.0396076 gm_s 2.26074e-11 gds_s 5.9254e-14 gm_over_id_per_v 25.2947 region weak}
+                MQ6 {id_a 8.93763e-13 vgs_v 0.137 vds_v 0.475 vsb_v 0 vdsat_v 0.0396076 gm_s 2.26074e-11 gds_s 5.9254e-14 gm_over_id_per_v 25.2947 region weak}
             }
             pseudo {
-                RN {devices {MPA MPB} resistance_ohm 3.19374e+12}
-                RP {devices {MPC MPD} resistance_ohm 3.19374e+12}
+                RN {devices {MPA MPB} resistance_ohm 3.10171e+12}
+                RP {devices {MPC MPD} resistance_ohm 3.10171e+12}
             }
         }
         ss_cold {
-            figures {gain_db 39.4618 f_high_khz 8.20932 f_low_hz 0.121446 noise_uv 4.74117 current_ua 4.8115 phase_margin_deg 89.8774 open_loop_db 64.5221 swing_up_v 0.580899 swing_down_v 0.455354 swing_up_low_supply_v 0.400899 vref_low_v 0.629742 vref_high_v 1.41041 headroom_v 0.0201257 resistance_ohm 1.86633e+12 switch_ms 0.00101298 leakage_fa 0.00766626 leakage_limit_fa 2.52241 noise_ota_uv 4.74029 noise_pseudo_uv 0.0910653 beta 0.009294 cp_pf 4.63183 cin_pf 70.2183 cf_pf 0.702183 replica_current_a 1.24832e-12 replica_vsg_v 0.503944}
+            figures {gain_db 39.4734 f_high_khz 8.15019 f_low_hz 0.0932681 noise_uv 4.79964 current_ua 4.67772 phase_margin_deg 89.8048 open_loop_db 72.8017 swing_up_v 0.712801 swing_down_v 0.379408 swing_up_low_supply_v 0.532801 vref_low_v 0.671153 vref_high_v 1.33345 headroom_v 0.0413024 resistance_ohm 2.43017e+12 switch_ms 0.00133243 offset_gain 1.00373 offset_sigma_mv 0.480608 baseline_forecast_mv 1.44719 rectified_fa 0.509551 rectified_limit_fa 1.93717 current_sigma_ua 0.0419618 current_spread_ua 4.80361 noise_ota_uv 4.79892 noise_pseudo_uv 0.0828423 beta 0.00972832 cp_pf 3.83346 cin_pf 67.6436 cf_pf 0.702183 replica_current_a 9.55377e-13 replica_vsg_v 0.495944}
             devices {
-                MB1 {id_a 4.8958e-08 vgs_v 0.469643 vds_v 0.469643 vsb_v 0 vdsat_v 0.0371788 gm_s 1.32999e-06 gds_s 1.03118e-08 gm_over_id_per_v 27.166 region weak}
-                MB2 {id_a 1.07823e-07 vgs_v 0.47 vds_v 0.917 vsb_v 0 vdsat_v 0.0371881 gm_s 2.92238e-06 gds_s 1.94952e-08 gm_over_id_per_v 27.1035 region weak}
-                MB3 {id_a 1.07824e-07 vgs_v 0.882854 vds_v 0.882854 vsb_v 0 vdsat_v 0.221623 gm_s 7.95379e-07 gds_s 1.36908e-09 gm_over_id_per_v 7.37663 region strong}
-                MB4 {id_a 1.07636e-07 vgs_v 0.883 vds_v 0.682 vsb_v 0 vdsat_v 0.221725 gm_s 7.94153e-07 gds_s 1.69976e-09 gm_over_id_per_v 7.37813 region strong}
-                M0 {id_a 4.6328e-06 vgs_v 0.47 vds_v 0.357 vsb_v 0 vdsat_v 0.0371881 gm_s 0.000125885 gds_s 1.04694e-06 gm_over_id_per_v 27.1725 region weak}
-                M1 {id_a 2.26259e-06 vgs_v 0.592554 vds_v 0.087 vsb_v 0.358 vdsat_v 0.0422291 gm_s 6.10247e-05 gds_s 2.31541e-06 gm_over_id_per_v 26.9712 region weak}
-                MB5 {id_a 1.07635e-07 vgs_v 0.760418 vds_v 0.760418 vsb_v 0.358 vdsat_v 0.11924 gm_s 1.58219e-06 gds_s 4.40507e-09 gm_over_id_per_v 14.6996 region moderate}
-                M3 {id_a 2.26258e-06 vgs_v 0.673607 vds_v 0.505 vsb_v 0.445 vdsat_v 0.0499789 gm_s 5.70764e-05 gds_s 3.89727e-07 gm_over_id_per_v 25.2263 region weak}
-                M2 {id_a 2.26259e-06 vgs_v 0.592554 vds_v 0.087 vsb_v 0.358 vdsat_v 0.0422291 gm_s 6.10247e-05 gds_s 2.31541e-06 gm_over_id_per_v 26.9712 region weak}
-                M7 {id_a 2.26255e-06 vgs_v 0.782434 vds_v 0.184 vsb_v 0 vdsat_v 0.163874 gm_s 2.08283e-05 gds_s 2.60968e-06 gm_over_id_per_v 9.20566 region strong}
-                M5 {id_a 2.26257e-06 vgs_v 0.695298 vds_v 0.665 vsb_v 0.185 vdsat_v 0.0845134 gm_s 3.72147e-05 gds_s 2.91589e-07 gm_over_id_per_v 16.448 region moderate}
-                M6 {id_a 2.26257e-06 vgs_v 0.69581 vds_v 0.598 vsb_v 0.185 vdsat_v 0.0847666 gm_s 3.72624e-05 gds_s 2.96117e-07 gm_over_id_per_v 16.4691 region moderate}
-                M8 {id_a 2.26255e-06 vgs_v 0.782434 vds_v 0.184 vsb_v 0 vdsat_v 0.163874 gm_s 2.08283e-05 gds_s 2.60968e-06 gm_over_id_per_v 9.20566 region strong}
-                M4 {id_a 2.26258e-06 vgs_v 0.673143 vds_v 0.573 vsb_v 0.445 vdsat_v 0.0498832 gm_s 5.70493e-05 gds_s 3.72984e-07 gm_over_id_per_v 25.2143 region weak}
-                MQ1 {id_a 2.19183e-08 vgs_v 0.47 vds_v 1.141 vsb_v 0 vdsat_v 0.0370368 gm_s 5.81381e-07 gds_s 2.36688e-09 gm_over_id_per_v 26.5249 region weak}
-                MQ2 {id_a 2.19184e-08 vgs_v 0.659212 vds_v 0.659212 vsb_v 0 vdsat_v 0.0398104 gm_s 6.62681e-07 gds_s 3.72929e-09 gm_over_id_per_v 30.234 region weak}
-                MQ3 {id_a 2.43601e-12 vgs_v 0.659212 vds_v 1.55692 vsb_v 0 vdsat_v 0.094153 gm_s 7.18675e-11 gds_s 5.53961e-14 gm_over_id_per_v 29.5021 region weak}
-                MQ4 {id_a 2.436e-12 vgs_v 0.243077 vds_v 0.243077 vsb_v 0 vdsat_v 0.0347117 gm_s 7.26409e-11 gds_s 3.55896e-13 gm_over_id_per_v 29.8197 region weak}
-                MQ5 {id_a 1.24832e-12 vgs_v 0.243 vds_v 0.446 vsb_v 0 vdsat_v 0.0347117 gm_s 3.72247e-11 gds_s 1.58649e-13 gm_over_id_per_v 29.8199 region weak}
-                MQ6 {id_a 1.24832e-12 vgs_v 0.243 vds_v 0.446 vsb_v 0 vdsat_v 0.0347117 gm_s 3.72247e-11 gds_s 1.58649e-13 gm_over_id_per_v 29.8199 region weak}
+                MB1 {id_a 4.7917e-08 vgs_v 0.502606 vds_v 0.502606 vsb_v 0 vdsat_v 0.0398419 gm_s 1.23442e-06 gds_s 5.30084e-09 gm_over_id_per_v 25.7616 region weak}
+                MB2 {id_a 1.01611e-07 vgs_v 0.503 vds_v 0.958 vsb_v 0 vdsat_v 0.0398905 gm_s 2.60327e-06 gds_s 1.0488e-08 gm_over_id_per_v 25.6199 region weak}
+                MB3 {id_a 1.0161e-07 vgs_v 0.841634 vds_v 0.841634 vsb_v 0 vdsat_v 0.226016 gm_s 7.60722e-07 gds_s 1.02662e-09 gm_over_id_per_v 7.48669 region strong}
+                MB4 {id_a 2.03457e-07 vgs_v 0.842 vds_v 0.71 vsb_v 0 vdsat_v 0.226274 gm_s 1.52162e-06 gds_s 2.7696e-09 gm_over_id_per_v 7.47882 region strong}
+                M0 {id_a 4.52653e-06 vgs_v 0.503 vds_v 0.273 vsb_v 0 vdsat_v 0.0398905 gm_s 0.000116876 gds_s 5.63519e-07 gm_over_id_per_v 25.8203 region weak}
+                M1 {id_a 2.16157e-06 vgs_v 0.576907 vds_v 0.148 vsb_v 0.273 vdsat_v 0.0422599 gm_s 5.78787e-05 gds_s 5.96969e-07 gm_over_id_per_v 26.7763 region weak}
+                MB5 {id_a 2.03455e-07 vgs_v 0.817186 vds_v 0.817186 vsb_v 0.273 vdsat_v 0.166739 gm_s 2.14817e-06 gds_s 4.70264e-09 gm_over_id_per_v 10.5584 region strong}
+                M3 {id_a 2.16153e-06 vgs_v 0.669386 vds_v 0.429 vsb_v 0.421 vdsat_v 0.0496994 gm_s 5.45468e-05 gds_s 3.91968e-07 gm_over_id_per_v 25.2352 region weak}
+                M2 {id_a 2.16157e-06 vgs_v 0.576907 vds_v 0.148 vsb_v 0.273 vdsat_v 0.0422599 gm_s 5.78787e-05 gds_s 5.96969e-07 gm_over_id_per_v 26.7763 region weak}
+                M7 {id_a 2.1615e-06 vgs_v 0.598987 vds_v 0.154 vsb_v 0 vdsat_v 0.0626976 gm_s 3.80926e-05 gds_s 1.16209e-06 gm_over_id_per_v 17.6232 region moderate}
+                M5 {id_a 2.16153e-06 vgs_v 0.682968 vds_v 0.796 vsb_v 0.154 vdsat_v 0.0827954 gm_s 3.55311e-05 gds_s 2.74164e-07 gm_over_id_per_v 16.438 region moderate}
+                M6 {id_a 2.16153e-06 vgs_v 0.685815 vds_v 0.445 vsb_v 0.154 vdsat_v 0.0841767 gm_s 3.57591e-05 gds_s 3.21632e-07 gm_over_id_per_v 16.5434 region moderate}
+                M8 {id_a 2.1615e-06 vgs_v 0.598987 vds_v 0.154 vsb_v 0 vdsat_v 0.0626976 gm_s 3.80926e-05 gds_s 1.16209e-06 gm_over_id_per_v 17.6232 region moderate}
+                M4 {id_a 2.16153e-06 vgs_v 0.667133 vds_v 0.78 vsb_v 0.421 vdsat_v 0.0492805 gm_s 5.43935e-05 gds_s 3.30749e-07 gm_over_id_per_v 25.1643 region weak}
+                MQ1 {id_a 1.66232e-09 vgs_v 0.503 vds_v 1.15 vsb_v 0 vdsat_v 0.0398391 gm_s 4.08372e-08 gds_s 1.09905e-10 gm_over_id_per_v 24.5663 region weak}
+                MQ2 {id_a 1.66232e-09 vgs_v 0.650167 vds_v 0.650167 vsb_v 0 vdsat_v 0.0398072 gm_s 5.08728e-08 gds_s 2.8571e-10 gm_over_id_per_v 30.6035 region weak}
+                MQ3 {id_a 1.8632e-12 vgs_v 0.650167 vds_v 1.57049 vsb_v 0 vdsat_v 0.094153 gm_s 5.57805e-11 gds_s 4.23713e-14 gm_over_id_per_v 29.9379 region weak}
+                MQ4 {id_a 1.8632e-12 vgs_v 0.229514 vds_v 0.229514 vsb_v 0 vdsat_v 0.0348292 gm_s 5.29687e-11 gds_s 1.93337e-13 gm_over_id_per_v 28.4289 region weak}
+                MQ5 {id_a 9.55377e-13 vgs_v 0.23 vds_v 0.354 vsb_v 0 vdsat_v 0.0348292 gm_s 2.71591e-11 gds_s 8.22443e-14 gm_over_id_per_v 28.4276 region weak}
+                MQ6 {id_a 9.55377e-13 vgs_v 0.23 vds_v 0.354 vsb_v 0 vdsat_v 0.0348292 gm_s 2.71591e-11 gds_s 8.22443e-14 gm_over_id_per_v 28.4276 region weak}
             }
             pseudo {
-                RN {devices {MPA MPB} resistance_ohm 1.86633e+12}
-                RP {devices {MPC MPD} resistance_ohm 1.86633e+12}
+                RN {devices {MPA MPB} resistance_ohm 2.43017e+12}
+                RP {devices {MPC MPD} resistance_ohm 2.43017e+12}
             }
         }
         ff_hot {
-            figures {gain_db 39.5479 f_high_khz 7.25611 f_low_hz 0.0552508 noise_uv 5.2227 current_ua 4.89038 phase_margin_deg 89.8784 open_loop_db 66.2044 swing_up_v 0.511915 swing_down_v 0.367913 swing_up_low_supply_v 0.331915 vref_low_v 0.573063 vref_high_v 1.32319 headroom_v 0.0266051 resistance_ohm 5.33551e+12 switch_ms 0.000570831 leakage_fa 3.95197 leakage_limit_fa 1.04383 noise_ota_uv 5.22214 noise_pseudo_uv 0.0761912 beta 0.00916193 cp_pf 4.39867 cin_pf 53.989 cf_pf 0.53989 replica_current_a 6.96847e-13 replica_vsg_v 0.309064}
+            figures {gain_db 39.4208 f_high_khz 7.14563 f_low_hz 0.0775246 noise_uv 5.36741 current_ua 4.73073 phase_margin_deg 89.7956 open_loop_db 70.8891 swing_up_v 0.682594 swing_down_v 0.315453 swing_up_low_supply_v 0.502594 vref_low_v 0.625388 vref_high_v 1.29236 headroom_v 0.0192555 resistance_ohm 3.80255e+12 switch_ms 0.000656542 offset_gain 4.00552 offset_sigma_mv 0.483687 baseline_forecast_mv 5.81225 rectified_fa 161.809 rectified_limit_fa 1.46464 current_sigma_ua 0.0366651 current_spread_ua 4.84072 noise_ota_uv 5.36659 noise_pseudo_uv 0.0936869 beta 0.00959099 cp_pf 3.74207 cin_pf 52.0094 cf_pf 0.53989 replica_current_a 9.12404e-13 replica_vsg_v 0.321132}
             devices {
-                MB1 {id_a 4.8958e-08 vgs_v 0.380223 vds_v 0.380223 vsb_v 0 vdsat_v 0.0439246 gm_s 1.13257e-06 gds_s 9.64573e-09 gm_over_id_per_v 23.1334 region weak}
-                MB2 {id_a 1.10267e-07 vgs_v 0.38 vds_v 1.115 vsb_v 0 vdsat_v 0.0439175 gm_s 2.54421e-06 gds_s 1.68834e-08 gm_over_id_per_v 23.0732 region weak}
-                MB3 {id_a 1.10267e-07 vgs_v 0.684905 vds_v 0.684905 vsb_v 0 vdsat_v 0.284603 gm_s 6.65942e-07 gds_s 1.72671e-09 gm_over_id_per_v 6.03936 region strong}
-                MB4 {id_a 1.10292e-07 vgs_v 0.685 vds_v 0.658 vsb_v 0 vdsat_v 0.284672 gm_s 6.65964e-07 gds_s 1.81661e-09 gm_over_id_per_v 6.03819 region strong}
-                M0 {id_a 4.71264e-06 vgs_v 0.38 vds_v 0.421 vsb_v 0 vdsat_v 0.0439175 gm_s 0.000109017 gds_s 9.01132e-07 gm_over_id_per_v 23.133 region weak}
-                M1 {id_a 2.30117e-06 vgs_v 0.529146 vds_v 0.102 vsb_v 0.421 vdsat_v 0.0496792 gm_s 5.39167e-05 gds_s 1.67232e-06 gm_over_id_per_v 23.4302 region weak}
-                MB5 {id_a 1.10292e-07 vgs_v 0.721284 vds_v 0.721284 vsb_v 0.421 vdsat_v 0.140474 gm_s 1.45896e-06 gds_s 3.9414e-09 gm_over_id_per_v 13.2281 region moderate}
-                M3 {id_a 2.30117e-06 vgs_v 0.61936 vds_v 0.427 vsb_v 0.523 vdsat_v 0.0593085 gm_s 5.15332e-05 gds_s 3.83273e-07 gm_over_id_per_v 22.3944 region weak}
-                M2 {id_a 2.30117e-06 vgs_v 0.529146 vds_v 0.102 vsb_v 0.421 vdsat_v 0.0496792 gm_s 5.39167e-05 gds_s 1.67232e-06 gm_over_id_per_v 23.4302 region weak}
-                M7 {id_a 2.30122e-06 vgs_v 0.557133 vds_v 0.233 vsb_v 0 vdsat_v 0.206395 gm_s 1.76277e-05 gds_s 1.81823e-06 gm_over_id_per_v 7.66016 region strong}
-                M5 {id_a 2.30118e-06 vgs_v 0.449347 vds_v 0.618 vsb_v 0.232 vdsat_v 0.105684 gm_s 3.30083e-05 gds_s 2.53364e-07 gm_over_id_per_v 14.3441 region moderate}
-                M6 {id_a 2.30118e-06 vgs_v 0.451988 vds_v 0.325 vsb_v 0.232 vdsat_v 0.107145 gm_s 3.30269e-05 gds_s 4.07815e-07 gm_over_id_per_v 14.3522 region moderate}
-                M8 {id_a 2.30122e-06 vgs_v 0.557133 vds_v 0.233 vsb_v 0 vdsat_v 0.206395 gm_s 1.76277e-05 gds_s 1.81823e-06 gm_over_id_per_v 7.66016 region strong}
-                M4 {id_a 2.30117e-06 vgs_v 0.61741 vds_v 0.72 vsb_v 0.523 vdsat_v 0.0589375 gm_s 5.14234e-05 gds_s 3.24886e-07 gm_over_id_per_v 22.3467 region weak}
-                MQ1 {id_a 1.8516e-08 vgs_v 0.38 vds_v 1.302 vsb_v 0 vdsat_v 0.0433259 gm_s 4.23629e-07 gds_s 1.71326e-09 gm_over_id_per_v 22.8791 region weak}
-                MQ2 {id_a 1.8516e-08 vgs_v 0.497677 vds_v 0.497677 vsb_v 0 vdsat_v 0.0471419 gm_s 4.98759e-07 gds_s 3.5268e-09 gm_over_id_per_v 26.9367 region weak}
-                MQ3 {id_a 1.30407e-12 vgs_v 0.497677 vds_v 1.70352 vsb_v 0 vdsat_v 0.111388 gm_s 3.52157e-11 gds_s 2.75777e-14 gm_over_id_per_v 27.0044 region weak}
-                MQ4 {id_a 1.3041e-12 vgs_v 0.0964845 vds_v 0.0964845 vsb_v 0 vdsat_v 0.0410526 gm_s 3.26613e-11 gds_s 8.32007e-13 gm_over_id_per_v 25.0451 region weak}
-                MQ5 {id_a 6.96847e-13 vgs_v 0.096 vds_v 0.641 vsb_v 0 vdsat_v 0.0410526 gm_s 1.74519e-11 gds_s 7.22219e-14 gm_over_id_per_v 25.044 region weak}
-                MQ6 {id_a 6.96847e-13 vgs_v 0.096 vds_v 0.641 vsb_v 0 vdsat_v 0.0410526 gm_s 1.74519e-11 gds_s 7.22219e-14 gm_over_id_per_v 25.044 region weak}
+                MB1 {id_a 4.7917e-08 vgs_v 0.425825 vds_v 0.425825 vsb_v 0 vdsat_v 0.0470096 gm_s 1.06639e-06 gds_s 4.64293e-09 gm_over_id_per_v 22.255 region weak}
+                MB2 {id_a 1.0324e-07 vgs_v 0.426 vds_v 1.204 vsb_v 0 vdsat_v 0.0470298 gm_s 2.2806e-06 gds_s 8.96609e-09 gm_over_id_per_v 22.0902 region weak}
+                MB3 {id_a 1.0324e-07 vgs_v 0.595764 vds_v 0.595764 vsb_v 0 vdsat_v 0.271444 gm_s 6.53484e-07 gds_s 1.22747e-09 gm_over_id_per_v 6.32976 region strong}
+                MB4 {id_a 2.06966e-07 vgs_v 0.596 vds_v 0.714 vsb_v 0 vdsat_v 0.27161 gm_s 1.30981e-06 gds_s 1.59099e-09 gm_over_id_per_v 6.32859 region strong}
+                M0 {id_a 4.57713e-06 vgs_v 0.426 vds_v 0.336 vsb_v 0 vdsat_v 0.0470299 gm_s 0.000101941 gds_s 4.67946e-07 gm_over_id_per_v 22.2719 region weak}
+                M1 {id_a 2.18505e-06 vgs_v 0.514317 vds_v 0.14 vsb_v 0.336 vdsat_v 0.0500242 gm_s 5.07194e-05 gds_s 7.06695e-07 gm_over_id_per_v 23.212 region weak}
+                MB5 {id_a 2.06965e-07 vgs_v 0.750351 vds_v 0.750351 vsb_v 0.336 vdsat_v 0.176747 gm_s 2.14686e-06 gds_s 3.44035e-09 gm_over_id_per_v 10.3731 region moderate}
+                M3 {id_a 2.18509e-06 vgs_v 0.610463 vds_v 0.374 vsb_v 0.476 vdsat_v 0.0589764 gm_s 4.88522e-05 gds_s 3.85327e-07 gm_over_id_per_v 22.357 region weak}
+                M2 {id_a 2.18505e-06 vgs_v 0.514317 vds_v 0.14 vsb_v 0.336 vdsat_v 0.0500242 gm_s 5.07194e-05 gds_s 7.06695e-07 gm_over_id_per_v 23.212 region weak}
+                M7 {id_a 2.18512e-06 vgs_v 0.340379 vds_v 0.164 vsb_v 0 vdsat_v 0.0786076 gm_s 3.3626e-05 gds_s 1.19953e-06 gm_over_id_per_v 15.3886 region moderate}
+                M5 {id_a 2.18507e-06 vgs_v 0.427279 vds_v 0.785 vsb_v 0.165 vdsat_v 0.102818 gm_s 3.1434e-05 gds_s 2.33338e-07 gm_over_id_per_v 14.3858 region moderate}
+                M6 {id_a 2.18507e-06 vgs_v 0.434561 vds_v 0.176 vsb_v 0.165 vdsat_v 0.106745 gm_s 3.08545e-05 gds_s 1.60933e-06 gm_over_id_per_v 14.1206 region moderate}
+                M8 {id_a 2.18512e-06 vgs_v 0.340379 vds_v 0.164 vsb_v 0 vdsat_v 0.0786076 gm_s 3.3626e-05 gds_s 1.19953e-06 gm_over_id_per_v 15.3886 region moderate}
+                M4 {id_a 2.18509e-06 vgs_v 0.606505 vds_v 0.984 vsb_v 0.476 vdsat_v 0.0582234 gm_s 4.86348e-05 gds_s 2.84448e-07 gm_over_id_per_v 22.2575 region weak}
+                MQ1 {id_a 2.4394e-09 vgs_v 0.426 vds_v 1.292 vsb_v 0 vdsat_v 0.0478484 gm_s 5.23667e-08 gds_s 1.13998e-10 gm_over_id_per_v 21.467 region weak}
+                MQ2 {id_a 2.4394e-09 vgs_v 0.507873 vds_v 0.507873 vsb_v 0 vdsat_v 0.0471452 gm_s 6.52828e-08 gds_s 4.59831e-10 gm_over_id_per_v 26.7618 region weak}
+                MQ3 {id_a 1.71466e-12 vgs_v 0.507873 vds_v 1.7085 vsb_v 0 vdsat_v 0.111388 gm_s 4.60043e-11 gds_s 3.62601e-14 gm_over_id_per_v 26.8299 region weak}
+                MQ4 {id_a 1.7147e-12 vgs_v 0.0915015 vds_v 0.0915015 vsb_v 0 vdsat_v 0.0413132 gm_s 4.16991e-11 gds_s 1.22805e-12 gm_over_id_per_v 24.3186 region weak}
+                MQ5 {id_a 9.12404e-13 vgs_v 0.092 vds_v 0.529 vsb_v 0 vdsat_v 0.0413133 gm_s 2.21811e-11 gds_s 5.24114e-14 gm_over_id_per_v 24.3106 region weak}
+                MQ6 {id_a 9.12404e-13 vgs_v 0.092 vds_v 0.529 vsb_v 0 vdsat_v 0.0413133 gm_s 2.21811e-11 gds_s 5.24114e-14 gm_over_id_per_v 24.3106 region weak}
             }
             pseudo {
-                RN {devices {MPA MPB} resistance_ohm 5.33551e+12}
-                RP {devices {MPC MPD} resistance_ohm 5.33551e+12}
+                RN {devices {MPA MPB} resistance_ohm 3.80255e+12}
+                RP {devices {MPC MPD} resistance_ohm 3.80255e+12}
             }
         }
         ss_1v62 {
-            figures {gain_db 39.4064 f_high_khz 7.39433 f_low_hz 0.0972401 noise_uv 5.1487 current_ua 4.80874 phase_margin_deg 89.8814 open_loop_db 63.6974 swing_up_v 0.378065 swing_down_v 0.413322 swing_up_low_supply_v 0.378065 vref_low_v 0.606147 vref_high_v 1.19626 headroom_v 0.017843 resistance_ohm 2.64784e+12 switch_ms 0.000880092 leakage_fa 0.93489 leakage_limit_fa 2.01875 noise_ota_uv 5.14787 noise_pseudo_uv 0.092545 beta 0.00923696 cp_pf 4.48813 cin_pf 61.8135 cf_pf 0.618135 replica_current_a 1.01376e-12 replica_vsg_v 0.391008}
+            figures {gain_db 39.4672 f_high_khz 7.34051 f_low_hz 0.0807876 noise_uv 5.21688 current_ua 4.67847 phase_margin_deg 89.8069 open_loop_db 72.586 swing_up_v 0.511388 swing_down_v 0.334819 swing_up_low_supply_v 0.511388 vref_low_v 0.655907 vref_high_v 1.11587 headroom_v 0.0464498 resistance_ohm 3.18707e+12 switch_ms 0.0010986 offset_gain 1.59591 offset_sigma_mv 0.495878 baseline_forecast_mv 2.37413 rectified_fa 42.7377 rectified_limit_fa 1.67719 current_sigma_ua 0.0375981 current_spread_ua 4.79126 noise_ota_uv 5.21614 noise_pseudo_uv 0.0875642 beta 0.00967344 cp_pf 3.73508 cin_pf 59.547 cf_pf 0.618135 replica_current_a 8.46937e-13 replica_vsg_v 0.384663}
             devices {
-                MB1 {id_a 4.8958e-08 vgs_v 0.426237 vds_v 0.426237 vsb_v 0 vdsat_v 0.0421878 gm_s 1.17814e-06 gds_s 9.55121e-09 gm_over_id_per_v 24.0643 region weak}
-                MB2 {id_a 1.0388e-07 vgs_v 0.426 vds_v 0.789 vsb_v 0 vdsat_v 0.0421811 gm_s 2.49654e-06 gds_s 1.76145e-08 gm_over_id_per_v 24.0329 region weak}
-                MB3 {id_a 1.03882e-07 vgs_v 0.831531 vds_v 0.831531 vsb_v 0 vdsat_v 0.24147 gm_s 7.11606e-07 gds_s 1.32727e-09 gm_over_id_per_v 6.85015 region strong}
-                MB4 {id_a 1.03535e-07 vgs_v 0.832 vds_v 0.488 vsb_v 0 vdsat_v 0.2418 gm_s 7.07399e-07 gds_s 3.64391e-09 gm_over_id_per_v 6.83244 region strong}
-                M0 {id_a 4.63687e-06 vgs_v 0.426 vds_v 0.386 vsb_v 0 vdsat_v 0.0421811 gm_s 0.00011162 gds_s 9.28837e-07 gm_over_id_per_v 24.0723 region weak}
-                M1 {id_a 2.26667e-06 vgs_v 0.563966 vds_v 0.094 vsb_v 0.386 vdsat_v 0.0476473 gm_s 5.48872e-05 gds_s 2.05537e-06 gm_over_id_per_v 24.2149 region weak}
-                MB5 {id_a 1.03536e-07 vgs_v 0.745904 vds_v 0.745904 vsb_v 0.386 vdsat_v 0.132086 gm_s 1.42903e-06 gds_s 3.87382e-09 gm_over_id_per_v 13.8023 region moderate}
-                M3 {id_a 2.26666e-06 vgs_v 0.652055 vds_v 0.47 vsb_v 0.48 vdsat_v 0.0567944 gm_s 5.22453e-05 gds_s 3.67961e-07 gm_over_id_per_v 23.0494 region weak}
-                M2 {id_a 2.26667e-06 vgs_v 0.563966 vds_v 0.094 vsb_v 0.386 vdsat_v 0.0476473 gm_s 5.48872e-05 gds_s 2.05537e-06 gm_over_id_per_v 24.2149 region weak}
-                M7 {id_a 2.26664e-06 vgs_v 0.727289 vds_v 0.198 vsb_v 0 vdsat_v 0.180157 gm_s 1.91705e-05 gds_s 2.43731e-06 gm_over_id_per_v 8.45769 region strong}
-                M5 {id_a 2.26668e-06 vgs_v 0.631898 vds_v 0.472 vsb_v 0.198 vdsat_v 0.0939769 gm_s 3.46728e-05 gds_s 3.04197e-07 gm_over_id_per_v 15.2967 region moderate}
-                M6 {id_a 2.26668e-06 vgs_v 0.631415 vds_v 0.529 vsb_v 0.198 vdsat_v 0.0937294 gm_s 3.46498e-05 gds_s 2.89584e-07 gm_over_id_per_v 15.2866 region moderate}
-                M8 {id_a 2.26664e-06 vgs_v 0.727289 vds_v 0.198 vsb_v 0 vdsat_v 0.180157 gm_s 1.91705e-05 gds_s 2.43731e-06 gm_over_id_per_v 8.45769 region strong}
-                M4 {id_a 2.26666e-06 vgs_v 0.652446 vds_v 0.413 vsb_v 0.48 vdsat_v 0.0568783 gm_s 5.22656e-05 gds_s 3.82963e-07 gm_over_id_per_v 23.0584 region weak}
-                MQ1 {id_a 1.90248e-08 vgs_v 0.426 vds_v 1.056 vsb_v 0 vdsat_v 0.0417371 gm_s 4.5192e-07 gds_s 1.86527e-09 gm_over_id_per_v 23.7543 region weak}
-                MQ2 {id_a 1.90248e-08 vgs_v 0.563606 vds_v 0.563606 vsb_v 0 vdsat_v 0.0451634 gm_s 5.29067e-07 gds_s 3.20977e-09 gm_over_id_per_v 27.8093 region weak}
-                MQ3 {id_a 1.9206e-12 vgs_v 0.563606 vds_v 1.45422 vsb_v 0 vdsat_v 0.106907 gm_s 5.29802e-11 gds_s 4.18629e-14 gm_over_id_per_v 27.5853 region weak}
-                MQ4 {id_a 1.92058e-12 vgs_v 0.165781 vds_v 0.165781 vsb_v 0 vdsat_v 0.0394057 gm_s 5.04246e-11 gds_s 3.61359e-13 gm_over_id_per_v 26.2549 region weak}
-                MQ5 {id_a 1.01376e-12 vgs_v 0.166 vds_v 0.559 vsb_v 0 vdsat_v 0.0394057 gm_s 2.66175e-11 gds_s 1.11569e-13 gm_over_id_per_v 26.2561 region weak}
-                MQ6 {id_a 1.01376e-12 vgs_v 0.166 vds_v 0.559 vsb_v 0 vdsat_v 0.0394057 gm_s 2.66175e-11 gds_s 1.11569e-13 gm_over_id_per_v 26.2561 region weak}
+                MB1 {id_a 4.7917e-08 vgs_v 0.467934 vds_v 0.467934 vsb_v 0 vdsat_v 0.0451769 gm_s 1.10587e-06 gds_s 4.76378e-09 gm_over_id_per_v 23.0789 region weak}
+                MB2 {id_a 9.93865e-08 vgs_v 0.468 vds_v 0.832 vsb_v 0 vdsat_v 0.0451844 gm_s 2.28525e-06 gds_s 9.29443e-09 gm_over_id_per_v 22.9936 region weak}
+                MB3 {id_a 9.9385e-08 vgs_v 0.78826 vds_v 0.78826 vsb_v 0 vdsat_v 0.247508 gm_s 6.85606e-07 gds_s 1.13681e-09 gm_over_id_per_v 6.89849 region strong}
+                MB4 {id_a 1.97275e-07 vgs_v 0.788 vds_v 0.513 vsb_v 0 vdsat_v 0.247325 gm_s 1.35787e-06 gds_s 7.27189e-09 gm_over_id_per_v 6.88313 region strong}
+                M0 {id_a 4.52953e-06 vgs_v 0.468 vds_v 0.301 vsb_v 0 vdsat_v 0.0451844 gm_s 0.000104711 gds_s 4.91151e-07 gm_over_id_per_v 23.1174 region weak}
+                M1 {id_a 2.1661e-06 vgs_v 0.548561 vds_v 0.157 vsb_v 0.301 vdsat_v 0.0479553 gm_s 5.20278e-05 gds_s 5.47972e-07 gm_over_id_per_v 24.0191 region weak}
+                MB5 {id_a 1.97275e-07 vgs_v 0.805367 vds_v 0.805367 vsb_v 0.301 vdsat_v 0.182578 gm_s 1.96641e-06 gds_s 4.26759e-09 gm_over_id_per_v 9.96787 region strong}
+                M3 {id_a 2.16613e-06 vgs_v 0.64849 vds_v 0.391 vsb_v 0.459 vdsat_v 0.0566649 gm_s 4.99212e-05 gds_s 3.74299e-07 gm_over_id_per_v 23.0462 region weak}
+                M2 {id_a 2.1661e-06 vgs_v 0.548561 vds_v 0.157 vsb_v 0.301 vdsat_v 0.0479553 gm_s 5.20278e-05 gds_s 5.47972e-07 gm_over_id_per_v 24.0191 region weak}
+                M7 {id_a 2.16609e-06 vgs_v 0.528273 vds_v 0.166 vsb_v 0 vdsat_v 0.0695502 gm_s 3.54876e-05 gds_s 1.0216e-06 gm_over_id_per_v 16.3833 region moderate}
+                M5 {id_a 2.16611e-06 vgs_v 0.619157 vds_v 0.603 vsb_v 0.167 vdsat_v 0.0920685 gm_s 3.31955e-05 gds_s 2.63445e-07 gm_over_id_per_v 15.3249 region moderate}
+                M6 {id_a 2.16611e-06 vgs_v 0.621288 vds_v 0.362 vsb_v 0.167 vdsat_v 0.0931187 gm_s 3.32757e-05 gds_s 3.50261e-07 gm_over_id_per_v 15.3619 region moderate}
+                M8 {id_a 2.16609e-06 vgs_v 0.528273 vds_v 0.166 vsb_v 0 vdsat_v 0.0695502 gm_s 3.54876e-05 gds_s 1.0216e-06 gm_over_id_per_v 16.3833 region moderate}
+                M4 {id_a 2.16613e-06 vgs_v 0.646853 vds_v 0.633 vsb_v 0.459 vdsat_v 0.056346 gm_s 4.98313e-05 gds_s 3.1761e-07 gm_over_id_per_v 23.0047 region weak}
+                MQ1 {id_a 1.63327e-09 vgs_v 0.468 vds_v 1.062 vsb_v 0 vdsat_v 0.0448896 gm_s 3.60821e-08 gds_s 9.73217e-11 gm_over_id_per_v 22.0919 region weak}
+                MQ2 {id_a 1.63328e-09 vgs_v 0.558162 vds_v 0.558162 vsb_v 0 vdsat_v 0.0451617 gm_s 4.56016e-08 gds_s 2.77195e-10 gm_over_id_per_v 27.9202 region weak}
+                MQ3 {id_a 1.65312e-12 vgs_v 0.558162 vds_v 1.46487 vsb_v 0 vdsat_v 0.106907 gm_s 4.58008e-11 gds_s 3.6033e-14 gm_over_id_per_v 27.7056 region weak}
+                MQ4 {id_a 1.6531e-12 vgs_v 0.155126 vds_v 0.155126 vsb_v 0 vdsat_v 0.0395362 gm_s 4.13104e-11 gds_s 2.74423e-13 gm_over_id_per_v 24.9897 region weak}
+                MQ5 {id_a 8.46937e-13 vgs_v 0.155 vds_v 0.465 vsb_v 0 vdsat_v 0.0395362 gm_s 2.11656e-11 gds_s 6.1525e-14 gm_over_id_per_v 24.9907 region weak}
+                MQ6 {id_a 8.46937e-13 vgs_v 0.155 vds_v 0.465 vsb_v 0 vdsat_v 0.0395362 gm_s 2.11656e-11 gds_s 6.1525e-14 gm_over_id_per_v 24.9907 region weak}
             }
             pseudo {
-                RN {devices {MPA MPB} resistance_ohm 2.64784e+12}
-                RP {devices {MPC MPD} resistance_ohm 2.64784e+12}
+                RN {devices {MPA MPB} resistance_ohm 3.18707e+12}
+                RP {devices {MPC MPD} resistance_ohm 3.18707e+12}
             }
         }
     }

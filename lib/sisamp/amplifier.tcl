@@ -13,9 +13,9 @@ namespace eval sisamp::amplifier {
     variable input_wiring_f 0.3e-12
     variable output_wiring_f 0.3e-12
 
-    # The pseudo-resistor window of the plan, and the input offset that the
-    # leakage row assumes across every junction on an OTA input (the input_dc
-    # row's bound).
+    # The pseudo-resistor window of the plan, and the input offset across
+    # which the junctions on an OTA input are read as a conductance (the
+    # input_dc row's bound).
     variable resistance_low 1e12
     variable resistance_high 1e13
     variable input_offset_v 0.005
@@ -158,15 +158,34 @@ proc sisamp::amplifier::switch_on {tables network vref} {
     return [expr {$vds / [dict get $point id_a]}]
 }
 
-# Leakage into one OTA input with every junction there at VREF: the
-# diffusions of the pseudo-resistor and of the open switch, each across the
-# input offset bound. The open switch's channel is left out, because its gate
-# sits at VDD, above the tables' VSG range; the input_dc row covers it in
-# simulation.
+# Current through the junctions on one OTA input, every one of them with
+# VREF on its far side, with the input held the input offset bound away from
+# VREF: the diffusions of the pseudo-resistor and of the open switch. Divided
+# by that offset it is the junction conductance Gj. The open switch's channel
+# is left out, because its gate sits at VDD, above the tables' VSG range; the
+# input_dc row covers it in simulation.
 proc sisamp::amplifier::leakage {network pseudo} {
     set width [expr {[dict get $network switch_w_um] * [dict get $network switch_fingers]}]
     set diffusion [expr {[dict get $pseudo junction_a] * $width / [dict get $network pseudo_w_um]}]
     return [expr {$diffusion + [dict get $pseudo junction_a]}]
+}
+
+# Direct current that the middle node of one series pseudo-resistor carries
+# into the VREF well of its input-side device, averaged over a sine on the
+# node. The node sits halfway between the OTA input at VREF and OUT, so its
+# amplitude is half the output's. The drain junction conducts forward on the
+# half-cycle above VREF, so the mean does not cancel.
+proc sisamp::amplifier::rectified {tables network vsg amplitude {steps 64}} {
+    set table [dict get $tables pseudo]
+    set width [dict get $network pseudo_w_um]
+    set length [dict get $network pseudo_l_um]
+    set pi [expr {acos(-1)}]
+    set sum 0.0
+    for {set step 0} {$step < $steps} {incr step} {
+        set vsd [expr {-$amplitude * sin(2 * $pi * ($step + 0.5) / $steps)}]
+        set sum [expr {$sum + [dict get [sisamp::lookup::pseudo $table $width $length $vsg $vsd] i_well_a]}]
+    }
+    return [expr {abs($sum / $steps)}]
 }
 
 # A pfet_01v8 of the pseudo-resistor's width read from the pseudo-resistor

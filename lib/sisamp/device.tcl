@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package provide sisamp::device 0.1
 package require sisamp::lookup
+package require sisamp::tables
 
 namespace eval sisamp::device {
     variable memo [dict create]
@@ -222,17 +223,65 @@ proc sisamp::device::region {point temp_c} {
 }
 
 # The tables of the given corners, as a dict from corner to model to handle.
+# The table at the first finger width of sisamp::tables is kept under the
+# model's name, and each other width under MODEL@WIDTH, as nfet_01v8@0.5.
 proc sisamp::device::tables {folder corners} {
+    set widths $sisamp::tables::widths_um
     set tables [dict create]
     foreach corner $corners {
-        foreach {model file} {nfet_01v8 nfet_01v8 pfet_01v8 pfet_01v8 pfet_01v8_lvt pfet_01v8_lvt
-            pseudo pfet_01v8_pseudo} {
-            set path [file join $folder $corner $file.tbl]
-            if {![file readable $path]} {
-                error "no table $path; run 'sisamp tables' first"
+        foreach model $sisamp::tables::devices {
+            foreach width $widths {
+                set key [expr {$width == [lindex $widths 0] ? $model : "$model@[format %g $width]"}]
+                set path [file join $folder $corner [sisamp::tables::file_name $model $width].tbl]
+                dict set tables $corner $key [table $path $width]
             }
-            dict set tables $corner $model [sisamp::lookup::load $path]
         }
+        dict set tables $corner pseudo [table [file join $folder $corner pfet_01v8_pseudo.tbl] {}]
     }
     return $tables
+}
+
+# A table file loaded, after a check that its dc section is at the finger
+# width that its name stands for.
+proc sisamp::device::table {path width} {
+    if {![file readable $path]} {
+        error "no table $path; run 'sisamp tables' first"
+    }
+    set handle [sisamp::lookup::load $path]
+    if {$width ne ""} {
+        set found [dict get [sisamp::lookup::section $handle dc] width_um]
+        if {[nanometres $found] != [nanometres $width]} {
+            error "table $path: width_um $found, not the $width um that its name stands for"
+        }
+    }
+    return $handle
+}
+
+proc sisamp::device::nanometres {width_um} {
+    return [expr {round($width_um * 1000.0)}]
+}
+
+# The handle of a model's table at exactly one finger width, from the tables
+# of one corner. Widths are compared after rounding to 1 nm, because the kit's
+# parameters are binned by width and no table stands in for another width.
+proc sisamp::device::table_for {tables model finger_um} {
+    if {![string is double -strict $finger_um] || $finger_um <= 0} {
+        error "device: finger width '$finger_um' of $model is not a positive number of um"
+    }
+    set widths {}
+    foreach key [dict keys $tables] {
+        if {$key ne $model && ![string match $model@* $key]} {
+            continue
+        }
+        set handle [dict get $tables $key]
+        set width [dict get [sisamp::lookup::section $handle dc] width_um]
+        if {[nanometres $width] == [nanometres $finger_um]} {
+            return $handle
+        }
+        lappend widths $width
+    }
+    if {![llength $widths]} {
+        error "device: no table of $model at a finger width of $finger_um um; there is no table of $model at all"
+    }
+    error "device: no table of $model at a finger width of $finger_um um; its tables are at [join [lsort -real -decreasing $widths] {, }] um"
 }

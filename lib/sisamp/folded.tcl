@@ -37,16 +37,19 @@ namespace eval sisamp::folded {
         sizing_corner       tt
         bias_length_um      4
         bias_finger_um      10
+        diode_finger_um     0.5
+        diode_copies        16
         tail_units          96
         sink_feed_units     8
         cascode_bias_units  2
         feed_ratios         {1 2 3 4 6 8}
         pair_vsd_v          0.3
-        sink_vds_v          0.25
-        load_vsd_v          0.2
+        headroom_guard_v    0.03
         finger_max_um       10
         pair_finger_max_um  12
         pair_rows           2
+        signal_path         {M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10}
+        offset_pairs        {M1 M9 M7}
     }
 }
 
@@ -70,8 +73,9 @@ proc sisamp::folded::build {tables choice ratio network} {
     set copies [expr {$sink_units / $feed_units}]
     set bias_length [dict get $fixed bias_length_um]
     set most [dict get $fixed finger_max_um]
-    set sink_vds [dict get $fixed sink_vds_v]
-    set load_vsd [dict get $fixed load_vsd_v]
+    set guard [dict get $fixed headroom_guard_v]
+    set sink_vds [drain_target $n [dict get $choice sink_length_um] [dict get $choice sink_gm_over_id] 0 $guard]
+    set load_vsd [drain_target $p [dict get $choice load_length_um] [dict get $choice load_gm_over_id] 0 $guard]
     set devices [dict create]
 
     # input pair, each in a well on its own source
@@ -124,19 +128,24 @@ proc sisamp::folded::build {tables choice ratio network} {
     dict set devices MB6 [device biopot_ota "cascode bias sink" nfet_01v8 $unit $bias_length 1 {d VCP g IBIAS s VSS b VSS} $branch]
     dict set devices MB8 [device biopot_ota "cascode bias source" pfet_01v8_lvt $unit $bias_length 1 {d VCN g VBP s VDD b VDD} $ratio]
 
-    # Cascode gate diodes: MB7 stands a load VSD above the pfet cascode's
-    # VSG, and MB9 a sink VDS above the nfet cascode's VGS.
+    # Cascode gate diodes, copies of a narrow unit read from the table at its
+    # own width: MB7 stands a load VSD above the pfet cascode's VSG, and MB9
+    # a sink VDS above the nfet cascode's VGS.
+    set narrow [dict get $fixed diode_finger_um]
+    set most [dict get $fixed diode_copies]
     set m5 [dict get $devices M5]
     set point [sisamp::device::biased $p [dict get $m5 length_um] [width $m5] $cascode 0.3 $load_vsd]
     set target [expr {[dict get $point vgs_v] + $load_vsd}]
-    lassign [diode $p [expr {$branch * $ibias}] $target 0 [dict get $m5 length_um] $most] length count finger
-    dict set devices MB7 [device biopot_ota "cascode bias diode" pfet_01v8_lvt $finger $length $count {d VCP g VCP s VDD b VDD}]
+    set unit [sisamp::device::table_for $tables pfet_01v8_lvt $narrow]
+    lassign [unit_diode $unit $narrow [expr {$branch * $ibias}] $target 0 $most] length count
+    dict set devices MB7 [device biopot_ota "cascode bias diode" pfet_01v8_lvt $narrow $length 1 {d VCP g VCP s VDD b VDD} $count]
 
     set m3 [dict get $devices M3]
     set point [sisamp::device::biased $n [dict get $m3 length_um] [width $m3] $cascode 0.3 $sink_vds]
     set target [expr {[dict get $point vgs_v] + $sink_vds}]
-    lassign [diode $n [expr {$ratio * $ibias}] $target 0 [dict get $m3 length_um] $most] length count finger
-    dict set devices MB9 [device biopot_ota "cascode bias diode" nfet_01v8 $finger $length $count {d VCN g VCN s VSS b VSS}]
+    set unit [sisamp::device::table_for $tables nfet_01v8 $narrow]
+    lassign [unit_diode $unit $narrow [expr {$ratio * $ibias}] $target 0 $most] length count
+    dict set devices MB9 [device biopot_ota "cascode bias diode" nfet_01v8 $narrow $length 1 {d VCN g VCN s VSS b VSS} $count]
 
     set devices [dict merge $devices [network_devices $network]]
     return [dict create devices $devices ibias_a $ibias network $network]
@@ -183,7 +192,7 @@ proc sisamp::folded::evaluate {spec tables corner geometry vref cf_units mim} {
     }
 
     # tail, pair, sinks and nfet cascodes
-    set fold [dict get $fixed sink_vds_v]
+    set fold 0.25
     set source [expr {$vref + 0.3}]
     set vcn [expr {$fold + 0.6}]
     for {set step 0} {$step < 5} {incr step} {
@@ -209,7 +218,7 @@ proc sisamp::folded::evaluate {spec tables corner geometry vref cf_units mim} {
     dict set op M10 [dict get $op M9]
 
     # loads and pfet cascodes, the output side at OUT = VREF
-    lassign [mirror_side $tables $devices op $cascode $vdd $vcp $vref [dict get $fixed load_vsd_v]] mirror upper
+    lassign [mirror_side $tables $devices op $cascode $vdd $vcp $vref 0.2] mirror upper
     dict set op M3 [sisamp::device::biased {*}$M3 $cascode [expr {max($vref - $fold, 0.025)}] $fold]
     dict set op M4 [sisamp::device::biased {*}$M4 $cascode [expr {max($mirror - $fold, 0.025)}] $fold]
 
@@ -232,15 +241,21 @@ proc sisamp::folded::evaluate {spec tables corner geometry vref cf_units mim} {
         set part [drain_part $tables $devices $op $name $low $high]
         set output_noise [expr {$output_noise + 2 * ([dict get $part thermal_a2] + [dict get $part flicker_a2])}]
     }
+    # supply current: tail, both cascode branches, the bias branches, IBIAS
+    # and the chain's pfet branches. Every branch is mirrored from MB1, and
+    # all but the chain and the pfet bias sink again through MB3.
+    set current [expr {[dict get $op M0 id_a] + 2 * $cascode + [dict get $op MB2 id_a] + [dict get $op MB4 id_a] \
+        + [dict get $op MB6 id_a] + [dict get $op MB8 id_a] + $ibias + [dict get $op MQ1 id_a] + [dict get $op MQ3 id_a]}]
+    set mirrored [expr {$current - $ibias - [dict get $op MQ3 id_a]}]
+    set first [mirror_sigma $devices $op MB1 MB2 $mirrored]
+    set second [mirror_sigma $devices $op MB3 M0 [expr {$mirrored - [dict get $op MQ1 id_a] - [dict get $op MB2 id_a]}]]
+
     set ota [dict create gm_s $gm output_resistance_ohm [expr {1.0 / (1.0 / $down + 1.0 / $up)}] \
         input_capacitance_f [dict get $op M1 cgg_f] output_capacitance_f 0.0 \
         poles_hz [list $node_n $node_p $node_m] zeros_hz [list [expr {2 * $node_m}]] \
-        output_noise_a2 $output_noise]
-
-    # supply current: tail, both cascode branches, the bias branches, IBIAS
-    # and the chain's pfet branches
-    set current [expr {[dict get $op M0 id_a] + 2 * $cascode + [dict get $op MB2 id_a] + [dict get $op MB4 id_a] \
-        + [dict get $op MB6 id_a] + [dict get $op MB8 id_a] + $ibias + [dict get $op MQ1 id_a] + [dict get $op MQ3 id_a]}]
+        output_noise_a2 $output_noise \
+        offset_sigma_v [offset_sigma $devices $op [dict get $fixed offset_pairs]] \
+        current_sigma_a [expr {hypot($first, $second)}]]
 
     # Swing and VREF window. The pair stays saturated while its drain is a
     # VSDsat below its source, and its tail needs a VSDsat under the lowest
@@ -249,17 +264,15 @@ proc sisamp::folded::evaluate {spec tables corner geometry vref cf_units mim} {
     set bottom [expr {$fold + [dict get $op M3 vdsat_v]}]
     set vsg1 [dict get $op M1 vgs_v]
     set pseudo [dict get $chain pseudo]
+    set headroom [headroom $op {M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 MB2 MB4 MB6 MB8 MQ1 MQ3 MQ5 MQ6} \
+        [dict get $fixed signal_path] $ut]
     set low_bounds [list \
-        [expr {$fold + [dict get $op M1 vdsat_v] - $vsg1}] \
+        [expr {$vref - [dict get $headroom M1]}] \
         [expr {[dict get $pseudo vsg_v] + [dict get $op MQ5 vdsat_v]}]]
     set high_bounds [list \
-        [expr {$vdd - [dict get $op M0 vdsat_v] - $vsg1}] \
-        [expr {[dict get $spec vdd_min_v] - [dict get $op M0 vdsat_v] - $vsg1}] \
+        [expr {$vref + [dict get $headroom M0]}] \
+        [expr {$vref + [dict get $headroom M0] - ($vdd - [dict get $spec vdd_min_v])}] \
         $top]
-    set headroom [dict create]
-    foreach name {M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 MB2 MB4 MB6 MB8 MQ1 MQ3 MQ5 MQ6} {
-        dict set headroom $name [expr {[dict get $op $name vds_v] - [dict get $op $name vdsat_v]}]
-    }
 
     set figures [figures $spec $tables $corner $network $mim $cf_units $vref $ota $chain $current \
         $top $bottom $low_bounds $high_bounds $headroom]

@@ -9,8 +9,9 @@ package require sisamp::grid
 # the rows, the ranking and the candidate around a topology's own geometry
 # and operating point.
 namespace eval sisamp::ota {
-    namespace export round_finger fingers device width density_at diode parts rows worst shortfall chain \
-        drain_part figures area better combinations structure network_devices mirror_side
+    namespace export round_finger fingers device width density_at drain_target unit_diode parts rows worst shortfall chain \
+        drain_part figures area better combinations structure network_devices mirror_side \
+        headroom mismatch offset_sigma mirror_sigma
 
     # Feedback network: MIM unit, pseudo-resistors with their replica and
     # bias chain, reset switches.
@@ -21,13 +22,13 @@ namespace eval sisamp::ota {
         pseudo_l_um      14
         replica_l_um     2
         replica_units    8
-        chain_sink_w_um  10
+        chain_sink_w_um  0.5
         chain_length_um  10
         chain_mirror_length_um 20
         chain_divide     2
-        chain_w_um       0.42
+        chain_w_um       0.5
         mirror_length_um 0.5
-        mirror_fingers   40
+        mirror_fingers   4
         mirror_w_um      10
         switch_w_um      1
         switch_l_um      0.35
@@ -35,10 +36,27 @@ namespace eval sisamp::ota {
         small_w_um       0.42
         small_l_um       0.35
         time_constant_ms 0.2
-        leakage_share    0.1
+        rectified_share  0.1
+        baseline_mv      20
     }
 
     variable phase_margin_deg 60
+
+    # The Cin count is set for the gain row's margin plus this band, because
+    # the region check holds the predicted gain to ngspice only within it.
+    variable gain_band_db 0.1
+
+    # Every device in the signal path keeps VDS at or above the larger of
+    # VDSsat and this margin over it, and 4 UT.
+    variable saturation_margin_v 0.05
+
+    # Threshold mismatch per root area of the kit's tt_mm models, the sigma of
+    # one device in V um, read off 200-seed ngspice runs of two diodes side by
+    # side (nfet_01v8 10/10 um at 49 nA, pfet_01v8_lvt 10/4 um at 2.3 uA).
+    # pfet_01v8 takes the nfet_01v8 value, because none of its devices sets
+    # an offset or a mirror here. tests/mismatch.test repeats the runs on 40
+    # seeds.
+    variable pelgrom_v_um {nfet_01v8 3.5e-3 pfet_01v8_lvt 10.2e-3 pfet_01v8 3.5e-3}
 }
 
 proc sisamp::ota::round_finger {width} {
@@ -78,21 +96,51 @@ proc sisamp::ota::density_at {table length ratio vds vsb} {
     return [dict get $point id_per_w_a_per_um]
 }
 
-# A diode that stands at a gate voltage with a current: the shortest L of
-# the table, no shorter than the given one, at which the width comes to one
-# finger of 0.42 um or more.
-proc sisamp::ota::diode {table current target vsb shortest most} {
+# The VDS that a device at a gm/ID needs by the saturation rule at the
+# table's temperature, with a guard for the other corners.
+proc sisamp::ota::drain_target {table length ratio vsb guard} {
+    variable saturation_margin_v
+    set point [sisamp::device::cached sisamp::lookup::at_gm_over_id $table $length $ratio 0.3 $vsb]
+    set temp [dict get [sisamp::lookup::section $table conditions] temp_c]
+    set ut [sisamp::device::thermal_voltage $temp]
+    return [expr {max([dict get $point vdsat_v] + $saturation_margin_v, 4 * $ut) + $guard}]
+}
+
+# A diode of copies of one narrow unit, read from the table at the unit's
+# width, that stands at a gate voltage with a current. Of every L of the
+# table and every count of copies, the one whose gate voltage is the least at
+# or above the target. The gate voltage falls as copies are added, so each L
+# is searched by bisection on the count.
+proc sisamp::ota::unit_diode {table finger current target vsb most} {
+    set best ""
     foreach length [dict get [sisamp::lookup::section $table dc] l_um] {
-        if {$length < $shortest} {
-            continue
+        set low 0
+        set high [expr {$most + 1}]
+        set found ""
+        while {$high - $low > 1} {
+            set count [expr {($low + $high) / 2}]
+            if {[catch {sisamp::device::biased $table $length [expr {$finger * $count}] $current diode $vsb} point]} {
+                set vgs [expr {[string match "*beyond*" $point] ? inf : -inf}]
+            } else {
+                set vgs [dict get $point vgs_v]
+            }
+            if {$vgs >= $target} {
+                set low $count
+                if {$vgs < inf} {
+                    set found [list $vgs $length $count]
+                }
+            } else {
+                set high $count
+            }
         }
-        set density [sisamp::device::density $table $length $target $target $vsb]
-        set width [expr {$current / $density}]
-        if {$width >= 0.42} {
-            return [list $length {*}[fingers $width $most]]
+        if {$found ne "" && ($best eq "" || [lindex $found 0] < [lindex $best 0])} {
+            set best $found
         }
     }
-    error "ota: no L of the table gives a diode of [format %.3g $current] A at [format %.3f $target] V"
+    if {$best eq ""} {
+        error [format "ota: no diode of up to %d copies of %s um reaches %.3f V at %.3g A" $most $finger $target $current]
+    }
+    return [lrange $best 1 2]
 }
 
 # Devices of the feedback network in biopot_amp.
@@ -135,15 +183,26 @@ proc sisamp::ota::network_devices {network} {
     return $devices
 }
 
-# A device's table, length and width.
+# A device's table, length and width. A device whose finger width has a
+# table of its own reads that table; every other one reads the model's 10 um
+# table.
 proc sisamp::ota::parts {tables devices name} {
     set device [dict get $devices $name]
-    return [list [dict get $tables [dict get $device model]] [dict get $device length_um] [width $device]]
+    set model [dict get $device model]
+    set handle [dict get $tables $model]
+    foreach key [dict keys $tables $model@*] {
+        if {abs([string range $key [string length $model@] end] - [dict get $device finger_width_um]) < 5e-4} {
+            set handle [dict get $tables $key]
+        }
+    }
+    return [list $handle [dict get $device length_um] [width $device]]
 }
 
 # Rows that a candidate must meet at every corner, each with the spec's
 # margin. Binding rows come from the specification and the plan's window for
-# R; the own rows of the second review rank below them.
+# R; the own rows of the second review rank below them. The rectified row
+# bounds the series pseudo-resistor, whose devices the plan fixes and no
+# choice of the sweep moves, so it is reported and listed but ranks nothing.
 proc sisamp::ota::rows {spec figures vref} {
     variable network
     variable phase_margin_deg
@@ -166,14 +225,16 @@ proc sisamp::ota::rows {spec figures vref} {
         own swing_up_low_supply_v swing_up_low_supply_v min [dict get $spec swing_pk_v] {} \
         own swing_down_v swing_down_v min [dict get $spec swing_pk_v] {} \
         own switch_ms switch_ms max [dict get $network time_constant_ms] {} \
-        own leakage_fa leakage_fa max leakage_limit_fa {} \
+        own baseline_mv baseline_forecast_mv max [dict get $network baseline_mv] {} \
+        network rectified_fa rectified_fa max rectified_limit_fa {} \
+        own current_spread_ua current_spread_ua max [dict get $spec current_max_ua] {} \
     ]
     set rows {}
     dict for {corner values} $figures {
         foreach {rank name figure sense limit scale} $limits {
             set value [dict get $values $figure]
-            if {$limit eq "leakage_limit_fa"} {
-                set limit [dict get $values leakage_limit_fa]
+            if {$limit eq "rectified_limit_fa"} {
+                set limit [dict get $values rectified_limit_fa]
             }
             if {$scale eq ""} {
                 set scale [expr {abs($limit)}]
@@ -272,6 +333,44 @@ proc sisamp::ota::geometry {topology tables choice network} {
     error $geometry
 }
 
+# Results and figures of a geometry at every corner of the specification.
+proc sisamp::ota::corners {topology spec tables geometry vref mim} {
+    set figures [dict create]
+    set results [dict create]
+    foreach corner [dict get $spec corners] {
+        set result [${topology}::evaluate $spec [dict get $tables $corner] [dict get $spec corner_defs $corner] \
+            $geometry $vref [dict get $mim cf_units] $mim]
+        dict set results $corner $result
+        dict set figures $corner [dict get $result figures]
+    }
+    return [list $results $figures]
+}
+
+# The least Cin count whose closed-loop gain holds the lower gain row with
+# its margin and the prediction's band at every corner. The gain is Cin/Cf over 1 + 1/(A beta), with
+# beta = Cf/(Cin + Cf + Cp), so Cin >= G (Cf A + Cf + Cp)/(A - G) for a
+# gain G; neither A nor Cp depends on Cin.
+proc sisamp::ota::cin_units {spec figures mim} {
+    variable gain_band_db
+    set margins [dict get $spec margins]
+    set floor [expr {[dict get $spec gain_db] - [dict get $spec gain_tol_db] + [dict get $margins gain_db]
+        + $gain_band_db}]
+    set gain [expr {pow(10, $floor / 20.0)}]
+    set least 1
+    dict for {corner values} $figures {
+        set open [expr {pow(10, [dict get $values open_loop_db] / 20.0)}]
+        if {$open <= $gain} {
+            error [format "open-loop gain %.1f dB at %s is under the gain row" [dict get $values open_loop_db] $corner]
+        }
+        set cf [dict get $values cf_pf]
+        set cp [dict get $values cp_pf]
+        set unit [expr {[dict get $values cin_pf] / [dict get $mim cin_units]}]
+        set cin [expr {$gain * ($cf * $open + $cf + $cp) / ($open - $gain)}]
+        set least [expr {max($least, int(ceil($cin / $unit - 1e-9)))}]
+    }
+    return $least
+}
+
 # One candidate of a topology at every corner. Returns its rows and
 # figures, or its error.
 proc sisamp::ota::candidate {topology spec tables choice} {
@@ -288,13 +387,11 @@ proc sisamp::ota::candidate {topology spec tables choice} {
     }
     if {[catch {
         set geometry [geometry $topology $tables $choice $local]
-        set figures [dict create]
-        set results [dict create]
-        foreach corner [dict get $spec corners] {
-            set result [${topology}::evaluate $spec [dict get $tables $corner] [dict get $spec corner_defs $corner] \
-                $geometry $vref $cf_units $mim]
-            dict set results $corner $result
-            dict set figures $corner [dict get $result figures]
+        lassign [corners $topology $spec $tables $geometry $vref $mim] results figures
+        set least [cin_units $spec $figures $mim]
+        if {$least != [dict get $mim cin_units]} {
+            dict set mim cin_units $least
+            lassign [corners $topology $spec $tables $geometry $vref $mim] results figures
         }
     } message]} {
         return [dict create choice $choice error $message]
@@ -401,7 +498,10 @@ proc sisamp::ota::figures {spec tables corner network mim cf_units vref ota chai
     set resistance [dict get $pseudo resistance_ohm]
     set noise [sisamp::amplifier::noise $spec $ota $loop $cin $resistance $temp]
     set switch_ohm [sisamp::amplifier::switch_on $tables $network $vref]
-    set leakage [sisamp::amplifier::leakage $network $pseudo]
+    set conductance [expr {[sisamp::amplifier::leakage $network $pseudo] / $sisamp::amplifier::input_offset_v}]
+    set offset_gain [expr {1 + $resistance * $conductance}]
+    set rectified [sisamp::amplifier::rectified $tables $network [dict get $pseudo vsg_v] \
+        [expr {[dict get $spec swing_pk_v] / 2}]]
     return [dict create \
         gain_db [dict get $loop gain_db] \
         f_high_khz [expr {[dict get $loop f_high_hz] / 1e3}] \
@@ -418,8 +518,13 @@ proc sisamp::ota::figures {spec tables corner network mim cf_units vref ota chai
         headroom_v [tcl::mathfunc::min {*}[dict values $headroom]] \
         resistance_ohm $resistance \
         switch_ms [expr {$switch_ohm * ($cin + $cf + [dict get $loop cp_f]) * 1e3}] \
-        leakage_fa [expr {$leakage * 1e15}] \
-        leakage_limit_fa [expr {[dict get $network leakage_share] * 2 * $ut / $resistance * 1e15}] \
+        offset_gain $offset_gain \
+        offset_sigma_mv [expr {[dict get $ota offset_sigma_v] * 1e3}] \
+        baseline_forecast_mv [expr {3 * [dict get $ota offset_sigma_v] * $offset_gain * 1e3}] \
+        rectified_fa [expr {$rectified * 1e15}] \
+        rectified_limit_fa [expr {[dict get $network rectified_share] * 2 * $ut / $resistance * 1e15}] \
+        current_sigma_ua [expr {[dict get $ota current_sigma_a] * 1e6}] \
+        current_spread_ua [expr {($current + 3 * [dict get $ota current_sigma_a]) * 1e6}] \
         noise_ota_uv [dict get $noise ota_uv] \
         noise_pseudo_uv [dict get $noise pseudo_uv] \
         beta [dict get $loop beta] \
@@ -452,4 +557,53 @@ proc sisamp::ota::mirror_side {tables devices opName current vdd vcp vref load_v
     dict set op M6 [sisamp::device::biased {*}$M6 $current [expr {max($upper - $mirror, 0.025)}] $load_vsd]
     dict set op M8 [dict get $op M7]
     return [list $mirror $upper]
+}
+
+# Margin of each device over the VDS that it must keep: VDSsat for a bias
+# device, and the larger of VDSsat plus the saturation margin and 4 UT for a
+# device in the signal path.
+proc sisamp::ota::headroom {op names signal ut} {
+    variable saturation_margin_v
+    set margins [dict create]
+    foreach name $names {
+        set vds [dict get $op $name vds_v]
+        set vdsat [dict get $op $name vdsat_v]
+        if {$name in $signal} {
+            set needed [expr {max($vdsat + $saturation_margin_v, 4 * $ut)}]
+        } else {
+            set needed $vdsat
+        }
+        dict set margins $name [expr {$vds - $needed}]
+    }
+    return $margins
+}
+
+# Threshold mismatch sigma of one device of the sizing, in V.
+proc sisamp::ota::mismatch {device} {
+    variable pelgrom_v_um
+    set area [expr {[width $device] * [dict get $device length_um]}]
+    return [expr {[dict get $pelgrom_v_um [dict get $device model]] / sqrt($area)}]
+}
+
+# Input offset sigma of the OTA: each matched pair given by one of its
+# devices, its threshold difference referred to the input by its gm over gm1.
+proc sisamp::ota::offset_sigma {devices op names} {
+    set gm1 [dict get $op M1 gm_s]
+    set sum 0.0
+    foreach name $names {
+        set ratio [expr {[dict get $op $name gm_s] / $gm1}]
+        set sum [expr {$sum + 2 * pow([mismatch [dict get $devices $name]] * $ratio, 2)}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# Sigma of a mirrored current: the threshold difference between the
+# reference devices and the copies that carry the current, times gm/ID of
+# the reference. The copies of a large count average their own mismatch.
+proc sisamp::ota::mirror_sigma {devices op reference copies current} {
+    set unit [dict get $devices $reference]
+    set sigma [mismatch $unit]
+    set copy [mismatch [dict get $devices $copies]]
+    set difference [expr {sqrt($sigma * $sigma + $copy * $copy)}]
+    return [expr {$current * [dict get $op $reference gm_over_id_per_v] * $difference}]
 }

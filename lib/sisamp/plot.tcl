@@ -14,7 +14,7 @@ namespace eval sisamp::plot {
         gain_low_db gain_high_db f_high_khz f_low_hz noise_uv current_ua phase_margin_deg headroom_v
         resistance_low_ohm resistance_high_ohm vref_low_v vref_high_v
     }
-    variable own_rows {swing_up_v swing_up_low_supply_v swing_down_v switch_ms leakage_fa}
+    variable own_rows {swing_up_v swing_up_low_supply_v swing_down_v switch_ms baseline_mv rectified_fa current_spread_ua}
     variable class_names {feasible current_only noise_only current_noise other}
 
     # One colour a topology, in the order of the paths given to draw. The

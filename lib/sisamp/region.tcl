@@ -2,10 +2,10 @@ package require Tcl 8.6
 package require sisamp::models
 package require sisamp::runs
 package require sisamp::check
+package require sisamp::values
 package provide sisamp::region 0.1
 
 namespace eval sisamp::region {
-    variable load 10p
     variable gmin_max 1e-18
     variable labels {idd_ua gain_db f_high_khz noise_uv}
 
@@ -14,18 +14,9 @@ namespace eval sisamp::region {
     # slip gives a negative current.
     variable positive {idd_ua f_high_khz noise_uv}
 
-    # Plain decimals only. string is double also passes nan, inf, hex and
-    # integers with a leading zero, which expr reads as octal.
-    variable decimal {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-
     # ngspice keeps going after these, so its status alone does not tell.
     # A malformed element line is only warned of and then dropped.
     variable alarms {^\s*(error|fatal)\M|simulation interrupted|aborted|singular matrix|not a valid .* line|can't find model|no simulations run}
-}
-
-proc sisamp::region::number {text} {
-    variable decimal
-    expr {[regexp $decimal $text] && abs(double($text)) < Inf}
 }
 
 proc sisamp::region::value {entry key where} {
@@ -33,7 +24,7 @@ proc sisamp::region::value {entry key where} {
         error "region: $where has no $key"
     }
     set value [dict get $entry $key]
-    if {![number $value]} {
+    if {![sisamp::values::number $value]} {
         error "region: $where has $key '$value', not a number"
     }
     return $value
@@ -47,7 +38,7 @@ proc sisamp::region::gmin {options} {
     if {![regexp -nocase {(?:^|\s)gmin\s*=\s*(\S+)} $options -> setting]} {
         error "region: the spice options '$options' set no gmin; the bench needs $gmin_max or lower"
     }
-    if {![number $setting] || $setting > $gmin_max} {
+    if {![sisamp::values::number $setting] || $setting > $gmin_max} {
         error "region: the spice options set gmin $setting; the bench needs a plain number of $gmin_max or lower"
     }
     return $setting
@@ -58,50 +49,51 @@ proc sisamp::region::gmin {options} {
 # The analyses and the figures that they echo as "label = value", the same
 # for any circuit that has a supply Vdd, an input source Vin and an output
 # node OUT. The band edge is looked for only above the frequency of the
-# peak, so that a low band edge inside the sweep is not taken for it.
-# The noise grid from 10 Hz stops at 6918 Hz, its last point under 7 kHz,
-# so a flat noise reads about 0.5 % low; check-op integrates the same way.
-proc sisamp::region::measures {} {
-    return [join {
-        .control
-        op
-        "let idd_ua = -1e6 * i(Vdd)"
-        "echo idd_ua = $&idd_ua"
-        "ac dec 20 1 1e6"
-        "meas ac peak_db max vdb(OUT)"
-        "meas ac peak_hz max_at vdb(OUT)"
-        "let edge_db = peak_db - 3"
-        "meas ac edge_hz when vdb(OUT)=$&edge_db fall=1 from=$&peak_hz"
-        "let gain_db = peak_db"
-        "echo gain_db = $&gain_db"
-        "let f_high_khz = edge_hz / 1000"
-        "echo f_high_khz = $&f_high_khz"
-        "noise v(OUT) Vin dec 50 10 7000"
-        "let noise_uv = 1e6 * inoise_total"
-        "echo noise_uv = $&noise_uv"
-        .endc
-        .end
-    } \n]\n
+# peak, so that a low band edge inside the sweep is not taken for it. The
+# noise is integrated over exactly BAND, as check-op integrates it.
+proc sisamp::region::measures {band} {
+    return [join [list \
+        .control \
+        op \
+        "let idd_ua = -1e6 * i(Vdd)" \
+        "echo idd_ua = \$&idd_ua" \
+        "ac dec 20 1 1e6" \
+        "meas ac peak_db max vdb(OUT)" \
+        "meas ac peak_hz max_at vdb(OUT)" \
+        "let edge_db = peak_db - 3" \
+        "meas ac edge_hz when vdb(OUT)=\$&edge_db fall=1 from=\$&peak_hz" \
+        "let gain_db = peak_db" \
+        "echo gain_db = \$&gain_db" \
+        "let f_high_khz = edge_hz / 1000" \
+        "echo f_high_khz = \$&f_high_khz" \
+        [sisamp::check::noise_analysis $band] \
+        "let noise_uv = 1e6 * inoise_total" \
+        "echo noise_uv = \$&noise_uv" \
+        .endc \
+        .end] \n]\n
 }
 
-# The bench of a sized block at one corner {process temp vdd res cap}.
-proc sisamp::region::deck {sizing netlist corner options} {
-    variable load
+# The bench of a sized block at one corner {process temp vdd res cap}, with
+# the noise band and the load of the specification that the sizing names.
+proc sisamp::region::deck {root sizing netlist corner options} {
     set vdd [value $corner vdd corner]
     set temp [value $corner temp corner]
     gmin $options
     if {![file readable $netlist]} {
         error "region: no netlist $netlist"
     }
-    if {[catch {sisamp::check::bench $sizing $vdd} bench]} {
+    if {[catch {sisamp::check::specification $root $sizing} specification]} {
+        error "region: $specification"
+    }
+    if {[catch {sisamp::check::bench $sizing $vdd [dict get $specification load_pf]} bench]} {
         error "region: $bench"
     }
 
     set lines [list "* sisamp region [dict get $corner process] $temp C $vdd V"]
     lappend lines {*}[sisamp::models::cards $corner]
     lappend lines ".temp $temp" ".option $options" ".include [file normalize $netlist]"
-    lappend lines {*}$bench "Cload OUT 0 $load"
-    return [join $lines \n]\n[measures]
+    lappend lines {*}$bench
+    return [join $lines \n]\n[measures [dict get $specification band_hz]]
 }
 
 # output
@@ -126,7 +118,7 @@ proc sisamp::region::read_labels {text labels} {
     foreach label $labels {
         if {![dict exists $found $label]} {
             lappend problems "no $label in the output"
-        } elseif {![number [dict get $found $label]]} {
+        } elseif {![sisamp::values::number [dict get $found $label]]} {
             lappend problems "$label is '[dict get $found $label]', not a number"
         } else {
             dict set values $label [dict get $found $label]
@@ -234,7 +226,7 @@ proc sisamp::region::run {root jobs points {runs region}} {
             error "region: point $name is given twice"
         }
         try {
-            dict set decks $name [deck [dict get $point sizing] [dict get $point netlist] \
+            dict set decks $name [deck $root [dict get $point sizing] [dict get $point netlist] \
                 [dict get $point corner] [dict get $point options]]
         } on error message {
             error "region: point $name at corner [dict get $point corner_name]: [regsub {^region: } $message {}]"
@@ -260,7 +252,8 @@ proc sisamp::region::misses {spec simulated} {
         error "region: the specification has no band_hz"
     }
     set band [dict get $spec band_hz]
-    if {[llength $band] != 2 || ![number [lindex $band 0]] || ![number [lindex $band 1]]} {
+    if {[llength $band] != 2 || ![sisamp::values::number [lindex $band 0]]
+            || ![sisamp::values::number [lindex $band 1]]} {
         error "region: the specification has band_hz '$band', not two numbers"
     }
     foreach label {gain_db f_high_khz noise_uv idd_ua} {

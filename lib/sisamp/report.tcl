@@ -118,7 +118,7 @@ proc sisamp::report::biasing {best topology spec forecasts {generator ""}} {
     lappend lines "| --- |[string repeat { --- |} [llength $corners]]"
     foreach figure {gain_db open_loop_db f_high_khz f_low_hz noise_uv noise_ota_uv noise_pseudo_uv current_ua \
         phase_margin_deg swing_up_v swing_up_low_supply_v swing_down_v vref_low_v vref_high_v headroom_v \
-        resistance_ohm switch_ms leakage_fa leakage_limit_fa cp_pf cin_pf cf_pf replica_current_a replica_vsg_v} {
+        resistance_ohm switch_ms offset_gain offset_sigma_mv baseline_forecast_mv rectified_fa rectified_limit_fa current_sigma_ua current_spread_ua cp_pf cin_pf cf_pf replica_current_a replica_vsg_v} {
         set cells {}
         foreach corner $corners {
             lappend cells [format %.4g [dict get $best figures $corner $figure]]

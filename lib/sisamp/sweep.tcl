@@ -259,7 +259,7 @@ proc sisamp::sweep::report {spec path totals points evaluated winner region} {
     lappend lines "| figure | corner | [join $topologies { | }] |"
     lappend lines "| --- | --- |[string repeat { --- |} [llength $topologies]]"
     foreach figure {noise_uv current_ua f_high_khz gain_db phase_margin_deg swing_up_v swing_down_v swing_up_low_supply_v \
-            switch_ms leakage_fa leakage_limit_fa resistance_ohm} {
+            switch_ms offset_gain baseline_forecast_mv rectified_fa rectified_limit_fa current_spread_ua resistance_ohm} {
         foreach corner [dict get $spec corners] {
             set cells {}
             foreach topology $topologies {

@@ -5,7 +5,9 @@ package provide sisamp::tables 0.1
 namespace eval sisamp::tables {
     variable devices {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
     variable prefix {nfet_01v8 n pfet_01v8 p pfet_01v8_lvt l}
-    variable width_um 10
+    # The first finger width keeps the plain file name, which the rest of the
+    # tool reads; each other width gets a file of its own.
+    variable widths_um {10 0.5}
     variable lengths_um {0.35 0.5 0.7 1 1.5 2 3 4 6 8 10}
     variable vsb_v {0 0.2 0.4 0.6 0.8}
     variable vds_fine_v {0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3}
@@ -52,6 +54,33 @@ proc sisamp::tables::vsg_grid {} {
     return [steps [expr {round($vsg_max_v / $vgs_step_v) + 1}] $vgs_step_v]
 }
 
+# table file name of a device at a finger width, without the extension
+proc sisamp::tables::file_name {device width} {
+    variable widths_um
+    if {$width == [lindex $widths_um 0]} {
+        return $device
+    }
+    return ${device}_w[format %g $width]
+}
+
+# Lengths of one finger width, each with the index of its instance. The
+# widths follow one another, so the first width keeps indices 0 and up.
+proc sisamp::tables::slots {width} {
+    variable widths_um
+    variable lengths_um
+    set position [lsearch -exact $widths_um $width]
+    if {$position < 0} {
+        error "tables: no finger width $width um in the list $widths_um"
+    }
+    set index [expr {$position * [llength $lengths_um]}]
+    set slots {}
+    foreach length $lengths_um {
+        lappend slots $length $index
+        incr index
+    }
+    return $slots
+}
+
 proc sisamp::tables::instance {device index} {
     variable prefix
     return x[dict get $prefix $device]$index
@@ -73,8 +102,7 @@ proc sisamp::tables::drain_source {device index} {
 # and a current-controlled source turns it into a voltage for .noise.
 proc sisamp::tables::deck {corner options} {
     variable devices
-    variable width_um
-    variable lengths_um
+    variable widths_um
     variable vsb_v
     variable vds_coarse_v
     variable vds_fine_v
@@ -97,25 +125,27 @@ proc sisamp::tables::deck {corner options} {
     lappend lines "vg g 0 dc 0 ac 1" "vd d 0 dc 0" "vsb vsb 0 dc 0" \
         "egp gp 0 g 0 -1" "edp dp 0 d 0 -1" "ebn bn 0 vsb 0 -1"
 
-    # devices under test
-    set geometry [sisamp::models::geometry $width_um 1]
+    # devices under test, every length at every finger width
     set saved {v(g)}
     foreach device $devices {
         set pmos [string match pfet* $device]
-        foreach length $lengths_um index [lsearch -all $lengths_um *] {
-            set name [instance $device $index]
-            set source [drain_source $device $index]
-            if {$pmos} {
-                lappend lines "$name ${name}_d gp 0 vsb sky130_fd_pr__$device L=$length $geometry" \
-                    "$source ${name}_d dp 0"
-            } else {
-                lappend lines "$name ${name}_d g 0 bn sky130_fd_pr__$device L=$length $geometry" \
-                    "$source d ${name}_d 0"
-            }
-            lappend lines "h$name ${name}_n 0 $source 1"
-            lappend saved "i($source)"
-            foreach quantity {gm gds cgg vdsat} {
-                lappend saved [parameter $device $index $quantity]
+        foreach width $widths_um {
+            set geometry [sisamp::models::geometry $width 1]
+            foreach {length index} [slots $width] {
+                set name [instance $device $index]
+                set source [drain_source $device $index]
+                if {$pmos} {
+                    lappend lines "$name ${name}_d gp 0 vsb sky130_fd_pr__$device L=$length $geometry" \
+                        "$source ${name}_d dp 0"
+                } else {
+                    lappend lines "$name ${name}_d g 0 bn sky130_fd_pr__$device L=$length $geometry" \
+                        "$source d ${name}_d 0"
+                }
+                lappend lines "h$name ${name}_n 0 $source 1"
+                lappend saved "i($source)"
+                foreach quantity {gm gds cgg vdsat} {
+                    lappend saved [parameter $device $index $quantity]
+                }
             }
         }
     }
@@ -158,14 +188,16 @@ proc sisamp::tables::deck {corner options} {
     lappend lines "alter vsb dc=0" "alter vd dc=$noise_vds_v" "dc vg -0.3 $vgs_max_v $vgs_step_v"
     set points {}
     foreach device $devices {
-        foreach length $lengths_um index [lsearch -all $lengths_um *] {
-            foreach density $densities_a_per_um point [lsearch -all $densities_a_per_um *] {
-                set label [instance $device $index]_$point
-                set target [format %.6g [expr {$density * $width_um}]]
-                lappend lines "let gate_$label = -1" \
-                    "meas dc gate_$label when i([drain_source $device $index])=$target" \
-                    "set gate_$label = \"\$&gate_$label\""
-                lappend points $device $index $label
+        foreach width $widths_um {
+            foreach {length index} [slots $width] {
+                foreach density $densities_a_per_um point [lsearch -all $densities_a_per_um *] {
+                    set label [instance $device $index]_$point
+                    set target [format %.6g [expr {$density * $width}]]
+                    lappend lines "let gate_$label = -1" \
+                        "meas dc gate_$label when i([drain_source $device $index])=$target" \
+                        "set gate_$label = \"\$&gate_$label\""
+                    lappend points $device $index $label
+                }
             }
         }
     }
@@ -207,24 +239,29 @@ proc sisamp::tables::read_columns {path} {
     }
     set names [lreplace [regexp -all -inline {\S+} [lindex $lines 0]] 0 0 scale]
     set count [llength $names]
-    set columns [lrepeat $count {}]
+    set rows {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set values [regexp -all -inline {\S+} $line]
+        set values $line
+        if {![string is list $line]} {
+            set values [regexp -all -inline {\S+} $line]
+        }
         if {[llength $values] != $count} {
             error "tables: $path line $number has [llength $values] values, not $count"
         }
-        foreach value $values column [lsearch -all $names *] {
+        foreach value $values {
             if {![string is double -strict $value]} {
                 error "tables: $path line $number holds '$value', not a number"
             }
-            lset columns $column end+1 $value
         }
+        lappend rows $values
     }
+
+    # rows turned into columns, one pass for each
     set found [dict create]
-    foreach name $names column $columns {
-        dict set found $name $column
+    foreach name $names column [lsearch -all $names *] {
+        dict set found $name [lmap row $rows {lindex $row $column}]
     }
     return $found
 }
@@ -257,18 +294,15 @@ proc sisamp::tables::header {channel device corner} {
     puts $channel "conditions process [dict get $corner process] temp_c [dict get $corner temp] res [dict get $corner res] cap [dict get $corner cap]"
 }
 
-# Writes the dc and noise sections of each device, and the pseudo-resistor
-# table, from the files of one corner's run.
+# Writes the dc and noise sections of each device at each finger width, and
+# the pseudo-resistor table, from the files of one corner's run. Returns the
+# lines that name the noise densities which a device does not reach.
 proc sisamp::tables::collect {folder corner out} {
     variable devices
-    variable width_um
-    variable lengths_um
+    variable widths_um
     variable vsb_v
     variable vds_fine_v
     variable vds_coarse_v
-    variable densities_a_per_um
-    variable noise_vds_v
-    variable flicker_hz
     variable pseudo_widths_um
     variable pseudo_lengths_um
     variable vsd_v
@@ -289,7 +323,6 @@ proc sisamp::tables::collect {folder corner out} {
     }
 
     set vgs [vgs_grid]
-    set count [llength $vgs]
     file mkdir $out
 
     # dc sweeps of every body bias
@@ -308,78 +341,12 @@ proc sisamp::tables::collect {folder corner out} {
         }
     }
 
+    # dc and noise sections
+    set dropped {}
     foreach device $devices {
-        set file [file join $out $device.tbl]
-        set channel [open $file.part w]
-        header $channel $device $corner
-        puts $channel "section dc"
-        puts $channel "width_um $width_um"
-        puts $channel "grid l_um $lengths_um"
-        puts $channel "grid vsb_v $vsb_v"
-        puts $channel "grid vds_v [vds_grid]"
-        puts $channel "grid vgs_v $vgs"
-        puts $channel "columns vgs_v id_per_w_a_per_um gm_over_id_per_v gm_over_gds ft_hz cgg_per_w_f_per_um vdsat_v"
-        foreach length $lengths_um index [lsearch -all $lengths_um *] {
-            set names [list i([drain_source $device $index])]
-            foreach quantity {gm gds cgg vdsat} {
-                lappend names [parameter $device $index $quantity]
-            }
-            foreach vsb $vsb_v body [lsearch -all $vsb_v *] {
-                set blocks {}
-                foreach vds $vds_fine_v drain [lsearch -all $vds_fine_v *] {
-                    lappend blocks $vds fine [expr {$drain * $count}]
-                }
-                foreach vds $vds_coarse_v drain [lsearch -all $vds_coarse_v *] {
-                    lappend blocks $vds $drain 0
-                }
-                foreach {vds part first} $blocks {
-                    set data [dict get $dc $body $part]
-                    set vectors [lmap name $names {
-                        lrange [column $data $name "dc sweep $body $part"] $first [expr {$first + $count - 1}]
-                    }]
-                    puts $channel "block $length $vsb $vds"
-                    foreach gate $vgs id [lindex $vectors 0] gm [lindex $vectors 1] \
-                            gds [lindex $vectors 2] cgg [lindex $vectors 3] vdsat [lindex $vectors 4] {
-                        set row [list $gate [number [expr {$id / $width_um}]] \
-                            [number [expr {$gm / $id}]] [number [expr {$gm / $gds}]] \
-                            [number [expr {$gm / (2 * acos(-1) * $cgg)}]] \
-                            [number [expr {$cgg / $width_um}]] [number [expr {abs($vdsat)}]]]
-                        puts $channel $row
-                    }
-                }
-            }
+        foreach width $widths_um {
+            lappend dropped {*}[device_table $folder $corner $out $dc $device $width $failed_measures]
         }
-        puts $channel "end dc"
-
-        # noise points, fitted as thermal plus a power law in frequency
-        puts $channel "section noise"
-        puts $channel "width_um $width_um"
-        puts $channel "bias vds_v $noise_vds_v vsb_v 0"
-        puts $channel "flicker_hz $flicker_hz"
-        puts $channel "grid l_um $lengths_um"
-        puts $channel "grid density_a_per_um $densities_a_per_um"
-        puts $channel "columns density_a_per_um vgs_v gm_over_id_per_v thermal_over_id_a_per_hz flicker_k_v2_um2 flicker_exponent"
-        set drain [lsearch [set vds_coarse_v] $noise_vds_v]
-        set sweep [dict get $dc 0 $drain]
-        foreach length $lengths_um index [lsearch -all $lengths_um *] {
-            puts $channel "block $length"
-            set currents [column $sweep i([drain_source $device $index]) "noise bias sweep"]
-            foreach density $densities_a_per_um point [lsearch -all $densities_a_per_um *] {
-                set label [instance $device $index]_$point
-                set target [expr {$density * $width_um}]
-                if {$target < [lindex $currents 0] || $target > [lindex $currents end]} {
-                    puts $channel [list $density - - - - -]
-                    continue
-                }
-                if {$label in $failed_measures} {
-                    error "tables: the bias measure of $label failed inside the swept current range"
-                }
-                puts $channel [list $density {*}[noise_point $folder $device $index $label $target $length]]
-            }
-        }
-        puts $channel "end noise"
-        close $channel
-        file rename -force $file.part $file
     }
 
     # pseudo-resistor currents
@@ -422,13 +389,126 @@ proc sisamp::tables::collect {folder corner out} {
     puts $channel "end pseudo"
     close $channel
     file rename -force $file.part $file
+    return $dropped
+}
+
+# Writes the dc and noise sections of one device at one finger width.
+# Returns one line for each length whose noise grid holds densities that the
+# device does not reach.
+proc sisamp::tables::device_table {folder corner out dc device width failed_measures} {
+    variable lengths_um
+    variable vsb_v
+    variable vds_fine_v
+    variable vds_coarse_v
+    variable densities_a_per_um
+    variable noise_vds_v
+    variable flicker_hz
+
+    set vgs [vgs_grid]
+    set vgs_max [lindex $vgs end]
+    set count [llength $vgs]
+    set file [file join $out [file_name $device $width].tbl]
+    set channel [open $file.part w]
+    header $channel $device $corner
+    puts $channel "section dc"
+    puts $channel "width_um $width"
+    puts $channel "grid l_um $lengths_um"
+    puts $channel "grid vsb_v $vsb_v"
+    puts $channel "grid vds_v [vds_grid]"
+    puts $channel "grid vgs_v $vgs"
+    puts $channel "columns vgs_v id_per_w_a_per_um gm_over_id_per_v gm_over_gds ft_hz cgg_per_w_f_per_um vdsat_v"
+    foreach {length index} [slots $width] {
+        set names [list i([drain_source $device $index])]
+        foreach quantity {gm gds cgg vdsat} {
+            lappend names [parameter $device $index $quantity]
+        }
+        foreach vsb $vsb_v body [lsearch -all $vsb_v *] {
+            set blocks {}
+            foreach vds $vds_fine_v drain [lsearch -all $vds_fine_v *] {
+                lappend blocks $vds fine [expr {$drain * $count}]
+            }
+            foreach vds $vds_coarse_v drain [lsearch -all $vds_coarse_v *] {
+                lappend blocks $vds $drain 0
+            }
+            foreach {vds part first} $blocks {
+                set data [dict get $dc $body $part]
+                set vectors [lmap name $names {
+                    lrange [column $data $name "dc sweep $body $part"] $first [expr {$first + $count - 1}]
+                }]
+                set text "block $length $vsb $vds\n"
+                foreach gate $vgs id [lindex $vectors 0] gm [lindex $vectors 1] \
+                        gds [lindex $vectors 2] cgg [lindex $vectors 3] vdsat [lindex $vectors 4] {
+                    append text [format "%s %.6g %.6g %.6g %.6g %.6g %.6g\n" $gate \
+                        [expr {$id / $width}] [expr {$gm / $id}] [expr {$gm / $gds}] \
+                        [expr {$gm / (2 * acos(-1) * $cgg)}] [expr {$cgg / $width}] [expr {abs($vdsat)}]]
+                }
+                puts -nonewline $channel $text
+            }
+        }
+    }
+    puts $channel "end dc"
+
+    # noise points, fitted as thermal plus a power law in frequency
+    puts $channel "section noise"
+    puts $channel "width_um $width"
+    puts $channel "bias vds_v $noise_vds_v vsb_v 0"
+    puts $channel "flicker_hz $flicker_hz"
+    puts $channel "grid l_um $lengths_um"
+    puts $channel "grid density_a_per_um $densities_a_per_um"
+    puts $channel "columns density_a_per_um vgs_v gm_over_id_per_v thermal_over_id_a_per_hz flicker_k_v2_um2 flicker_exponent"
+    set drain [lsearch [set vds_coarse_v] $noise_vds_v]
+    set sweep [dict get $dc 0 $drain]
+    set dropped {}
+    foreach {length index} [slots $width] {
+        puts $channel "block $length"
+        set currents [column $sweep i([drain_source $device $index]) "noise bias sweep"]
+        lassign [unreached $currents $width $densities_a_per_um] under beyond
+        foreach density $densities_a_per_um point [lsearch -all $densities_a_per_um *] {
+            if {$density in $under || $density in $beyond} {
+                puts $channel [list $density - - - - -]
+                continue
+            }
+            set label [instance $device $index]_$point
+            if {$label in $failed_measures} {
+                error "tables: the bias measure of $label failed inside the swept current range"
+            }
+            set target [expr {$density * $width}]
+            puts $channel [list $density {*}[noise_point $folder $device $index $label $target $length $width]]
+        }
+        if {[llength $under]} {
+            lappend dropped "$device W $width um L $length um has no noise point at [join $under {, }] A/um, under its current at VGS 0"
+        }
+        if {[llength $beyond]} {
+            lappend dropped "$device W $width um L $length um has no noise point at [join $beyond {, }] A/um, beyond its current at VGS $vgs_max V"
+        }
+    }
+    puts $channel "end noise"
+    close $channel
+    file rename -force $file.part $file
+    return $dropped
+}
+
+# The current densities of the noise grid that a device of a finger width
+# does not reach on its gate sweep, as {under beyond}: under the current at
+# the first gate voltage, or beyond the current at the last.
+proc sisamp::tables::unreached {currents width densities} {
+    set under {}
+    set beyond {}
+    foreach density $densities {
+        set target [expr {$density * $width}]
+        if {$target < [lindex $currents 0]} {
+            lappend under $density
+        } elseif {$target > [lindex $currents end]} {
+            lappend beyond $density
+        }
+    }
+    return [list $under $beyond]
 }
 
 # Splits one noise point into its thermal floor and a flicker power law. The
 # floor is read at 1 MHz less the flicker that the power law leaves there;
 # above that the model's spectrum rises again by a few percent.
-proc sisamp::tables::noise_point {folder device index label target length} {
-    variable width_um
+proc sisamp::tables::noise_point {folder device index label target length width} {
     variable flicker_hz
     set path [file join $folder op_$label.txt]
     set op [read_columns $path]
@@ -468,7 +548,7 @@ proc sisamp::tables::noise_point {folder device index label target length} {
     if {$thermal <= 0} {
         error "tables: $path leaves no thermal floor"
     }
-    set constant [expr {$flicker / ($gm * $gm) * $flicker_hz * $width_um * $length}]
+    set constant [expr {$flicker / ($gm * $gm) * $flicker_hz * $width * $length}]
     return [list [number $gate] [number [expr {$gm / $id}]] [number [expr {$thermal / $id}]] \
         [number $constant] [number $exponent]]
 }
@@ -481,7 +561,7 @@ proc sisamp::tables::corner {root config name out callback} {
         error "tables: corner $name is not in [dict get $config limits]"
     }
     set corner [dict merge [dict get $config corners $name] [dict create name $name]]
-    set folder [sisamp::runs::folder $root tables/$name/ngspice [sisamp::models::spiceinit]]
+    set folder [sisamp::runs::folder $root [file tail $out]/$name/ngspice [sisamp::models::spiceinit]]
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel [deck $corner [dict get $config options]]
     close $channel
@@ -497,7 +577,9 @@ proc sisamp::tables::corner {root config name out callback} {
     if {$status} {
         error "tables: ngspice ended with status $status at corner $name; its output is [file join $folder output.txt]"
     }
-    collect $folder $corner [file join $out $name]
+    foreach line [collect $folder $corner [file join $out $name]] {
+        {*}$callback "tables $name: $line"
+    }
     {*}$callback "tables $name $steps/$steps steps (written to [file join $out $name])"
 }
 
@@ -512,7 +594,7 @@ proc sisamp::tables::build {root config names out jobs script callback} {
     }
     set list {}
     foreach name $names {
-        set folder [file join $root build runs tables $name]
+        set folder [file join $root build runs [file tail $out] $name]
         file delete -force $folder
         file mkdir $folder
         lappend list [dict create name $name folder $folder command [list [info nameofexecutable] \
@@ -528,6 +610,6 @@ proc sisamp::tables::build {root config names out jobs script callback} {
         }
     }
     if {[llength $failed]} {
-        error "tables: corners [join $failed {, }] failed; see build/runs/tables/CORNER/output.txt"
+        error "tables: corners [join $failed {, }] failed; see build/runs/[file tail $out]/CORNER/output.txt"
     }
 }

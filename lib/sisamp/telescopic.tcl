@@ -14,7 +14,7 @@ namespace eval sisamp::telescopic {
     variable choices {
         pair_gm_over_id    {22 23 24}
         pair_length_um     {2 4 6}
-        load_gm_over_id    {8 11 14}
+        load_gm_over_id    {14 16 18}
         load_length_um     {4}
         ncascode_gm_over_id {23}
         ncascode_length_um {1}
@@ -35,16 +35,19 @@ namespace eval sisamp::telescopic {
     # does not carry the current of as many single fingers.
     variable fixed {
         sizing_corner       tt
-        bias_length_um      2
+        bias_length_um      10
         bias_finger_um      10
+        diode_finger_um     0.5
+        diode_copies        16
         tail_units          96
         cascode_bias_units  2
         feed_ratios         {1 2 3 4}
-        pair_vds_v          0.09
-        load_vsd_v          0.2
+        headroom_guard_v    0.03
         finger_max_um       10
         pair_finger_max_um  12
         pair_rows           2
+        signal_path         {M0 M1 M2 M3 M4 M5 M6 M7 M8}
+        offset_pairs        {M1 M7}
     }
 }
 
@@ -62,9 +65,10 @@ proc sisamp::telescopic::build {tables choice ratio network} {
     set bias_length [dict get $fixed bias_length_um]
     set most [dict get $fixed finger_max_um]
 
-    # input pair, at the source voltage of a typical VGS
+    # input pair, at the source voltage of a typical VGS and a drain voltage
+    # that keeps the saturation rule with the guard
     set pair_length [dict get $choice pair_length_um]
-    set vds [dict get $fixed pair_vds_v]
+    set vds [drain_target $n $pair_length [dict get $choice pair_gm_over_id] 0.3 [dict get $fixed headroom_guard_v]]
     set density [density_at $n $pair_length [dict get $choice pair_gm_over_id] $vds 0.3]
     lassign [fingers [expr {$half / $density}] [dict get $fixed pair_finger_max_um] {4 8 12 16 24 32 48 64} 1.6] \
         count finger
@@ -82,19 +86,20 @@ proc sisamp::telescopic::build {tables choice ratio network} {
     dict set devices M3 [device biopot_ota "nfet cascode" nfet_01v8 $finger $length $count {d OUT g VCN s DN b VSS}]
     dict set devices M4 [device biopot_ota "nfet cascode" nfet_01v8 $finger $length $count {d MIR g VCN s DP b VSS}]
 
-    # pfet cascodes
-    set length [dict get $choice pcascode_length_um]
-    set density [density_at $p $length [dict get $choice pcascode_gm_over_id] 0.3 [dict get $fixed load_vsd_v]]
-    lassign [fingers [expr {$half / $density}] $most] count finger
-    dict set devices M5 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d OUT g VCP s SP5 b VDD}]
-    dict set devices M6 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d MIR g VCP s SP6 b VDD}]
-
-    # mirror loads
+    # mirror loads, at a VSD that keeps the saturation rule with the guard
     set length [dict get $choice load_length_um]
-    set density [density_at $p $length [dict get $choice load_gm_over_id] [dict get $fixed load_vsd_v] 0]
+    set load_vsd [drain_target $p $length [dict get $choice load_gm_over_id] 0 [dict get $fixed headroom_guard_v]]
+    set density [density_at $p $length [dict get $choice load_gm_over_id] $load_vsd 0]
     lassign [fingers [expr {$half / $density}] $most] count finger
     dict set devices M7 [device biopot_ota "mirror load" pfet_01v8_lvt $finger $length $count {d SP5 g MIR s VDD b VDD}]
     dict set devices M8 [device biopot_ota "mirror load" pfet_01v8_lvt $finger $length $count {d SP6 g MIR s VDD b VDD}]
+
+    # pfet cascodes
+    set length [dict get $choice pcascode_length_um]
+    set density [density_at $p $length [dict get $choice pcascode_gm_over_id] 0.3 $load_vsd]
+    lassign [fingers [expr {$half / $density}] $most] count finger
+    dict set devices M5 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d OUT g VCP s SP5 b VDD}]
+    dict set devices M6 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d MIR g VCP s SP6 b VDD}]
 
     # tail and bias unit
     set unit [round_finger [dict get $fixed bias_finger_um]]
@@ -104,16 +109,19 @@ proc sisamp::telescopic::build {tables choice ratio network} {
     set branch [dict get $fixed cascode_bias_units]
     dict set devices MB2 [device biopot_ota "cascode bias sink" nfet_01v8 $unit $bias_length 1 {d VCP g IBIAS s VSS b VSS} $branch]
 
-    # Cascode gate diodes: MB3 stands a load VSD above the pfet cascode's
-    # VSG, and MB5, whose source is the tail node, a pair VDS above the nfet
-    # cascode's VGS.
+    # Cascode gate diodes, copies of a narrow unit read from the table at its
+    # own width: MB3 stands a load VSD above the pfet cascode's VSG, and MB5,
+    # whose source is the tail node, a pair VDS above the nfet cascode's VGS.
+    set narrow [dict get $fixed diode_finger_um]
+    set copies [dict get $fixed diode_copies]
     set m5 [dict get $devices M5]
-    set cascode [sisamp::device::biased $p [dict get $m5 length_um] [width $m5] $half 0.3 [dict get $fixed load_vsd_v]]
-    set target [expr {[dict get $cascode vgs_v] + [dict get $fixed load_vsd_v]}]
-    lassign [diode $p [expr {$branch * $ibias}] $target 0 [dict get $m5 length_um] $most] length count finger
-    dict set devices MB3 [device biopot_ota "cascode bias diode" pfet_01v8_lvt $finger $length $count {d VCP g VCP s VDD b VDD}]
-    dict set devices MB4 [device biopot_ota "cascode bias source" pfet_01v8_lvt $finger $length \
-        $count {d VCN g VCP s VDD b VDD} $ratio]
+    set cascode [sisamp::device::biased $p [dict get $m5 length_um] [width $m5] $half 0.3 $load_vsd]
+    set target [expr {[dict get $cascode vgs_v] + $load_vsd}]
+    set unit [sisamp::device::table_for $tables pfet_01v8_lvt $narrow]
+    lassign [unit_diode $unit $narrow [expr {$branch * $ibias}] $target 0 $copies] length count
+    dict set devices MB3 [device biopot_ota "cascode bias diode" pfet_01v8_lvt $narrow $length 1 {d VCP g VCP s VDD b VDD} $count]
+    dict set devices MB4 [device biopot_ota "cascode bias source" pfet_01v8_lvt $narrow $length 1 \
+        {d VCN g VCP s VDD b VDD} [expr {$ratio * $count}]]
 
     set m1 [dict get $devices M1]
     set pair [sisamp::device::biased $n $pair_length [width $m1] $half $vds 0.3]
@@ -121,8 +129,9 @@ proc sisamp::telescopic::build {tables choice ratio network} {
     set m3 [dict get $devices M3]
     set cascode [sisamp::device::biased $n [dict get $m3 length_um] [width $m3] $half 0.3 [expr {$source + $vds}]]
     set target [expr {[dict get $cascode vgs_v] + $vds}]
-    lassign [diode $n $feed $target [expr {max(0, $source)}] [dict get $m3 length_um] $most] length count finger
-    dict set devices MB5 [device biopot_ota "cascode bias diode" nfet_01v8 $finger $length $count {d VCN g VCN s TAIL b VSS}]
+    set unit [sisamp::device::table_for $tables nfet_01v8 $narrow]
+    lassign [unit_diode $unit $narrow $feed $target [expr {max(0, $source)}] $copies] length count
+    dict set devices MB5 [device biopot_ota "cascode bias diode" nfet_01v8 $narrow $length 1 {d VCN g VCN s TAIL b VSS} $count]
 
     set devices [dict merge $devices [sisamp::ota::network_devices $network]]
     return [dict create devices $devices ibias_a $ibias network $network]
@@ -158,7 +167,7 @@ proc sisamp::telescopic::evaluate {spec tables corner geometry vref cf_units mim
     # tail, pair and nfet cascodes
     set source 0.3
     set vcn [expr {$vref + 0.1}]
-    set pair_vds [dict get $fixed pair_vds_v]
+    set pair_vds 0.12
     for {set step 0} {$step < 5} {incr step} {
         dict set op MB4 [sisamp::device::at {*}$MB4 $vsg_cp [expr {$vdd - $vcn}] 0]
         set feed [dict get $op MB4 id_a]
@@ -179,7 +188,7 @@ proc sisamp::telescopic::evaluate {spec tables corner geometry vref cf_units mim
     dict set op M2 [dict get $op M1]
 
     # loads and pfet cascodes, the output side at OUT = VREF
-    lassign [mirror_side $tables $devices op $half $vdd $vcp $vref [dict get $fixed load_vsd_v]] mirror upper
+    lassign [mirror_side $tables $devices op $half $vdd $vcp $vref 0.2] mirror upper
     dict set op M3 [sisamp::device::biased {*}$M3 $half [expr {max($vref - $drain, 0.025)}] $drain]
     dict set op M4 [sisamp::device::biased {*}$M4 $half [expr {max($mirror - $drain, 0.025)}] $drain]
 
@@ -199,31 +208,32 @@ proc sisamp::telescopic::evaluate {spec tables corner geometry vref cf_units mim
         set part [drain_part $tables $devices $op $name $low $high]
         set output_noise [expr {$output_noise + 2 * ([dict get $part thermal_a2] + [dict get $part flicker_a2])}]
     }
+    # supply current: tail, cascode bias, IBIAS and the chain's pfet
+    # branches, and its spread from the mirror reference MB1
+    set mirrored [expr {[dict get $op M0 id_a] + [dict get $op MB2 id_a] + [dict get $op MQ1 id_a]}]
+    set current [expr {$mirrored + $ibias + [dict get $op MQ3 id_a]}]
+
     set ota [dict create gm_s $gm output_resistance_ohm [expr {1.0 / (1.0 / $down + 1.0 / $up)}] \
         input_capacitance_f [dict get $op M1 cgg_f] output_capacitance_f 0.0 \
         poles_hz [list $node_n $node_p $node_m] zeros_hz [list [expr {2 * $node_m}]] \
-        output_noise_a2 $output_noise]
-
-    # supply current: tail, cascode bias, IBIAS and the chain's pfet branches
-    set current [expr {[dict get $op M0 id_a] + [dict get $op MB2 id_a] + $ibias \
-        + [dict get $op MQ1 id_a] + [dict get $op MQ3 id_a]}]
+        output_noise_a2 $output_noise \
+        offset_sigma_v [offset_sigma $devices $op [dict get $fixed offset_pairs]] \
+        current_sigma_a [mirror_sigma $devices $op MB1 M0 $mirrored]]
 
     # swing, VREF window and headroom
     set top [expr {$upper - [dict get $op M5 vdsat_v]}]
     set bottom [expr {$drain + [dict get $op M3 vdsat_v]}]
     set vgs1 [dict get $op M1 vgs_v]
     set pseudo [dict get $chain pseudo]
+    set signal [dict get $fixed signal_path]
+    set headroom [headroom $op {M0 M1 M2 M3 M4 M5 M6 M7 M8 MB2 MB4 MQ1 MQ3 MQ5 MQ6} $signal $ut]
     set low_bounds [list \
-        [expr {$vgs1 + [dict get $op M0 vdsat_v]}] \
+        [expr {$vref - [dict get $headroom M0]}] \
         [expr {[dict get $pseudo vsg_v] + [dict get $op MQ5 vdsat_v]}]]
     set high_bounds [list \
-        [expr {$mirror - [dict get $op M4 vdsat_v] + $vgs1 - $pair_vds}] \
+        [expr {$vref + [dict get $headroom M4]}] \
         [expr {$top}] \
         [expr {$vdd - [dict get $op MB4 vdsat_v] - [dict get $op MB5 vgs_v] + $vgs1}]]
-    set headroom [dict create]
-    foreach name {M0 M1 M2 M3 M4 M5 M6 M7 M8 MB2 MB4 MQ1 MQ3 MQ5 MQ6} {
-        dict set headroom $name [expr {[dict get $op $name vds_v] - [dict get $op $name vdsat_v]}]
-    }
 
     set figures [figures $spec $tables $corner $network $mim $cf_units $vref $ota $chain $current \
         $top $bottom $low_bounds $high_bounds $headroom]

@@ -25,3 +25,11 @@ proc sisamp::values::source {file name} {
         interp delete $reader
     }
 }
+
+# Whether a text is a plain finite decimal. string is double also passes
+# nan, inf, hex and integers with a leading zero, which expr reads as octal
+# (040 is 32), and 1e999 reads as Inf.
+proc sisamp::values::number {text} {
+    expr {[regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs(double($text)) < Inf}
+}

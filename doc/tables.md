@@ -1,24 +1,30 @@
 # Device tables
 
-The sizer reads every device figure from tables that `sisamp tables` builds with ngspice from the kit's combined model library. Each corner of the limits file gets a folder `build/tables/CORNER/` with four files.
+The sizer reads every device figure from tables that `sisamp tables` builds with ngspice from the kit's combined model library. Each corner of the limits file gets a folder `build/tables/CORNER/` with seven files. Every transistor model has one table at each finger width, 10 um and 0.5 um. The 10 um table keeps the plain name of the model, and the table at another width carries the width in its name.
 
 | file | content |
 | --- | --- |
-| `nfet_01v8.tbl` | dc grid and noise grid of nfet_01v8 |
-| `pfet_01v8.tbl` | dc grid and noise grid of pfet_01v8 |
-| `pfet_01v8_lvt.tbl` | dc grid and noise grid of pfet_01v8_lvt |
+| `nfet_01v8.tbl` | dc grid and noise grid of nfet_01v8, 10 um finger |
+| `pfet_01v8.tbl` | dc grid and noise grid of pfet_01v8, 10 um finger |
+| `pfet_01v8_lvt.tbl` | dc grid and noise grid of pfet_01v8_lvt, 10 um finger |
+| `nfet_01v8_w0.5.tbl` | dc grid and noise grid of nfet_01v8, 0.5 um finger |
+| `pfet_01v8_w0.5.tbl` | dc grid and noise grid of pfet_01v8, 0.5 um finger |
+| `pfet_01v8_lvt_w0.5.tbl` | dc grid and noise grid of pfet_01v8_lvt, 0.5 um finger |
 | `pfet_01v8_pseudo.tbl` | pseudo-resistor grid of pfet_01v8 with its well on its own source |
+
+The kit's parameters are binned by width, so a table holds for its own finger width only. A 0.5 um nfet_01v8 diode at L = 10 um and 0.1 uA at tt reads 23 mV less VGS from the 10 um table than from its own.
 
 ## Building
 
-All sweeps of a corner run in one ngspice process, so that the models load once. The deck is written to `build/runs/tables/CORNER/ngspice/deck.sp` with the ngspice start-up file beside it. It holds every device of the corner side by side, loads the transistor section of the corner with its passive corners swapped in as the sign-off swaps them, sets the corner's temperature with `.temp`, and takes its simulator options (gmin of 1e-18) from the `[spice]` table of `signoff/biopot_amp.toml`. Corners run in parallel, one ngspice thread each, at most as many as the machine has cores (`--jobs` sets another count). The command prints its progress as `tables CORNER STEP/8 steps`, and it stops with the corner's run folder named when ngspice fails or its output holds an error.
+All sweeps of a corner run in one ngspice process, so that the models load once. The deck is written to `build/runs/OUT/CORNER/ngspice/deck.sp` with the ngspice start-up file beside it, where OUT is the last name of the output folder (`tables` for the default `--out build/tables`), so that a build into another folder leaves the run files of `build/tables` alone. It holds every device of the corner side by side, loads the transistor section of the corner with its passive corners swapped in as the sign-off swaps them, sets the corner's temperature with `.temp`, and takes its simulator options (gmin of 1e-18) from the `[spice]` table of `signoff/biopot_amp.toml`. Corners run in parallel, one ngspice thread each, at most as many as the machine has cores (`--jobs` sets another count). The command prints its progress as `tables CORNER STEP/8 steps`, and it stops with the corner's run folder named when ngspice fails or its output holds an error. Each noise density that a device does not reach is printed before the corner's last step, one line for each device, width and L, as in `tables ff_hot: pfet_01v8_lvt W 0.5 um L 0.35 um has no noise point at 1e-10, 1e-9, 1e-8, 1e-7 A/um, under its current at VGS 0`.
 
-Each device is W = 10 um with nf = 1. Its instance carries ad, as, pd, ps, nrd and nrs as the kit's xschem symbol writes them, because without junction geometry the model gives every junction 1e-14 A, more than a pseudo-resistor carries. An NMOS device sits at +VGS, +VDS and -VSB from its grounded source, and a PMOS device at the negatives, so that one swept gate source and one drain source serve every device. PMOS figures are given as magnitudes.
+Each model and L is present once at each finger width of the list `widths_um` in `lib/sisamp/tables.tcl`, with nf = 1. The first width of the list is the one whose files keep the plain names. Each instance carries ad, as, pd, ps, nrd and nrs as the kit's xschem symbol writes them, because without junction geometry the model gives every junction 1e-14 A, more than a pseudo-resistor carries. An NMOS device sits at +VGS, +VDS and -VSB from its grounded source, and a PMOS device at the negatives, so that one swept gate source and one drain source serve every device. PMOS figures are given as magnitudes.
 
 ## Grids
 
 | grid | values |
 | --- | --- |
+| finger width | 10 and 0.5 um |
 | L | 0.35, 0.5, 0.7, 1, 1.5, 2, 3, 4, 6, 8 and 10 um |
 | VSB | 0 to 0.8 V in 0.2 V |
 | VDS | 25 mV to 0.3 V in 25 mV, then 0.4, 0.6, 0.9, 1.2, 1.5 and 1.8 V |
@@ -41,7 +47,7 @@ corner tt
 conditions process tt temp_c 37 res typ cap typ
 ```
 
-Sections follow, each opened by `section NAME` and closed by `end NAME`. A section gives its fixed conditions, its grids (`grid NAME VALUES`) and its columns, and then its data in blocks. Each block line names the grid values of the outer dimensions, in grid order, and is followed by one row for each value of the innermost grid. Rows are numbers one space apart, and the first number of each row is its innermost grid value.
+Sections follow, each opened by `section NAME` and closed by `end NAME`. A section gives its fixed conditions (the dc and noise sections open with the finger width, `width_um 0.5`), its grids (`grid NAME VALUES`) and its columns, and then its data in blocks. Each block line names the grid values of the outer dimensions, in grid order, and is followed by one row for each value of the innermost grid. Rows are numbers one space apart, and the first number of each row is its innermost grid value.
 
 | section | outer dimensions of a block | rows over | columns after the first |
 | --- | --- | --- | --- |
@@ -49,7 +55,7 @@ Sections follow, each opened by `section NAME` and closed by `end NAME`. A secti
 | noise | L | current density | VGS (V), gm/ID (1/V), thermal drain-current noise over ID (A/Hz), flicker constant K (V^2 um^2), flicker exponent |
 | pseudo | W, L, VSD | VSG | source current (A), well current (A), gds (S) |
 
-A noise row whose density the device does not reach between VGS of 0 and 1.8 V holds dashes in place of its five figures. Short pfet_01v8_lvt devices leak more than the lowest densities at VGS = 0; at ff_hot that holds up to 1e-8 A/um at L of 0.35 um.
+A noise row whose density the device does not reach between VGS of 0 and 1.8 V holds dashes in place of its five figures. Short pfet_01v8_lvt devices leak more than the lowest densities at VGS = 0, and the 0.5 um finger leaks more per um than the 10 um finger. At ff_hot the 10 um finger misses up to 1e-8 A/um at L of 0.35 um, and the 0.5 um finger up to 1e-7 A/um at L of 0.35 um, 1e-9 A/um at L of 0.5 and 0.7 um and 1e-10 A/um at L of 1 to 3 um. nfet_01v8 and pfet_01v8 reach every density at both widths.
 
 ## Noise figures
 
@@ -79,6 +85,15 @@ Interpolation is multilinear in the grid cell that holds the request, with L and
 
 `bin/sisamp lookup DEVICE` prints one point from the command line.
 
+The package `sisamp::device` loads the tables of a list of corners and picks one by its finger width.
+
+| proc | returns |
+| --- | --- |
+| `tables FOLDER CORNERS` | a dict from corner to key to handle, under the keys `nfet_01v8`, `pfet_01v8`, `pfet_01v8_lvt` (10 um), `nfet_01v8@0.5`, `pfet_01v8@0.5`, `pfet_01v8_lvt@0.5` and `pseudo` |
+| `table_for TABLES MODEL FINGER_UM` | the handle of the model's table at that finger width, from the dict of one corner |
+
+`tables` stops with the path named when a file is missing or when the width_um of a file is not the width of its name. `table_for` compares the finger width with each table's width_um after rounding both to 1 nm, and stops on any other width with the model, the width and the widths that have tables named, for example `device: no table of nfet_01v8 at a finger width of 0.42 um; its tables are at 10, 0.5 um`.
+
 ## Checks
 
 The suites `tests/lookup.test` and `tests/tables.test` hold the tables and the lookup to these checks.
@@ -95,5 +110,10 @@ The suites `tests/lookup.test` and `tests/tables.test` hold the tables and the l
 | the noise fit against a spectrum made from a known floor and power law | tables-7 |
 | an ngspice error line, a missing sweep, a garbled data file, a failing run, a process that the kit lacks | tables-8 to tables-13 |
 | passive corners swapped as the sign-off swaps them | tables-14 |
+| a 0.5 um table of each model at every corner, with width_um 0.5 | tables-17 |
+| a 0.5/10 um nfet_01v8 diode at 0.1 uA at tt against a single-device `.op` with the corner's cards, VGS within 2 mV, and the 10 um table more than 10 mV off | tables-18 |
+| `table_for` at 0.5 and 0.5004 um, and refused at 0.42 and 0.5006 um, at an empty width and for the model nokit | tables-19 |
+| a missing 0.5 um file and one whose width_um is 10 | tables-20 |
+| noise densities just inside and just past the currents at VGS of 0 and 1.8 V | tables-21 |
 
-The second simulations load the kit's library section by name, and bias the PMOS devices from a rail rather than from negative voltages. They share with the table builder only the path of the model library, the ngspice start-up file and the run pool.
+The second simulations load the kit's library section by name, and bias the PMOS devices from a rail rather than from negative voltages. They share with the table builder only the path of the model library, the ngspice start-up file and the run pool. The diode of tables-18 is the exception: it loads the corner's cards through `sisamp::models::cards`, as the builder does.
