@@ -18,20 +18,19 @@ namespace eval folded_test {
     variable failed [catch {sisamp::device::tables [file join $helpers::root build tables] [dict get $spec corners]} \
         loaded]
 
-    # The folded cascode's least supply current among the candidates of the
-    # sweep that meet every binding row but the current, candidate 1521 of
-    # build/sweep/folded.csv from `make sweep`.
+    # Candidate 1521 of build/sweep/folded.csv from `make sweep`, which meets
+    # every binding row but the current, at 8.280 uA.
     variable frugal {
         pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id 24 sink_length_um 10 cascode_units 16
         load_gm_over_id 10 load_length_um 4 ncascode_gm_over_id 24 ncascode_length_um 1
         pcascode_gm_over_id 20 pcascode_length_um 2 tail_ua 4.6 cf_units 2 vref_v 0.95 replica_units 8
     }
 
-    # the folded cascode's best candidate in the sweep, candidate 1513
+    # the folded cascode's best candidate in the sweep, candidate 1515
     variable best {
         pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id 24 sink_length_um 10 cascode_units 16
         load_gm_over_id 10 load_length_um 4 ncascode_gm_over_id 24 ncascode_length_um 1
-        pcascode_gm_over_id 20 pcascode_length_um 2 tail_ua 4.4 cf_units 2 vref_v 0.75 replica_units 8
+        pcascode_gm_over_id 20 pcascode_length_um 2 tail_ua 4.4 cf_units 2 vref_v 0.95 replica_units 8
     }
 
     # lists around the least-current candidate, so that the size command
@@ -64,7 +63,7 @@ test folded-1 {the sinks are whole copies of their diode, and the tail of the pf
     set devices [dict get $result geometry devices]
     list [dict get $devices M9 m] [dict get $devices M9 finger_width_um] [dict get $devices MB5 finger_width_um] \
         [dict get $devices M0 m] [dict get $devices M0 model] [dict get $devices M1 nets]
-} {8 8.355 8.355 96 pfet_01v8_lvt {d FN g INN s TAIL b TAIL}}
+} {8 8.435 8.435 96 pfet_01v8_lvt {d FN g INN s TAIL b TAIL}}
 
 test folded-2 {a sink current that is no whole number of diode copies is refused} {
     set result [sisamp::ota::candidate sisamp::folded $folded_test::spec [folded_test::tables] \
@@ -178,9 +177,9 @@ test folded-5 {the noise agrees within 5 % with the tables' noise of the pair, s
     lmap figure $variants {helpers::agrees $predicted $figure 0.05}
 } {1 0 0}
 
-# The least feasible supply current of the folded cascode is 8.7221 uA; its
-# row, less the 2 % margin, lies just under it at a budget of 8.9 uA and just
-# over it at 8.91 uA.
+# The least feasible supply current of the folded cascode is 7.9349 uA, at
+# candidates 1513 to 1516 of the sweep. Its row, less the 2 % margin, lies
+# just under it at a budget of 8.096 uA and just over it at 8.097 uA.
 test folded-6 {a current budget just under the least feasible current has no candidate} {
     lassign [folded_test::size folded_current_under] status output written
     list $status [regexp {size: short binding +current_ua } $output] \
@@ -189,5 +188,5 @@ test folded-6 {a current budget just under the least feasible current has no can
 
 test folded-7 {a current budget just over the least feasible current sizes} {
     lassign [folded_test::size folded_current_over] status output written
-    list $status [regexp {size: short binding} $output] [regexp {current 8.722 uA} $output] $written
+    list $status [regexp {size: short binding} $output] [regexp {current 7.935 uA} $output] $written
 } {0 0 1 1}
