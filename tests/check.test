@@ -202,6 +202,15 @@ test check-14 {a netlist that holds another count of instances than m fails} {
     list [catch {sisamp::check::device $check_test::sizing $elements stand-in.spice MB} message] $message
 } {1 {check-op: stand-in.spice holds xmb_1 for device MB of biopot_core, where the sizing has m 2}}
 
+test check-14a {an m of 010 or 0 fails rather than being read as 8 or as no copy} {
+    set elements {biopot_core {xmb_1 xmb_2 xmpa xmpb} biopot_amp {xcore r1}}
+    lmap count {010 0 2} {
+        set sizing $check_test::sizing
+        dict set sizing devices MB m $count
+        list [catch {sisamp::check::device $sizing $elements stand-in.spice MB} message] $message
+    }
+} {{1 {check-op: device MB has m '010', not a count}} {1 {check-op: device MB has m '0', not a count}} {0 {model nfet_01v8 paths {x1.xcore.xmb_1 x1.xcore.xmb_2}}}}
+
 test check-15 {a predicted corner that the limits file does not define fails before any run} {
     set sizing $check_test::sizing
     dict set sizing predicted tt_hot [dict get $sizing predicted tt]

@@ -120,8 +120,11 @@ proc sisamp::check::device {sizing elements netlist name} {
         }
     }
     set cell [dict get $entry cell]
-    set count [expr {[dict exists $entry m] ? [dict get $entry m] : 1}]
-    if {![string is integer -strict $count] || $count < 1} {
+    set count 1
+    if {[dict exists $entry m]} {
+        set count [dict get $entry m]
+    }
+    if {![regexp {^[1-9][0-9]*$} $count]} {
         error "check-op: device $name has m '$count', not a count"
     }
     if {![dict exists $elements [string tolower $cell]]} {
