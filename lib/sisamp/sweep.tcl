@@ -302,7 +302,8 @@ proc sisamp::sweep::report {spec path totals points evaluated winner region} {
     if {$region eq ""} {
         lappend lines "Not run (--simulate 0)." ""
     } else {
-        lappend lines "Predicted against simulated figures of each point, one ngspice run a point and corner, with 10 pF on OUT."
+        lappend lines "Predicted against simulated figures of each point, one ngspice run a point and corner,\
+            with [dict get $spec load_pf] pF on OUT."
         lappend lines ""
         lappend lines "| topology | point | corner | gain_db | f_high_khz | noise_uv | current_ua |"
         lappend lines "| --- | --- | --- | --- | --- | --- | --- |"
