@@ -6,6 +6,9 @@ lappend auto_path [file join $helpers::root lib sisamp]
 package require sisamp::ota
 package require sisamp::models
 package require sisamp::runs
+package require sisamp::sizing
+package require sisamp::check
+package require sisamp::config
 
 # Second simulation of the threshold mismatch that the sizer's offset and
 # current spread forecasts use: two diodes side by side in the kit's tt_mm
@@ -72,4 +75,49 @@ test mismatch-3 {a model without a mismatch constant is refused} {
     catch {forecast nokit 10 10}
 } 1
 
-cleanupTests
+# The committed block at tt in the kit's tt_mm models, 40 fixed seeds in one
+# ngspice process, IBIAS ideal. The sizer forecasts the spread of the supply
+# current from the threshold mismatch of the tail mirror.
+proc block_current_run {} {
+    set sizing [sisamp::sizing::read [file join $helpers::root design biopot_amp sizing.tcl]]
+    set config [sisamp::config::read $helpers::root signoff/biopot_amp.toml]
+    set corner [dict get $config corners tt]
+    set lines [list "* supply current of biopot_amp over mismatch" {*}[sisamp::models::cards $corner 1] \
+        ".temp [dict get $corner temp]" ".option [dict get $config options]" \
+        ".include [file join $helpers::root design biopot_amp biopot_amp.spice]" \
+        {*}[sisamp::check::bench $sizing [dict get $corner vdd] 10]]
+    lappend lines .control "set num_threads=1" "let seed = 1" "while seed <= 40" "setseed \$&seed" "reset" "op" \
+        "let idd_ua = -1e6 * i(Vdd)" "echo idd_ua = \$&idd_ua" "let seed = seed + 1" "end" .endc .end
+
+    set folder [sisamp::runs::folder $helpers::root tests/mismatch-block [sisamp::models::spiceinit]]
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set status [dict get [sisamp::runs::pool [list [dict create name block folder $folder \
+        command {ngspice -b deck.sp}]] 1 {apply {{job line} {}}}] block]
+    set channel [open [file join $folder output.txt] r]
+    set output [read $channel]
+    close $channel
+    set samples {}
+    foreach {match value} [regexp -all -inline -line {^idd_ua = (\S+)$} $output] {
+        lappend samples $value
+    }
+    if {$status || [llength $samples] != 40} {
+        error "mismatch run of the block: status $status, [llength $samples] samples of 40:\n$output"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$samples] / 40.0}]
+    set sum 0.0
+    foreach value $samples {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($sum / 39)}] greatest [tcl::mathfunc::max {*}$samples] \
+        forecast [dict get $sizing predicted tt figures current_sigma_ua]]
+}
+
+test mismatch-4 {the committed block's supply current spreads at tt within 30 % of the sizer's sigma, and not of twice it} {
+    set run [block_current_run]
+    puts [format "mismatch-4 supply current mean %.4f uA, sigma %.4f uA against %.4f forecast, greatest %.4f uA" \
+        [dict get $run mean] [dict get $run sigma] [dict get $run forecast] [dict get $run greatest]]
+    set ratio [expr {[dict get $run sigma] / [dict get $run forecast]}]
+    list [expr {$ratio > 0.7 && $ratio < 1.3}] [expr {$ratio / 2 > 0.7 && $ratio / 2 < 1.3}]
+} {1 0}

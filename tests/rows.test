@@ -177,5 +177,3 @@ test rows-15 {the rectified current at ff_hot agrees with ngspice within 20 %, a
     set limit [expr {0.1 * 2 * [sisamp::device::thermal_voltage 50] / 3e12}]
     list [helpers::agrees $predicted $simulated 0.2] [expr {$predicted > $limit}]
 } {1 1}
-
-cleanupTests
