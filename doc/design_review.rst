@@ -59,10 +59,12 @@ First review
      - At ss_cold a pseudo-resistor with its gate at VSS carries about 5 pA,
        so charging 43 pF by 0.65 V takes about 6 s against 2 s.
      - high
-     - Both OTA inputs held at VREF during power-up through nfet_01v8 reset
-       switches with their gates at VDD.
-     - Not covered yet. The reset switches and the startup bench are not
-       built.
+     - A reset from the RST pin closes a switch across each Cf and ties INP
+       to VREF during power-up. This replaces the first fix, nfet_01v8
+       switches with their gates at VDD, which the second review dropped.
+     - Partly covered. The RST inverter (MI1, MI2), the T-switch across Cf
+       (MSA, MSB, MSC) and the INP switch MSD are in the emitted netlist.
+       The startup bench is not written (pending row sisamp:bench:startup).
    * - R5
      - Lookups for the pseudo-resistors, for the NMOS cascodes at VSB up to
        0.55 V and for loads at VDS 0.15 V fall outside the grid or miss the
@@ -84,8 +86,9 @@ First review
        point of each other device (tables-2, tables-3). ``make check-op``
        compares gm and gds of every device carrying 1 nA or more, the
        resistance of both pseudo-resistor pairs and the noise at every corner.
-       Its 26 misses, all gds, stand in ``signoff/pending``, and its own rules
-       are held by ``tests/check.test``.
+       Its 3 misses, gds of the bias source MB4 at tt, ff_hot and ss_1v62
+       (15.3 to 18.8 % over ngspice), stand in ``signoff/pending``, and its
+       own rules are held by ``tests/check.test``.
    * - R6
      - Doubling Cf with Cin derived from the Cf count leaves the gain at
        40 dB, halving the pair at the plan's 4 uV point gives 5.0 uV under
@@ -95,10 +98,10 @@ First review
        width and keeps the count, and the sizer prints the figures it
        predicts under each fault. The design is never weakened for a fault.
      - Partly covered. The sizing stores the Cin and Cf unit counts apart
-       (300 and 3), and ``sisamp sweep`` and ``sisamp size`` print the
-       forecast. Halving the
-       pair's finger width gives 6.26 uV at ff_hot, past the 6 uV row, and
-       doubling the Cf count gives 33.7 dB, past the gain row. The fault
+       (289 and 3), and ``sisamp sweep`` and ``sisamp size`` print the
+       forecast. In the sweep of candidate 1228, halving the pair's finger
+       width gives 6.520 uV at ff_hot, past the 6 uV row, and doubling the
+       Cf count gives 33.53 dB, past the gain row. The fault
        entries wait for the noise and ac benches (pending rows
        sisamp:fault:pair_w_halved and sisamp:fault:cf_doubled).
    * - R7
@@ -133,9 +136,9 @@ First review
        corner and records swing for every candidate. The 1 Vpp THD stretch
        row is expected to stay unmet for the telescopic OTA.
      - Covered by the sizer and the sweep. The biasing report gives the VREF
-       window and the swing at every corner, and VREF 0.95 V lies inside
-       every window (0.63 V to 1.20 V at their narrowest). The swing below
-       VREF is 0.368 V at ff_hot. The rows are held by telescopic-15 and
+       window and the swing at every corner, and VREF 0.85 V lies inside
+       every window (0.671 V to 1.116 V at their narrowest). The swing below
+       VREF is 0.316 V at ff_hot. The rows are held by telescopic-15 and
        telescopic-17, and ``make sweep`` writes the least swing of every
        candidate of both topologies in its CSV files. The thd stretch row
        waits for its bench.
@@ -149,7 +152,7 @@ First review
        1e-5 Hz.
      - Partly covered. The replica bias is in the netlist, and the sizer holds
        each pseudo-resistor pair between 1e12 and 1e13 ohm at every corner
-       (1.87e12 to 5.34e12 ohm predicted). ``make check-op`` finds the
+       (2.43e12 to 3.80e12 ohm predicted). ``make check-op`` finds the
        simulated pair within 15 % of the prediction at every corner. The f_low
        row and the ac bench from 1e-5 Hz wait for the benches.
    * - R11
@@ -206,8 +209,10 @@ built yet, so no simulation has shown them here either. Each stands in
        and 30 s at 1e13 ohm against 2 s. A bench without offset passes.
      - The reset must keep the OTA in feedback, and the startup row must hold
        with input offsets of both signs.
-     - Not covered yet. Reset switches and the startup bench are not built
-       (pending row sisamp:case:reset_open_loop).
+     - Partly covered. The T-switch across Cf closes the OTA's loop during
+       reset and is in the emitted netlist. The startup bench, which must
+       run with input offsets of both signs, is not written (pending row
+       sisamp:case:reset_open_loop).
    * - S2
      - A fixed-gate pseudo-resistor conducts far more with OUT above VREF
        than below, so a 2 mV, 10 Hz input (200 mV at OUT) moves the mean of
@@ -216,8 +221,11 @@ built yet, so no simulation has shown them here either. Each stands in
        normal signal, its table must reach VDS of both signs over that swing,
        and a bench must bound the baseline shift and the distortion for a
        2 mV, 10 Hz input.
-     - Not covered yet. The pseudo-resistors and that bench are not built
-       (pending row sisamp:case:pres_rectifies).
+     - Partly covered. The series pseudo-resistors, with the OUT-side gate
+       from a replica referred to OUT, are in the emitted netlist, and the
+       sizer's rectified_fa row (third review, U2) bounds the one current
+       that they still rectify. The bench of a 2 mV, 10 Hz input is not
+       written (pending row sisamp:case:pres_rectifies).
    * - S3
      - Electrodes attached after the reset has ended step INN by an ordinary
        50 mV offset. OUT saturates and takes 40 s to seven minutes to come
@@ -226,8 +234,9 @@ built yet, so no simulation has shown them here either. Each stands in
      - The block must recover from a 50 mV electrode step of either sign
        within the 2 s allowed for start-up, by a reset that can restart after
        power-on.
-     - Not covered yet. The reset and that bench are not built (pending row
-       sisamp:case:electrode_offset).
+     - Partly covered. RST and the reset switches are in the emitted netlist,
+       so the reset can restart after power-on. The electrode bench is not
+       written (pending row sisamp:case:electrode_offset).
 
 The cases T1 to T6 came from one more review of the plan as changed for S1 to
 S3, which worked them with short single-device ngspice runs. T1 to T5 stand
@@ -251,11 +260,11 @@ sixth case of that review, which concerns biopot_pair and has no row there.
      - Every junction on an OTA input sits at VREF, and R is bounded from
        above so that the remaining leakage stays under a tenth of 2 UT/R.
      - Partly covered. In the netlist the wells of MPA, MPC, MSA and MSD are
-       on VREF and the T-switch's middle node is held at VREF. The sizer's
-       leakage row counts the diffusions on an OTA input across the 5 mV
-       input_dc bound. It is short at ff_hot, 3.95 fA against 1.04 fA, and
-       stands in ``signoff/pending``. The input_dc row waits for the ac bench
-       (pending row sisamp:case:input_leakage).
+       on VREF and the T-switch's middle node is held at VREF, and the
+       emitter refuses any other junction on an OTA input (emit-19 to
+       emit-22). The third review showed the first leakage row wrong (U2).
+       The input_dc row waits for the ac bench (pending row
+       sisamp:case:input_leakage).
    * - T2
      - ECG troughs at 224 mV under VREF plus 20 mV of baseline reach the
        telescopic downswing of 0.2 to 0.24 V at ff_hot.
@@ -264,7 +273,7 @@ sixth case of that review, which concerns biopot_pair and has no row there.
      - Partly covered. Both sizers hold the swing row at every corner and,
        upward, at 1.62 V (telescopic-14 for the row), and ``make sweep``
        writes the least swing of every candidate in its CSV files. The
-       committed sizing swings 0.368 V below VREF at ff_hot and 0.332 V
+       committed sizing swings 0.316 V below VREF at ff_hot and 0.503 V
        above it at 1.62 V. The topology study gives both topologies' swing
        at every corner, and sweep-10 runs a 0.5 V swing, which the telescopic
        OTA misses and the folded cascode meets. The ecg_thd row waits for the
@@ -290,7 +299,7 @@ sixth case of that review, which concerns biopot_pair and has no row there.
        project's corner ss_cold_1v62.
      - Partly covered. The INP-side switch MSD is a pfet_01v8_lvt with its
        gate pulled to VSS, and the sizer predicts R_on (Cin + Cf + Cp) of
-       0.001 ms at ss_cold against the 0.2 ms row. The electrode bench and the
+       0.0013 ms at ss_cold against the 0.2 ms row. The electrode bench and the
        corner ss_cold_1v62 are not built (pending row
        sisamp:case:noninverting_reset).
    * - T5
@@ -317,3 +326,142 @@ sixth case of that review, which concerns biopot_pair and has no row there.
        description of biopot_pair, from ``tools/coupling.sh``, which
        ``tests/coupling.test`` holds to the sign-off's pex netlist.
 
+
+Third review
+------------
+
+The third review measured the sizing of candidate 1182 again with operating
+point, ac, noise, loop, step and start-up decks of its own at tt, ss_cold,
+ff_hot and ss_1v62, and read the sizer, its tests and its documents. The
+repairs changed the ranking, and the sweep now picks candidate 1228. The
+figures in the last column are those of candidate 1228, from the runs named
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The mirror loads M7 and M8 sat at VDS 0.200 V against a VDSsat of
+       0.210 V at ff_hot, where 18 to 27 mV of margin was predicted. The
+       cascode bias diodes MB3 to MB5, about 0.51 um wide, were read from the
+       10 um tables, so their VSG came out 24 to 42 mV low, and the headroom
+       row held VDS - VDSsat at 0.
+     - high
+     - Every bias diode is built from copies of the tables' unit or read
+       from a table at its own width. Every signal-path device holds VDS at
+       or above the larger of VDSsat + 50 mV and 4 UT at every corner, and
+       ``sisamp check-op`` compares VDS and VDS - VDSsat with ngspice in a
+       20 mV band.
+     - Covered. rows-1 to rows-3 hold the rule, rows-13 and rows-14 the
+       diode unit, check-24 to check-34 the comparison and its pending rows.
+       ``make check-op`` on the committed netlist puts every one of the 36
+       signal-path rows in saturation. The least margins over the rule are
+       23.0 mV (M6), 26.7 mV (M1) and 33.7 mV (M8), all at ff_hot, and the
+       predicted VDS lies within about 5 mV of ngspice.
+   * - U2
+     - Every junction on an OTA input has VREF on its far side, so it is a
+       conductance beside the pseudo-resistor, not a current source. The
+       leakage row counted it as a current, reported 3.95 fA against
+       1.04 fA, and steered the ranking. The series pseudo-resistor's middle
+       node, whose diffusion in the VREF well is forward biased on one
+       half-cycle, does rectify the signal.
+     - high
+     - The leakage row is replaced by the offset gain 1 + R Gj and a
+       baseline forecast of three offset sigmas times that gain, at most
+       20 mV. A rectified-current row bounds the middle node's current at
+       half the ECG swing to a tenth of 2 UT/R. The emitter refuses a
+       junction on an OTA input whose far side is not VREF.
+     - Partly covered. rows-4 and rows-5 hold the two limits, rows-7a the
+       rank, and rows-15 holds the rectified current against a second
+       ngspice run of the device within 20 % and shows the row fail on it.
+       emit-19 to emit-22 hold the emitter. The offset gain is 4.01 at
+       ff_hot and the baseline forecast 5.81 mV. The rectified row is short
+       at tt, ff_hot and ss_1v62 (161.8 fA against 1.465 fA at ff_hot) for
+       every candidate, since no choice of the sweep moves the two
+       pseudo-resistor devices. It ranks nothing and stands in
+       ``signoff/pending``.
+   * - U3
+     - The midband gain was 39.43 dB at ff_hot in ngspice, 0.43 dB above
+       the 39 dB limit, with an open-loop gain of 64 to 66 dB. Centring it by
+       the Cin count alone lowers f_H at ff_hot to 6.87 kHz.
+     - medium
+     - The predicted gain carries the finite loop gain, the headroom repair
+       raises the open-loop gain, and the Cin count is the least whose
+       predicted gain holds the row with its 0.3 dB margin and the
+       prediction's 0.1 dB band at every corner.
+     - Covered. telescopic-19 holds the predicted gain within 0.1 dB of
+       ngspice and fails Cin/Cf alone, region-27 and region-28 do the same
+       at tt, and rows-8 to rows-10 hold the Cin count. The open-loop gain is
+       now 70.9 to 72.8 dB, and the Cin count 289. The sweep's fault forecast
+       still fails cf_doubled on gain (33.53 dB).
+   * - U4
+     - The noise integral ended at the last point of a decade sweep under
+       7 kHz, 6918 Hz, and read about 0.2 % low.
+     - low
+     - The noise is integrated from exactly 10 Hz to exactly 7 kHz.
+     - Covered. region-4a, region-10 and check-16.
+   * - U5
+     - MIM instances carried MF alone, which ngspice ignores without a word.
+     - low
+     - Each MIM instance carries MF and m, as the kit's xschem symbol writes
+       them.
+     - Covered. emit-2a, and emit-16a reads the units in ngspice.
+   * - U6
+     - Several tests could not fail. telescopic-18, telescopic-19 and
+       folded-3 restated the sizer's formulas with its own numbers,
+       telescopic-20 had a 20 % band, region-26 accepted 8.9 uV and 5.9 uA,
+       pair-gm-1 forced the current by construction, and ``check.tcl``
+       passed a sizing without devices or pseudo entries on noise alone.
+     - medium
+     - Hold each against ngspice or the tables at the same point, or name it
+       as a regression or staleness check.
+     - Covered. telescopic-18 uses the pair's cgg and the MIM unit from
+       ngspice and telescopic-22 holds f_H against ngspice, telescopic-19
+       holds the gain against ngspice, and telescopic-20 and folded-5 use a
+       5 % band that fails without the loads or sinks and with half the
+       thermal noise. folded-3 is a regression test, and the sweep's region
+       check covers the folded f_H. region-26 holds each figure within 15 %
+       of the prediction (region-26a). pair-gm-1 holds the simulated TAIL
+       voltage within 10 mV. telescopic-16 and telescopic-17 are named
+       staleness checks. check-35 and check-36 fail a missing or empty part.
+   * - U7
+     - The review table and the pending list said that built parts were not
+       built and called all 26 prediction misses gds. No pending row named
+       ``sisamp size --parasitics``, the README called biopot_pair signed
+       off, the topology study gave 3.6 uA for 8.37 - 5, and no CI time
+       named the commit that was timed.
+     - medium
+     - The documents and the pending list say what is built and what was
+       run.
+     - Covered by this table (R4 to R7, S1 to S3, T1), the pending rows
+       sisamp:size_parasitics and sisamp:predict, the README and the topology
+       study.
+   * - U8
+     - ``ota::parts`` was defined twice, and ``check.tcl`` accepted 040
+       where ``region.tcl`` refused it as octal.
+     - low
+     - One definition and one number reader.
+     - Covered. ``lib/sisamp/ota.tcl`` defines ``parts`` once, and check-37
+       holds both readers to the same answers.
+   * - U9
+     - Forty fixed-seed mismatch samples of candidate 1182 at tt gave a
+       supply current sigma of 0.082 uA, and 5 of 40 drew more than 5 uA.
+       The sizer's 2 % margin is less than three sigma of that spread.
+     - medium
+     - An own row holds the supply current plus three sigma of its mismatch
+       spread under the budget at every corner, and the project row
+       supply_current_mismatch holds every sample of the mc bench at 5 uA or
+       less.
+     - Partly covered. rows-6 and rows-11 hold the row and the mirror
+       forecast, and mismatch-1 and mismatch-2 hold the threshold constants
+       against the kit's mismatch models. mismatch-4 runs the committed
+       block at tt over 40 seeds and gives a sigma of 0.0302 uA against the
+       forecast 0.0378 uA, with the greatest sample at 4.746 uA. The project
+       row waits for the mc bench (pending row
+       biopot_amp:spec:supply_current_mismatch).

@@ -1,6 +1,6 @@
 # biopot_amp
 
-biopot_amp is a capacitively coupled amplifier for ECG and neural field potentials, with a gain of Cin/Cf = 100 (40 dB), a band of 10 Hz to 7 kHz and a budget of 5 uA from a 1.8 V supply. Its specification is `signoff/biopot_amp.limits.toml`, a copy of the locked file. The OTA is a telescopic cascode with an NMOS input pair, pfet_01v8_lvt loads and cascodes, and nfet_01v8 tail and sinks. The telescopic OTA won the sweep of both topologies against a folded cascode (see the reference Topology study of the biopot_amp OTA). The sizes come from `sisamp sweep` (`lib/sisamp/sweep.tcl` with `lib/sisamp/telescopic.tcl`), which writes `design/biopot_amp/sizing.tcl` and the biasing report `design/biopot_amp/biasing.md`. `sisamp emit --netlist` writes the netlist `design/biopot_amp/biopot_amp.spice` from the sizing.
+biopot_amp is a capacitively coupled amplifier for ECG and neural field potentials, with a gain of 40 dB set by Cin/Cf, a band of 10 Hz to 7 kHz and a budget of 5 uA from a 1.8 V supply. Its specification is `signoff/biopot_amp.limits.toml`, a copy of the locked file. The OTA is a telescopic cascode with an NMOS input pair, pfet_01v8_lvt loads and cascodes, and nfet_01v8 tail and sinks. The telescopic OTA won the sweep of both topologies against a folded cascode (see the reference Topology study of the biopot_amp OTA). The sizes come from `sisamp sweep` (`lib/sisamp/sweep.tcl` with `lib/sisamp/telescopic.tcl`), which writes `design/biopot_amp/sizing.tcl` and the biasing report `design/biopot_amp/biasing.md`. `sisamp emit --netlist` writes the netlist `design/biopot_amp/biopot_amp.spice` from the sizing.
 
 ## Pins
 
@@ -9,15 +9,15 @@ biopot_amp is a capacitively coupled amplifier for ECG and neural field potentia
 | VDD, VSS | supply | 1.62 V to 1.98 V; ground and substrate |
 | INP, INN | input | electrode inputs, through Cin |
 | OUT | output | output, DC level VREF, load 10 pF |
-| VREF | input | reference, 0.95 V in the sizing |
-| IBIAS | input | bias current sunk from a source at VDD, 49 nA in the sizing |
+| VREF | input | reference, 0.85 V in the sizing |
+| IBIAS | input | bias current sunk from a source at VDD, 47.9 nA in the sizing |
 | RST | input | reset, active high |
 
 ## Cells
 
 | cell | state |
 | --- | --- |
-| biopot_pair | drawn, netlisted and signed off for drc, lvs and pex (see `doc/biopot_pair.md`) |
+| biopot_pair | drawn, netlisted and signed off for drc, lvs and pex (see the reference biopot_pair) |
 | biopot_ota | sized and netlisted, not drawn |
 | biopot_mim | counted in the sizing (Cin and Cf units), not drawn |
 | biopot_pres | sized and netlisted inside biopot_amp, not drawn |
@@ -31,25 +31,30 @@ The input pair M1 and M2 sits on the tail M0. The nfet cascodes M3 and M4 and th
 
 | device | role | model | finger width x fingers x copies | L |
 | --- | --- | --- | --- | --- |
-| M1, M2 | input pair | nfet_01v8 | 9.96 um x 24 | 4 um |
-| M3, M4 | nfet cascode | nfet_01v8 | 5.77 um x 4 | 1 um |
-| M5, M6 | pfet cascode | pfet_01v8_lvt | 6.67 um x 4 | 2 um |
-| M7, M8 | mirror load | pfet_01v8_lvt | 9.965 um x 1 | 4 um |
-| M0 | tail | nfet_01v8 | 10 um x 1 x 96 | 2 um |
-| MB1 | bias diode on IBIAS | nfet_01v8 | 10 um x 1 | 2 um |
-| MB2 | sink of the pfet cascode bias | nfet_01v8 | 10 um x 1 x 2 | 2 um |
-| MB3, MB4 | pfet cascode gate diode and nfet cascode feed | pfet_01v8_lvt | 0.52 um x 1 | 10 um |
-| MB5 | nfet cascode gate diode, source on the tail | nfet_01v8 | 0.52 um x 1 | 10 um |
+| M1, M2 | input pair | nfet_01v8 | 8.585 um x 24 | 4 um |
+| M3, M4 | nfet cascode | nfet_01v8 | 5.525 um x 4 | 1 um |
+| M5, M6 | pfet cascode | pfet_01v8_lvt | 6.82 um x 4 | 2 um |
+| M7, M8 | mirror load | pfet_01v8_lvt | 9.33 um x 12 | 4 um |
+| M0 | tail | nfet_01v8 | 10 um x 1 x 96 | 10 um |
+| MB1 | bias diode on IBIAS | nfet_01v8 | 10 um x 1 | 10 um |
+| MB2 | sink of the pfet cascode bias | nfet_01v8 | 10 um x 1 x 2 | 10 um |
+| MB3 | pfet cascode gate diode | pfet_01v8_lvt | 0.5 um x 1 | 8 um |
+| MB4 | feed of the nfet cascode gate diode | pfet_01v8_lvt | 0.5 um x 1 x 2 | 8 um |
+| MB5 | nfet cascode gate diode, source on the tail | nfet_01v8 | 0.5 um x 1 | 8 um |
 
-The bias unit is one instance of 10 um by 2 um. MB1 is one unit, M0 is 96 and MB2 is 2, so the tail carries 96 times IBIAS. Every mirror ratio is a count of identical instances, because ngspice selects the model parameters by an instance's total width. A single device of 96 fingers of 0.42 um carries about 20 % less at ff_hot than 96 separate fingers.
+The bias unit is one instance of 10 um by 10 um. MB1 is one unit, M0 is 96 and MB2 is 2, so the tail carries 96 times IBIAS. Every mirror ratio is a count of identical instances, because ngspice selects a model bin by an instance's total width, so that one device of many fingers does not carry the current of as many separate fingers. The cascode gate diodes MB3 and MB5 are copies of a unit of 0.5 um, which the sizer reads from the device table at that width. Of every L of that table and every count up to 16 copies, it takes the diode whose VGS is the least at or above its target. MB4 is two copies of the MB3 unit.
 
-The nfet cascode gate VCN comes from the diode MB5, whose source is the tail node. The pair's VDS is then the difference between the VGS of MB5 and of M3, about 0.09 V, whatever VREF is. MB5's current flows into the tail and is counted against the pair. The pfet cascode gate VCP comes from the diode MB3, whose VSG stands a load VSD of about 0.2 V above the VSG of M5.
+The nfet cascode gate VCN comes from the diode MB5, whose source is the tail node. The pair's VDS is then the difference between the VGS of MB5 and of M3, 0.147 V at tt, whatever VREF is. MB5's current flows into the tail and is counted against the pair. The pfet cascode gate VCP comes from the diode MB3, whose VSG stands a load VSD of about 0.16 V above the VSG of M5.
+
+### Headroom
+
+Every device of the signal path, M0 to M8, keeps VDS at or above the larger of VDSsat + 50 mV and 4 UT at every corner. The sizer sets the pair's VDS and the loads' VSD to that rule at tt with 30 mV to spare, and holds the rule at every corner as the binding headroom row. `make check-op` holds it again on the simulated operating point (see Prediction check below).
 
 ## Feedback network
 
 | device | role | model | size |
 | --- | --- | --- | --- |
-| CINN, CINP | input capacitors | cap_mim_m3_1 | 300 units of 10 um by 10 um |
+| CINN, CINP | input capacitors | cap_mim_m3_1 | 289 units of 10 um by 10 um |
 | CFN, CFP | feedback capacitors | cap_mim_m3_1 | 3 units of 10 um by 10 um |
 | MPA, MPB | pseudo-resistor from the inverting OTA input to OUT | pfet_01v8 | W 2 um, L 14 um each |
 | MPC, MPD | pseudo-resistor from the non-inverting OTA input to VREF | pfet_01v8 | W 2 um, L 14 um each |
@@ -62,35 +67,50 @@ The nfet cascode gate VCN comes from the diode MB5, whose source is the tail nod
 
 The OTA inputs are the nets XN and XP. Each unit capacitor has its top plate on the OTA input. The pseudo-resistor devices at the OTA inputs (MPA, MPC) and the input-side switches (MSA, MSD) sit in n-wells tied to VREF, so that every junction on an OTA input is at VREF. MPA, MPC and MPD take their gate from MRA, and MPB from MRB, so each gate stands the replica's VSG below its outer terminal.
 
-The replica current comes from IBIAS in two steps. MQ1 (W 10 um, L 10 um) draws a few nA from the diode MQ2, whose mirror MQ3 (W 2 um, L 20 um) sends about 2 pA to the diode MQ4 of two copies. The sinks MQ5 and MQ6 each take half of that from a replica. MQ3 is read from the pseudo-resistor table, because a narrow device carries several times the current per um that the 10 um tables give. The replica copies are short (L 2 um) so that each carries several times the channel current of a pseudo-resistor device for the same drain junction. At 50 C that junction would otherwise take a fair part of the replica current.
+The replica current comes from IBIAS in two steps. MQ1 (W 0.5 um, L 10 um) draws 2.0 nA at tt from the diode MQ2, whose mirror MQ3 (W 2 um, L 20 um) sends 1.7 pA to the diode MQ4 of two copies. The sinks MQ5 and MQ6 each take half of that from a replica. MQ1 and MQ4 to MQ6 are read from the device tables at 0.5 um. MQ3 is read from the pseudo-resistor table, because a narrow device carries several times the current per um that the 10 um tables give. The replica copies are short (L 2 um) so that each carries several times the channel current of a pseudo-resistor device for the same drain junction. At 50 C that junction would otherwise take a fair part of the replica current.
 
 ## Predicted figures
 
-The sizer's figures for the committed sizing, from `make sweep` (`bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`). The rows hold with the specification's margins. The full report is `design/biopot_amp/biasing.md`.
+The sizer's figures for the committed sizing, candidate 1228 of the sweep `tclsh bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`, whose report is `design/biopot_amp/biasing.md`. The Cin count of the feedback network is the least count whose predicted gain holds the gain row's 39.3 dB plus 0.1 dB at every corner. ff_hot comes nearest to that, at 39.42 dB. Every binding row holds with the specification's margins, and every own row holds. The rectified-current row is short (see Input junctions below).
 
 | figure | tt | ss_cold | ff_hot | ss_1v62 |
 | --- | --- | --- | --- | --- |
-| gain (dB) | 39.52 | 39.46 | 39.55 | 39.41 |
-| f_H (kHz) | 7.515 | 8.209 | 7.256 | 7.394 |
-| noise (uVrms, 10 Hz to 7 kHz) | 5.088 | 4.741 | 5.223 | 5.149 |
-| supply current (uA) | 4.885 | 4.811 | 4.890 | 4.809 |
-| f_L (Hz) | 0.081 | 0.121 | 0.055 | 0.097 |
-| pseudo-resistor pair (ohm) | 3.19e12 | 1.87e12 | 5.34e12 | 2.65e12 |
-| swing above VREF (V) | 0.538 | 0.581 | 0.512 | 0.378 |
-| swing below VREF (V) | 0.398 | 0.455 | 0.368 | 0.413 |
-| R_on (Cin + Cf + Cp) of the INP-side switch (ms) | 0.0007 | 0.0010 | 0.0006 | 0.0009 |
+| gain (dB) | 39.45 | 39.47 | 39.42 | 39.47 |
+| f_H (kHz) | 7.362 | 8.150 | 7.146 | 7.341 |
+| noise (uVrms, 10 Hz to 7 kHz) | 5.202 | 4.800 | 5.367 | 5.217 |
+| supply current (uA) | 4.697 | 4.678 | 4.731 | 4.678 |
+| supply current plus three sigma of its mismatch (uA) | 4.810 | 4.804 | 4.841 | 4.791 |
+| phase margin (degrees) | 89.8 | 89.8 | 89.8 | 89.81 |
+| f_L (Hz) | 0.083 | 0.093 | 0.078 | 0.081 |
+| pseudo-resistor pair (ohm) | 3.10e12 | 2.43e12 | 3.80e12 | 3.19e12 |
+| swing above VREF (V) | 0.691 | 0.713 | 0.683 | 0.511 |
+| swing below VREF (V) | 0.333 | 0.379 | 0.315 | 0.335 |
+| least VDS margin over the headroom rule (mV) | 40.1 | 41.3 | 19.3 | 46.4 |
+| R_on (Cin + Cf + Cp) of the INP-side switch (ms) | 0.0009 | 0.0013 | 0.0007 | 0.0011 |
+| offset gain 1 + R Gj | 1.58 | 1.00 | 4.01 | 1.60 |
+| baseline forecast (mV) | 2.31 | 1.45 | 5.81 | 2.37 |
+| rectified current (fA) | 42.74 | 0.51 | 161.8 | 42.74 |
+| a tenth of 2 UT/R (fA) | 1.723 | 1.937 | 1.465 | 1.677 |
 
-The leakage row is short at ff_hot. Across the input_dc bound of 5 mV the diffusions on an OTA input carry 3.95 fA there, against a tenth of 2 UT/R, 1.04 fA. The row stands in `signoff/pending`.
+The least VDS margin at ff_hot is that of M6. The supply current's spread comes from the mismatch between the reference MB1 and its copies. It stands for the project's supply_current_mismatch row, which waits for the mc bench.
 
-For the planted faults the sizer forecasts that halving the pair's finger width raises the noise to 6.26 uV at ff_hot, past the 6 uV row, and that doubling the Cf count lowers the gain to 33.7 dB, past the 39 dB row.
+### Input junctions
+
+The junctions on an OTA input have VREF on their far side, so they carry no current while the input sits at VREF. Across the input_dc bound of 5 mV they act as a conductance Gj, and an offset at the OTA input then reaches OUT multiplied by the offset gain 1 + R Gj. The baseline forecast is three sigma of the OTA's input offset, from the mismatch of the input pair and the loads, times that gain. It is held under 20 mV at every corner as an own row.
+
+The rectified-current row is short at tt, ff_hot and ss_1v62. The middle node NMN of the series pseudo-resistor MPA and MPB sits halfway between the OTA input and OUT, so it swings with half the output signal. On the half-cycle above VREF it forward-biases the drain diffusion of MPA in its well at VREF, so the mean current into the input does not cancel. With the ECG swing of 0.28 V at OUT, that current exceeds a tenth of 2 UT/R at every corner but ss_cold. The plan fixes MPA and MPB, so no choice of the sweep moves the row. It adds to neither shortfall of the ranking, and its three short rows stand in `signoff/pending`.
+
+For the planted faults the sizer forecasts that halving the pair's finger width raises the noise to 6.520 uV at ff_hot, past the specification's 6 uV, and that doubling the Cf count lowers the gain to 33.53 dB, past its 39 dB.
 
 ## Prediction check
 
-`make check-op` runs `.op` and `.noise` on the emitted netlist at every corner and compares the predictions. On this machine it found 140 rows, of which 26 miss the 15 % band. Every gm of a device carrying 1 nA or more agrees within 15 %, apart from MB5 at ss_cold (+16 %). Both pseudo-resistor pairs agree at every corner, and the noise agrees within 6 %. The misses are gds, of the narrow cascode bias diodes MB3, MB4 and MB5, whose width is far from the tables' 10 um, of the input pair, whose VDS of about 0.09 V lies where gds falls steeply, and of the loads. Each stands in `signoff/pending` with its figures. The replica chain's sinks carry a few pA and are left out.
+`make check-op` runs `sisamp check-op`, which simulates `.op` and `.noise` of the emitted netlist at every corner with 10 pF on OUT, integrates the noise from exactly 10 Hz to 7 kHz, and compares the results with the predictions. Its run on the committed sizing compared 268 rows, of which 3 miss the 15 % band. They are the gds of MB4 at tt, ff_hot and ss_1v62, at +15.30, +18.80 and +18.66 %. MB4 feeds the diode MB5, whose predicted gm is 460 to 620 times its gds, so the error does not move the cascode bias. The three rows stand in `signoff/pending`. Every other gm and gds, both pseudo-resistor pairs and the noise agree within 15 %. VDS is predicted within about 5 mV of ngspice, inside the 20 mV band of the VDS and headroom rows. The replica chain's MQ3 to MQ6 carry a few pA and are left out.
+
+The 36 signal-path rows, M0 to M8 at four corners, all hold the headroom rule in simulation. The least margins of VDS over the larger of VDSsat + 50 mV and 4 UT are those of M6 (+23.0 mV), M1 (+26.7 mV) and M8 (+33.7 mV), all at ff_hot.
 
 ## Rules of the reviews
 
-A second review of the plan found three cases that the first plan missed, and a review of the changed plan found four more (rules 4 to 7). They bind the reset switches, the pseudo-resistors, the sizer and the benches. The netlist follows rules 4, 6 and 7, and the sizer holds the rows of rules 4, 5 and 7. The benches that rules 1 to 7 name are not written yet.
+A second review of the plan found three cases that the first plan missed, and a review of the changed plan found four more (rules 4 to 7). They bind the reset switches, the pseudo-resistors, the sizer and the benches. The netlist follows rules 4, 6 and 7, and `sisamp emit` refuses a junction on an OTA input whose far side is not VREF. The sizer holds the rows of rules 4, 5 and 7. For rule 4 these are the baseline forecast through the offset gain and the rectified current, as given under Input junctions above. The benches that rules 1 to 7 name are not written yet.
 
 1. The power-on reset must keep the OTA in feedback. With both inputs held at VREF and the loop open, an input offset drives OUT to a limit, Cf stores it, and the pseudo-resistor takes seconds to recover it. The startup bench runs with input offsets of both signs, and the startup row must hold in each.
 2. The pseudo-resistor must conduct alike with OUT above and below VREF over the swing of a normal signal, so that the mean of OUT does not move. The pseudo-resistor table therefore reaches VDS of both signs over that swing (200 mV for a 2 mV input), not only up to 50 mV. A bench applies 2 mV peak at 10 Hz and bounds the shift of the output baseline and the distortion.

@@ -15,7 +15,7 @@ biopot_pair is the NMOS input pair of the telescopic OTA of biopot_amp. M1 takes
 
 ## Sizes
 
-The sizes are read from the input pair M1 and M2 of `design/biopot_amp/sizing.tcl`, which `sisamp sweep` writes (see the reference biopot_amp). Each device is 24 fingers of 9.96 um by 4 um of nfet_01v8, 239 um by 4 um in all, in two rows, for a gate area of 956 um^2 and 2.3 uA a side at tt. The sizer predicts gm1 of 55.7 uS at tt from the tables. A single ngspice operating point of the committed netlist at tt and 37 C at that current, with the gates at VREF and the drains at the predicted drain voltage (`tests/pair_gm.test`), gives 1.00 times that figure.
+The sizes are read from the input pair M1 and M2 of `design/biopot_amp/sizing.tcl`, which `sisamp sweep` writes (see the reference biopot_amp). Each device is 24 fingers of 8.585 um by 4 um of nfet_01v8, 206 um by 4 um in all, in two rows, for a gate area of 824 um^2 and 2.2 uA a side at tt. The sizer predicts gm1 of 52.2 uS at tt from the tables. A single ngspice operating point of the committed block at tt and 37 C (`tests/pair_gm.test`), in which IBIAS sets the current through the tail mirror and the inputs settle at VREF through the pseudo-resistors, gives 1.00 times that figure for M1 and for M2. The test holds gm within 10 % and the current of each side within 5 % of the sizer's figures.
 
 ## Layout
 
@@ -39,20 +39,20 @@ The figures below come from `make test` on this revision, whose `signoff run sig
 | --- | --- |
 | drc (KLayout deck and Magic's full rules) | no violation |
 | lvs | 2 devices and 6 ports match, in the configured port order |
-| pex | 273.6 fF of wiring capacitance |
-| area | 6074.1 um^2 |
+| pex | 259.0 fF of wiring capacitance |
+| area | 5392.0 um^2 |
 | guard ring (`make check-guard`) | tap diffusion, tap contacts, li, mcon and metal 1 closed |
 
 The coupling between nets that the two sides should share equally is extracted from the GDS of `make layout` by `tools/coupling.sh build/gds/biopot_pair.gds biopot_pair INN:INP DN:DP`, which flattens the cell in Magic, extracts it without resistance and with every capacitance kept, and sets each pair of nets beside its mirror. Its figures equal those of the pex netlist that the sign-off writes.
 
 | nets | coupling (fF) | mirrored nets | coupling (fF) | difference (fF) |
 | --- | --- | --- | --- | --- |
-| DN, INN | 24.00 | DP, INP | 24.04 | -0.04 |
-| DN, INP | 5.28 | DP, INN | 5.32 | -0.03 |
-| DN, TAIL | 23.50 | DP, TAIL | 23.32 | 0.17 |
-| DN, VSS | 3.37 | DP, VSS | 3.21 | 0.15 |
-| INN, TAIL | 21.53 | INP, TAIL | 21.52 | 0.01 |
-| INN, VSS | 39.09 | INP, VSS | 39.10 | -0.01 |
+| DN, INN | 21.21 | DP, INP | 21.24 | -0.03 |
+| DN, INP | 5.34 | DP, INN | 5.37 | -0.03 |
+| DN, TAIL | 22.85 | DP, TAIL | 22.67 | 0.17 |
+| DN, VSS | 2.49 | DP, VSS | 2.31 | 0.19 |
+| INN, TAIL | 18.85 | INP, TAIL | 18.84 | 0.01 |
+| INN, VSS | 38.89 | INP, VSS | 38.93 | -0.04 |
 
 ## Guard check
 

@@ -6,7 +6,7 @@ sisamp is the Tcl tool that sizes biopot_amp from a specification file and carri
 
 | command | what it does |
 | --- | --- |
-| `sisamp tables` | builds the device tables of every corner of the limits file from ngspice (see the reference Device tables, `doc/tables.md`) |
+| `sisamp tables` | builds the device tables of every corner of the limits file from ngspice (see the reference Device tables) |
 | `sisamp spec [SPEC]` | reads a specification file, `specs/biopot_amp.spec` by default, and prints its keys and corner definitions |
 | `sisamp lookup DEVICE` | prints one point of a table, at a VGS, a current density or a gm/ID, with `--noise` for the noise figures, or one pseudo-resistor point |
 | `sisamp size [SPEC]` | sizes biopot_amp with a telescopic or a folded-cascode OTA from the tables and writes the sizing and the biasing report (see size below) |
@@ -141,54 +141,71 @@ Each topology is a module with the entry `size SPEC TABLES CHOICE`, its own list
 
 | module | input pair | loads and cascodes | bias |
 | --- | --- | --- | --- |
-| `sisamp::telescopic` | nfet_01v8 on an nfet_01v8 tail | nfet_01v8 and pfet_01v8_lvt cascodes, pfet_01v8_lvt cascode mirror | IBIAS diode, 96 tail copies of it, cascode gate diodes |
-| `sisamp::folded` | pfet_01v8_lvt, each in a well on its source, on a pfet_01v8_lvt tail | nfet_01v8 folding sinks and cascodes, pfet_01v8_lvt cascodes and cascode mirror | IBIAS diode, a pfet_01v8_lvt bias diode with 96 tail copies, a sink diode with whole copies in each sink, cascode gate diodes |
+| `sisamp::telescopic` | nfet_01v8 on an nfet_01v8 tail | nfet_01v8 and pfet_01v8_lvt cascodes, pfet_01v8_lvt cascode mirror | IBIAS diode, 96 tail copies of it, cascode gate diodes of narrow copies |
+| `sisamp::folded` | pfet_01v8_lvt, each in a well on its source, on a pfet_01v8_lvt tail | nfet_01v8 folding sinks and cascodes, pfet_01v8_lvt cascodes and cascode mirror | IBIAS diode, a pfet_01v8_lvt bias diode with 96 tail copies, a sink diode with whole copies in each sink, cascode gate diodes of narrow copies |
 
-The folding sinks carry the pair's current and the cascode current, which is chosen in bias units (`cascode_units`), so each sink is a whole number of copies of its diode. Their thermal and flicker noise is counted with the pair's and the loads', and the cascode branches count in the supply current. The folded cascode's VREF window holds the pair's saturation from below and its tail's VSDsat at the corner's supply and at vdd_min_v from above.
+The bias unit is one finger of the tables' 10 um width, at L 10 um in the telescopic OTA and 4 um in the folded cascode, and every mirror ratio is a count of its copies. The cascode gate diodes are copies of a unit of 0.5 um (`diode_finger_um`), read from the 0.5 um table. Of every L of that table and every count up to 16 copies (`diode_copies`), the sizer takes the diode whose VGS is the least at or above its target. Every device is read from the table at its own finger width where there is one, and from the model's 10 um table otherwise.
+
+The folding sinks carry the pair's current and the cascode current, which is chosen in bias units (`cascode_units`), so each sink is a whole number of copies of its diode. Their thermal and flicker noise is counted with the pair's and the loads', and the cascode branches count in the supply current. The folded cascode's VREF window keeps the pair to the headroom rule from below, and the tail from above at the corner's supply and at vdd_min_v.
 
 ### Search
 
 The telescopic module searches its lists in stages, each bounded by the lists.
 
-1. Every combination of the pair, the tail current and the Cf count is evaluated with the other choices at their first values. Those whose f_H and supply current come within 3 % of their rows are kept.
+1. Every combination of the pair, the tail current and the Cf count is evaluated with the loads and cascodes at their first values, and the replica count and VREF at the middle of their lists. Those whose f_H and supply current come within 3 % of their rows are kept.
 2. The replica copy count is chosen on the nearest candidate of stage 1 for the widest margin of the pseudo-resistor pair in its window of 1e12 to 1e13 ohm at every corner.
 3. The kept candidates are taken in rising tail current. For each, the loads are kept where the noise row holds, then each cascode choice is tried, and for each VREF rises through its list until every row is met. The search ends after the tail current at which a candidate first meets every binding row.
 
 The folded module evaluates every combination of its lists. Each candidate is sized at tt and evaluated at every corner of the specification.
 
-Candidates that meet every row rank first, then those that meet every binding row and come nearest to the own rows. Among equals the lower supply current (to 0.01 uA) ranks first, and then the smaller area. When no candidate meets the binding rows the command prints the nearest one with its shortfall on each row, writes no sizing and exits with status 1.
+Each row has a rank, `binding`, `own` or `network`, and the ranking reads two shortfalls, the sums of the relative shortfalls of the binding rows and of the own rows. Candidates that meet every binding and own row rank first. Those that meet every binding row follow, the nearest to the own rows first, and then the rest, the nearest to the binding rows first. Among equals the lower supply current (to 0.01 uA) ranks first, and then the smaller area. A row of rank `network` is listed, reported and held against `--pending`, but it adds to neither shortfall, because it bounds a part of the feedback network that no choice moves. When no candidate meets the binding rows the command prints the nearest one with its shortfall on each row, writes no sizing and exits with status 1.
 
 ### Rows
 
-Every row holds at every corner of the specification. The binding rows come from the specification and its margins, and from the plan's own bounds.
+Every row holds at every corner of the specification. The binding rows come from the specification and its margins, and from the plan's own bounds. The own rows come from the reviews of the plan.
 
-| row | holds |
-| --- | --- |
-| gain | within gain_tol_db less the gain margin of gain_db |
-| f_high | f_H at the upper band edge plus the f_high margin or more |
-| f_low | f_L at the lower band edge or less |
-| noise | input-referred noise over the band at noise_max_uv less the noise margin or less |
-| supply_current | current_max_ua less the current margin or less |
-| phase_margin | 60 degrees or more, the limits file's row |
-| headroom | VDS at VDSsat or more for every device that is not a diode |
-| resistance | each pseudo-resistor pair between 1e12 and 1e13 ohm |
-| vref | VREF inside the window of every corner |
+| row | rank | holds |
+| --- | --- | --- |
+| gain_low_db, gain_high_db | binding | the gain within gain_tol_db less the gain margin of gain_db |
+| f_high_khz | binding | f_H at the upper band edge plus the f_high margin or more |
+| f_low_hz | binding | f_L at the lower band edge or less |
+| noise_uv | binding | input-referred noise over the band at noise_max_uv less the noise margin or less |
+| current_ua | binding | supply current at current_max_ua less the current margin or less |
+| phase_margin_deg | binding | 60 degrees or more, the limits file's row |
+| headroom_v | binding | every device but the diodes at or above the VDS it needs, the larger of VDSsat + 50 mV and 4 UT in the signal path and VDSsat in the bias branches |
+| resistance_low_ohm, resistance_high_ohm | binding | each pseudo-resistor pair between 1e12 and 1e13 ohm |
+| vref_low_v, vref_high_v | binding | VREF inside the window of the corner |
+| swing_up_v, swing_up_low_supply_v, swing_down_v | own | the output swing of swing_pk_v each way from VREF, upward also at vdd_min_v |
+| switch_ms | own | R_on (Cin + Cf + Cp) of the non-inverting reset switch at 0.2 ms or less |
+| baseline_mv | own | the baseline forecast at 20 mV or less |
+| current_spread_ua | own | the supply current plus three sigma of its mismatch spread at current_max_ua or less |
+| rectified_fa | network | the current that the middle node of the series pseudo-resistor rectifies into an OTA input at a tenth of 2 UT/R or less |
 
-The own rows of the second review rank below them: the output swing of swing_pk_v each way from VREF (upward also at vdd_min_v), R_on (Cin + Cf + Cp) of the non-inverting reset switch at 0.2 ms or less, and the leakage into an OTA input under a tenth of 2 UT/R.
+The signal path is M0 to M8 in the telescopic OTA and M0 to M10 in the folded cascode, and the sizing lists it under `signal_path`. UT is kT/q at the corner's temperature. On the default specification the rectified row is short for every candidate at tt, ff_hot and ss_1v62, because the plan fixes the pseudo-resistor devices.
 
 ### Models
 
 Each device's operating point comes from the tables by its current and bias, with the loops over dependent node voltages run a fixed number of times. The relations are the plan's. f_H is gm1 beta / (2 pi C_Leff), with Cp the pair's Cgg plus 0.3 pF of wiring and C_Leff the load, Cf (1 - beta) and 0.3 pF. The gain is Cin/Cf over 1 + 1/(A_ol beta). The noise integrates the thermal and flicker noise of the pair and the loads (and of the folding sinks) from the tables' noise grid over the band, times the noise gain squared, and adds 4kT/R of both pseudo-resistors through Cin. The phase margin counts the poles at the cascode nodes and the mirror's pole and zero. Cin and Cf are unit counts times the unit capacitance at the corner's passive corner, read from the kit's parameter files.
 
-The pseudo-resistor devices and the replica copies are read from the pseudo-resistor table, and so is the narrow mirror MQ3 of the bias chain. The replica's VSG solves for its copies' channel and drain-junction current at the chain's current. The leakage row counts the pseudo-resistor's and the open switch's diffusions across the input_dc bound of 5 mV. The open switch's channel is left out, because its gate is at VDD, above the tables' VSG range.
+The Cf count is a choice and the Cin count is not. Each candidate is evaluated with Cin at 100 units for each Cf unit, the ratio of gain_db, and then again with the least Cin count whose predicted gain holds the lower edge of the gain row plus 0.1 dB (`gain_band_db`) at every corner, 39.4 dB for the default specification. The band is the agreement to which the region check holds the predicted gain. At each corner the count follows from Cin >= G (Cf A + Cf + Cp) / (A - G) for the gain G and the open-loop gain A, neither of which depends on Cin, and the worst corner sets it. An open-loop gain under the gain row stops the candidate.
+
+The pair's VDS and the loads' VSD (and the folding sinks' VDS) are built for the headroom rule at tt, with a guard of 30 mV (`headroom_guard_v`) for the other corners.
+
+The pseudo-resistor devices and the replica copies are read from the pseudo-resistor table, and so is the narrow mirror MQ3 of the bias chain. The replica's VSG solves for its copies' channel and drain-junction current at the chain's current.
+
+The junction conductance Gj of an OTA input is the current of the pseudo-resistor's and the open switch's diffusions across the input_dc bound of 5 mV, divided by 5 mV. The open switch's channel is left out, because its gate is at VDD, above the tables' VSG range. An offset at the OTA input reaches OUT times the offset gain 1 + R Gj, and the baseline forecast is three sigma of the OTA's input offset times that gain. The offset adds the threshold mismatch of each matched pair, the input pair and the loads (and the folding sinks), referred to the input by its gm over gm1. The supply current's spread is each mirrored current times gm/ID of its reference times the threshold difference between the reference and its copies, MB1 and the tail in the telescopic OTA, and MB1 and MB2 and then MB3 and the tail in the folded cascode. The threshold mismatch is a Pelgrom constant over the root of the gate area, 3.5 mV um for nfet_01v8 and 10.2 mV um for pfet_01v8_lvt (`pelgrom_v_um` in `lib/sisamp/ota.tcl`, read off 200-seed ngspice runs of two diodes side by side).
+
+The rectified current is the mean well current of the input-side pseudo-resistor device over a sine of half swing_pk_v on the middle node, taken in 64 steps from the pseudo-resistor table at the replica's VSG. The node sits halfway between the OTA input and OUT, and its drain junction conducts forward on the half-cycle above VREF, so the mean does not cancel. Its limit is a tenth of 2 UT/R.
 
 ### Report
 
-The biasing report gives the choices, IBIAS and the unit counts, the predicted figures at every corner, every row with its margin, the hot-corner margins on f_H and current, the fault forecast, and for each corner every device's ID, VGS, VDS, VSB, VDSsat, gm/ID, region and headroom, the branch currents and the node voltages.
+The biasing report gives the choices, IBIAS and the unit counts, the predicted figures at every corner, every row with its rank and margin, the hot-corner margins on f_H and current, the fault forecast, and for each corner every device's ID, VGS, VDS, VSB, VDSsat, gm/ID, region and headroom, the branch currents and the node voltages.
 
 ### Tests
 
 `tests/telescopic.test` holds the grid minimums and the rounding of the finger width, the worst-case and ranking pickers with unequal values in both orders, rows just inside and just past their limits, the committed sizing at every corner, hand calculations of f_H, gain and noise from the plan's relations at tt, and the infeasible case `tests/cases/spec_margin_uniform.spec` with a uniform 10 % margin, which must stop with its shortfalls.
+
+`tests/rows.test` holds both terms of the headroom rule and the bias branches' VDSsat, the baseline, rectified and spread rows just inside and just past their limits, the own rows below the binding rows and the rectified row in neither shortfall, the Cin count at 39.4 dB and one unit fewer, the worst corner setting it in either order, the refusal of an open-loop gain under the row, the offset and spread sums, the unit diode, and the rectified current at ff_hot against ngspice within 20 %. `tests/mismatch.test` repeats the mismatch runs on 40 seeds, each sigma within 30 % of the forecast.
 
 `tests/folded.test` holds the sink copies and the refusal of a sink current that is no whole number of them, hand calculations of the folded cascode's f_H, supply current and noise at tt (the noise with the sinks within 20 %, and outside that band without them), and the cases `tests/cases/spec_folded_current_under.spec` and `spec_folded_current_over.spec`, whose current budgets lie just under and just over the folded cascode's least feasible current.
 
@@ -212,7 +229,7 @@ Worker K of N loads the tables and evaluates the candidates whose number, counte
 
 ### CSV files
 
-`build/sweep/TOPOLOGY.csv` has one line a candidate in the order of the lists' product, and ends with the line `# N candidates`.
+`build/sweep/TOPOLOGY.csv` has one line a candidate in the order of the lists' product, and ends with the line `# N candidates`. The rectified row, of rank `network`, stands in neither misses column and in neither shortfall, so it sets no status, but it counts in the shortfall that picks the worst corner.
 
 | column | content |
 | --- | --- |
@@ -224,7 +241,7 @@ Worker K of N loads the tables and evaluates the candidates whose number, counte
 | gain_db, swing_v | the least gain, and the least swing up, down and up at vdd_min_v |
 | worst_corner | the corner with the largest shortfall, or the binding corner where every row holds |
 | binding_shortfall, own_shortfall, area_um2 | the ranking's figures |
-| binding_misses, own_misses | the rows missed at one corner or more; every row not named is met |
+| binding_misses, own_misses | the binding and own rows missed at one corner or more; every such row not named is met |
 | note | the message of a candidate that could not be evaluated |
 
 ### Winner
@@ -233,7 +250,7 @@ The best candidate of each topology is the first in the sizer's ranking, the low
 
 ### Region check
 
-For each topology the sweep takes the best candidate and, among the candidates that meet every binding row, the one of least noise and the one of least current. Each point's sizing and netlist go to `build/sweep/points/TOPOLOGY-POINT/`, and ngspice runs `.op`, `.ac` from 1 Hz to 1 MHz and `.noise` over 10 Hz to 7 kHz on it at tt and at its binding corner, one process a point and corner, with 10 pF on OUT (package `sisamp::region`). The command prints predicted against simulated gain, f_H, noise and current. A point that meets every binding row and whose simulated figure lies past the specification's own limit is printed and must stand in `--pending` as `sisamp:sweep:TOPOLOGY:POINT.ROW`. `build/sweep/report.md` gives the best candidates side by side at every corner, their OTA devices, the ends of the feasible edges and the region check.
+For each topology the sweep takes the best candidate and, among the candidates that meet every binding row, the one of least noise and the one of least current. Each point's sizing and netlist go to `build/sweep/points/TOPOLOGY-POINT/`, and ngspice runs `.op`, `.ac` from 1 Hz to 1 MHz and `.noise` on it at tt and at its binding corner, one process a point and corner (package `sisamp::region`). The winner's best candidate, which becomes the sizing, is run at every corner of the specification. The bench is check-op's (see check-op below), with the load of the specification that the sizing names on OUT (10 pF) and the noise integrated over exactly its band. The region check reads every figure with the number reader of check-op. The command prints predicted against simulated gain, f_H, noise and current. A point that meets every binding row and whose simulated figure lies past the specification's own limit is printed and must stand in `--pending` as `sisamp:sweep:TOPOLOGY:POINT.ROW`. `build/sweep/report.md` gives the best candidates side by side at every corner, their OTA devices, the ends of the feasible edges and the region check.
 
 ### Tests
 
@@ -269,6 +286,8 @@ The package is `sisamp::emit` 0.1 in `lib/sisamp/emit.tcl`. `sisamp::emit::netli
 
 `devices`, `capacitors` and `instances` may be left out. The other keys of a sizing, such as `predicted`, are not read.
 
+An OTA input is a net that meets a port which, inside its cell, reaches gates and nothing else, other than VREF. In biopot_amp these are XN and XP, the nets of the ports INN and INP of XOTA.
+
 ### Netlist
 
 The first line is a comment that names the command and the sizing file by its path relative to the project root, and says that the file is not edited by hand. The netlist carries no date or time, so the same sizing always gives the same bytes.
@@ -287,10 +306,10 @@ Within a cell, the devices come first, then the capacitors, then the instances, 
 | --- | --- |
 | device NAME with `m` 1 | `XNAME d g s b sky130_fd_pr__MODEL L=.. W=.. nf=.. ad=.. as=.. pd=.. ps=.. nrd=.. nrs=.. sa=0 sb=0 sd=0` |
 | device NAME with `m` N above 1 | N equal lines `XNAME_1` to `XNAME_N` |
-| capacitor NAME of N units | `XNAME_1` to `XNAME_N`, each `top bottom sky130_fd_pr__cap_mim_m3_1 W=unit_w_um L=unit_l_um MF=1` |
+| capacitor NAME of N units | `XNAME_1` to `XNAME_N`, each `top bottom sky130_fd_pr__cap_mim_m3_1 W=unit_w_um L=unit_l_um MF=1 m=1` |
 | instance XNAME | `XNAME NETS CELL` |
 
-W is the total width, `fingers` times `finger_width_um`, and `nf` is `fingers`. The parameters after L are written by `sisamp::models::geometry`, as the kit's xschem symbol writes them. The capacitor parameters follow the kit's symbol `cap_mim_m3_1.sym`, top plate on its pin c0. No instance carries `m=` or `mult=`. Lengths and widths are written as the shortest decimal that reads back as the same value, so 4.0 um is written 4.
+W is the total width, `fingers` times `finger_width_um`, and `nf` is `fingers`. The parameters after L are written by `sisamp::models::geometry`, as the kit's xschem symbol writes them. The capacitor parameters follow the kit's symbol `cap_mim_m3_1.sym`, top plate on its pin c0. Each unit carries both MF and m, as that symbol writes them, because the model reads m and ngspice ignores MF. No MOSFET instance carries `m=` or `mult=`. Lengths and widths are written as the shortest decimal that reads back as the same value, so 4.0 um is written 4.
 
 In ngspice, a device M1 of biopot_ota placed as XOTA in biopot_amp, itself placed as X1 in a deck, is the model instance `m.x1.xota.xm1.msky130_fd_pr__nfet_01v8`.
 
@@ -306,6 +325,7 @@ Every fault stops the command with exit status 1 and the message `sisamp: emit: 
 | an instance of a cell that `cells` does not list | `instance NAME is of cell CELL, which cells does not list` |
 | a missing key or net | `device NAME has no KEY`, `device NAME has no net b` |
 | a model other than nfet_01v8, pfet_01v8 and pfet_01v8_lvt | `device NAME has model 'MODEL', not one of ...` |
+| a finger width or length that is not a plain decimal number | `device NAME has length_um '040', not a plain number` |
 | a device that `sisamp::grid::check_device` refuses | `device NAME: ` followed by its message, such as `finger width 0.415 um is under 0.42 um` |
 | `fingers`, `m` or `units` not a whole number above 0, or with a leading zero | `device NAME has m '0', not a count above 0` |
 | a total width that `%g` cannot write in six significant digits | `device NAME has W 1000.005 um, which the kit geometry's six digits cannot write` |
@@ -313,6 +333,7 @@ Every fault stops the command with exit status 1 and the message `sisamp: emit: 
 | an instance name that does not begin with X, or a net count that differs from the child's port count | `instance NAME does not begin with X, ...`, `instance NAME has N nets for the M ports of CELL` |
 | a cell that holds itself through its instances | `cell CELL holds itself through A > B > A` |
 | two instances of one name in a cell, compared without case as ngspice does | `cell CELL would hold two instances named NAME` |
+| a device with its body on an OTA input, or with its drain or source on one and its body on another net than VREF | `device NAME has its d on XN, INN of XOTA, and its body on VSS; a junction on an OTA input must have VREF on its far side` |
 | capacitors without `mim`, or a unit size that is not a number above 0 | `the sizing has capacitors and no mim`, `mim KEY 'VALUE' is not a number above 0` |
 
 A missing or unreadable sizing file stops the command with the message of `sisamp::sizing::read`.
@@ -323,7 +344,7 @@ A missing or unreadable sizing file stops the command with the message of `sisam
 
 ## check-op
 
-`sisamp check-op` holds the sizer's predictions against ngspice. For every corner under `predicted` in the sizing file, it simulates the netlist of biopot_amp on a bench, reads the operating point of the predicted devices and the input-referred noise, and compares them with the predictions.
+`sisamp check-op` holds the sizer's predictions against ngspice. For every corner under `predicted` in the sizing file, it simulates the netlist of biopot_amp on a bench, reads the operating point of the predicted devices and the input-referred noise, compares them with the predictions, and holds the devices of the signal path to the headroom rule.
 
 | option | default | meaning |
 | --- | --- | --- |
@@ -336,7 +357,7 @@ A missing or unreadable sizing file stops the command with the message of `sisam
 
 ### Bench
 
-Every corner of the predictions must be a corner of the limits file. Its deck is written to `build/runs/check/CORNER/deck.sp`. The deck loads the corner's model cards with the passive corners swapped in, as the device tables do, and sets the corner's temperature and the options of the configuration (gmin of 1e-18). It includes the netlist by its absolute path and places biopot_amp as X1, with its pins in the order of `cells biopot_amp ports`.
+Every corner of the predictions must be a corner of the limits file, and each must hold a `devices` and a `pseudo` part with entries. The sizing must name its specification under `spec`, which gives the noise band and the load, and its signal path under `signal_path`. A missing or empty part, a missing `spec` or `signal_path`, and a `signal_path` device that the sizing lacks each stop the command before any run. The deck of a corner is written to `build/runs/check/CORNER/deck.sp`. It loads the corner's model cards with the passive corners swapped in, as the device tables do, and sets the corner's temperature and the options of the configuration (gmin of 1e-18). It includes the netlist by its absolute path and places biopot_amp as X1, with its pins in the order of `cells biopot_amp ports`.
 
 | port | bench |
 | --- | --- |
@@ -347,34 +368,42 @@ Every corner of the predictions must be a corner of the limits file. Its deck is
 | RST | source at 0 V |
 | INN | held at VREF by a source |
 | INP | `Vin INP INN dc 0 ac 1`, floating on INN |
-| OUT | open |
+| OUT | `load_pf` of the specification to ground |
 
-After `op`, the deck echoes ID, gm and gds of every device in the corner's predicted `devices`, and gds of every device of each `pseudo` entry. A device of biopot_amp is read at `x1.xNAME`, and a device of another cell at the path that the sizing's `instances` give, such as `x1.xota.xNAME`. A device with `m` above 1 is read as the sum of its instances `XNAME_1` to `XNAME_m`, and the netlist must hold exactly the instances that `m` gives. Then `noise v(OUT) Vin dec 50 10 7000` gives the input-referred noise, `inoise_total` of the integral plot, which is echoed in uV. The last point of that sweep is 6918 Hz, so a white spectrum integrates 0.6 % below its value to 7 kHz.
+After `op`, the deck echoes ID, gm, gds, VDS and VDSsat of every device in the corner's predicted `devices`, VDS and VDSsat of every device of `signal_path`, and gds of every device of each `pseudo` entry. A device of biopot_amp is read at `x1.xNAME`, and a device of another cell at the path that the sizing's `instances` give, such as `x1.xota.xNAME`. A device with `m` above 1 has its current and conductances summed over its instances `XNAME_1` to `XNAME_m`, and its voltages read off the first, and the netlist must hold exactly the instances that `m` gives. Then `noise v(OUT) Vin lin` runs from exactly the lower to exactly the upper edge of the specification's band, and `inoise_total` of the integral plot is echoed in uV. The grid is linear, with steps of a quarter of the lower edge (between 100 and 10000 intervals), so 2797 points from 10 Hz to 7 kHz. ngspice refers each interval to the input with the gain at its upper point, and a step of that size keeps the error near 0.02 %.
 
-Each corner is one single-threaded `ngspice -b deck.sp` process in its own run folder, started through the tool's pool. A corner of the stand-in netlist of the tests takes about 0.2 s.
+Each corner is one single-threaded `ngspice -b deck.sp` process in its own run folder, started through the tool's pool.
 
 A corner fails when ngspice ends with a non-zero status, when its output holds a line that begins with `Error` or `fatal` or reports an interrupted or aborted simulation, or when an echoed figure is missing or not a number. A singular matrix also fails the corner. ngspice only warns of it and then finds an operating point by a transient, which the floating node makes meaningless. Any failed corner stops the command with exit status 1 and a message that names the corner and its run folder. A figure is never taken as zero or skipped.
 
+The figures of the sizing and of the ngspice output are read by `sisamp::values::number`, the reader that the region check also uses. It takes plain finite decimals only and refuses Inf, NaN, hex and an integer with a leading zero such as 040, which `expr` would read as octal 32.
+
 ### Comparison
 
-| quantity | device column | predicted | simulated |
-| --- | --- | --- | --- |
-| `gm` | device name | `gm_s` | gm, in S |
-| `gds` | device name | `gds_s` | gds, in S |
-| `resistance` | pseudo entry name | `resistance_ohm` | sum of 1/gds of its devices, in ohm |
-| `noise` | `block` | `noise_uv` of `figures` | integrated input-referred noise, in uV |
+| quantity | device column | predicted | simulated | band |
+| --- | --- | --- | --- | --- |
+| `gm` | device name | `gm_s` | gm, in S | 15 % |
+| `gds` | device name | `gds_s` | gds, in S | 15 % |
+| `vds` | device name | `vds_v` | abs(VDS), in V | 20 mV |
+| `headroom` | device name | `vds_v` - `vdsat_v` | abs(VDS) - abs(VDSsat), in V | 20 mV |
+| `resistance` | pseudo entry name | `resistance_ohm` | sum of 1/gds of its devices, in ohm | 15 % |
+| `noise` | `block` | `noise_uv` of `figures` | integrated input-referred noise, in uV | 15 % |
 
-The error of a row is predicted / simulated - 1. A row whose error is more than 15 % either way is a miss, and an error of exactly 15 % is not. A simulated figure of 0 gives an infinite error, which is a miss.
+The error of a relative row is predicted / simulated - 1, and that of a `vds` or `headroom` row is predicted less simulated, printed in mV. A row whose error lies past its band either way is a miss, and an error of exactly 15 % or 20 mV is not. A simulated figure of 0 gives an infinite relative error, which is a miss.
 
-A device whose simulated |ID| is under 1 nA gets no gm or gds row. It is listed under "left out" with its current instead, so that an off switch or a pseudo-resistor device is seen to be left out rather than lost. The 1 nA rule does not apply to the devices of a `pseudo` entry, whose resistance row is always written.
+A device whose simulated |ID| is under 1 nA gets no gm, gds, VDS or headroom row. It is listed under "left out" with its current instead, so that an off switch or a pseudo-resistor device is seen to be left out rather than lost. The 1 nA rule does not apply to the devices of a `pseudo` entry, whose resistance row is always written.
 
-The command prints a table with the columns corner, device, quantity, unit, predicted, simulated, error in % and `miss`, then the left-out list and a summary line.
+### Headroom rule
+
+Each device of `signal_path` is held at every corner to VDS at or above the larger of VDSsat + 50 mV and 4 UT, with the simulated figures taken as magnitudes and UT at the corner's temperature in the sign-off configuration. These rows are written whatever the device's current. A margin of exactly 0 passes, and a device under it is out of saturation.
+
+The command prints the comparison with the columns corner, device, quantity, unit, predicted, simulated, error and `miss`, then the left-out list, then the signal path with VDS, VDSsat, the VDS needed and the margin, and a summary line with the counts of rows, misses, signal-path rows and devices out of saturation.
 
 ### Misses and signoff/pending
 
-Each miss has the key `sisamp:predict:CORNER:DEVICE.QUANTITY`, such as `sisamp:predict:tt:M1.gds`. The noise row is `sisamp:predict:CORNER:block.noise`. A miss is accepted when its key is listed in the pending file, which holds one `key  reason` a line with `#` comments and blank lines between.
+Each miss has the key `sisamp:predict:CORNER:DEVICE.QUANTITY`, such as `sisamp:predict:tt:M1.gds` or `sisamp:predict:tt:M1.vds`. The noise row is `sisamp:predict:CORNER:block.noise`. A device out of saturation has the key `sisamp:saturation:CORNER:DEVICE`. A miss is accepted when its key is listed in the pending file, which holds one `key  reason` a line with `#` comments and blank lines between.
 
-The command exits with status 1 when a miss is not listed, and also when a listed `sisamp:predict:` row no longer misses, so that the list stays true. Each such key is named on standard error. Otherwise it exits with 0. Other rows of the pending file are not read. With `--rows`, the command prints a pending row for each current miss, the key and a reason that gives both figures and the error, ready to paste.
+The command exits with status 1 when a miss is not listed, and also when a listed `sisamp:predict:` or `sisamp:saturation:` row no longer misses, so that the list stays true. Each such key is named on standard error. Otherwise it exits with 0. Other rows of the pending file are not read. With `--rows`, the command prints a pending row for each current miss, the key and a reason that gives both figures and the error in % or mV, or for a device out of saturation its VDS, the VDS needed, VDSsat and the margin, ready to paste.
 
 ### Package and tests
 
@@ -382,9 +411,12 @@ The package is `sisamp::check` 0.1 in `lib/sisamp/check.tcl`. The comparison run
 
 | proc | returns |
 | --- | --- |
-| `sisamp::check::compare CORNER PREDICTED SIMULATED` | the rows and the left-out devices of one corner, from its `predicted` entry and a dict `{devices {NAME {id .. gm .. gds ..}} noise_uv ..}` |
+| `sisamp::check::compare CORNER PREDICTED SIMULATED` | the rows and the left-out devices of one corner, from its `predicted` entry and a dict `{devices {NAME {id .. gm .. gds .. vds .. vdsat ..}} noise_uv ..}` |
+| `sisamp::check::saturation CORNER TEMPERATURE NAMES SIMULATED` | one headroom-rule row for each device of NAMES |
+| `sisamp::check::hold SIZING CONFIG SIMULATED` | the rows, the left-out devices and the headroom-rule rows of every simulated corner |
+| `sisamp::check::noise_analysis BAND` | the noise line of the deck for a band |
 | `sisamp::check::pending PATH` | the pending file as a dict from key to reason |
 | `sisamp::check::verdict MISSES PENDING` | the unlisted misses and the listed rows that no longer miss |
 | `sisamp::check::simulate ROOT SIZING CONFIG NETLIST JOBS` | the simulated dict of every predicted corner |
 
-`tests/check.test` feeds the comparison with figures of known error, at 14.9, 15 and 15.1 % of either sign, and with currents about 1 nA. It checks the pending rules, the deck and the reading of outputs that lack a figure, hold an error or warn of a singular matrix. Three cases run ngspice. The first includes a netlist that calls a missing subcircuit. The other two run the command on the stand-in `tests/cases/check_amp.spice` with the hand-worked sizing `tests/cases/check_sizing.tcl` at tt. The first of them lists every miss, and the second lists one miss too few and one row that no longer misses. Both use the command's own run folder `build/runs/check/tt`. The stand-in's noise comes from one 1 Mohm resistor and must lie within 1 % of sqrt(4 k T R (7000 Hz - 10 Hz)) at 310.15 K, which is 10.94 uV.
+`tests/check.test` feeds the comparison with figures of known error, at 14.9, 15 and 15.1 % of either sign and at 19.9, 20 and 20.1 mV, with negative pfet figures, and with currents about 1 nA. It holds the headroom rule 0.1 mV either side of each of its two terms and at two temperatures, the pending rules for both kinds of key, the deck with its load and its noise grid, a corner without devices or pseudo, a sizing without spec or signal_path, the reading of outputs that lack a figure, hold an error or warn of a singular matrix, and the one number reader on 040, 1e-3, abc and an empty text. Three cases run ngspice. The first includes a netlist that calls a missing subcircuit. The other two run the command on the stand-in `tests/cases/check_amp.spice` with the hand-worked sizing `tests/cases/check_sizing.tcl` at tt. The first of them lists every miss, and the second lists one miss too few and one row that no longer misses. Both use the command's own run folder `build/runs/check/tt`. The stand-in's noise comes from one 1 Mohm resistor and must lie within 0.1 % of sqrt(4 k T R (7000 Hz - 10 Hz)) at 310.15 K, which is 10.94 uV.

@@ -55,7 +55,7 @@ Sections follow, each opened by `section NAME` and closed by `end NAME`. A secti
 | noise | L | current density | VGS (V), gm/ID (1/V), thermal drain-current noise over ID (A/Hz), flicker constant K (V^2 um^2), flicker exponent |
 | pseudo | W, L, VSD | VSG | source current (A), well current (A), gds (S) |
 
-A noise row whose density the device does not reach between VGS of 0 and 1.8 V holds dashes in place of its five figures. Short pfet_01v8_lvt devices leak more than the lowest densities at VGS = 0, and the 0.5 um finger leaks more per um than the 10 um finger. At ff_hot the 10 um finger misses up to 1e-8 A/um at L of 0.35 um, and the 0.5 um finger up to 1e-7 A/um at L of 0.35 um, 1e-9 A/um at L of 0.5 and 0.7 um and 1e-10 A/um at L of 1 to 3 um. nfet_01v8 and pfet_01v8 reach every density at both widths.
+A noise row whose density the device does not reach between VGS of 0 and 1.8 V holds dashes in place of its five figures. Short pfet_01v8_lvt devices leak more than the lowest densities at VGS = 0, and the 0.5 um finger leaks more per um than the 10 um finger. In the tables of `build/tables`, ff_hot misses the most. There the 10 um finger misses up to 1e-8 A/um at L of 0.35 um, 1e-9 A/um at 0.5 um and 1e-10 A/um at 0.7 and 1 um, and the 0.5 um finger up to 1e-7 A/um at L of 0.35 um, 1e-9 A/um at 0.5 and 0.7 um and 1e-10 A/um at 1 to 3 um. At tt only L of 0.35 and 0.5 um miss, at ss_1v62 only the 0.5 um finger at L of 0.35 um, and at ss_cold none. nfet_01v8 and pfet_01v8 reach every density at both widths and every corner.
 
 ## Noise figures
 
@@ -83,7 +83,7 @@ The package `sisamp::lookup` in `lib/sisamp/lookup.tcl` reads a table file once 
 
 Interpolation is multilinear in the grid cell that holds the request, with L and W on their logarithms. ID, gm, gds, the noise densities, K and the pseudo-resistor currents are interpolated on their logarithms, because they vary exponentially near the knee. Across VSD = 0 the pseudo-resistor currents change sign and are interpolated linearly. The lookup never extrapolates. A request outside a grid stops with an error that names the table file, the quantity and the grid's bounds, for example `table .../tt/nfet_01v8.tbl: L 0.3 um is outside the table's 0.35 to 10 um`. A current density is bounded by the currents at VGS of 0 and 1.8 V at the requested L, VDS and VSB. A file cut short, a row with a value that is not a number, a row with the wrong count of values and a block out of grid order each stop the reading with the file and line named.
 
-`bin/sisamp lookup DEVICE` prints one point from the command line.
+`bin/sisamp lookup DEVICE` prints one point from the command line. DEVICE names the table file of the corner, so `nfet_01v8` reads the 10 um table and `nfet_01v8_w0.5` the 0.5 um one.
 
 The package `sisamp::device` loads the tables of a list of corners and picks one by its finger width.
 
@@ -92,7 +92,9 @@ The package `sisamp::device` loads the tables of a list of corners and picks one
 | `tables FOLDER CORNERS` | a dict from corner to key to handle, under the keys `nfet_01v8`, `pfet_01v8`, `pfet_01v8_lvt` (10 um), `nfet_01v8@0.5`, `pfet_01v8@0.5`, `pfet_01v8_lvt@0.5` and `pseudo` |
 | `table_for TABLES MODEL FINGER_UM` | the handle of the model's table at that finger width, from the dict of one corner |
 
-`tables` stops with the path named when a file is missing or when the width_um of a file is not the width of its name. `table_for` compares the finger width with each table's width_um after rounding both to 1 nm, and stops on any other width with the model, the width and the widths that have tables named, for example `device: no table of nfet_01v8 at a finger width of 0.42 um; its tables are at 10, 0.5 um`.
+`tables` stops with the path named when a file is missing or when the width_um of a file is not the width of its name, as in `table .../tt/nfet_01v8_w0.5.tbl: width_um 10, not the 0.5 um that its name stands for`. `table_for` compares the finger width with each table's width_um after rounding both to 1 nm, and stops on any other width with the model, the width and the widths that have tables named, for example `device: no table of nfet_01v8 at a finger width of 0.42 um; its tables are at 10, 0.5 um`.
+
+The sizer reads each device from the table at its own finger width where there is one, and from the model's 10 um table otherwise. Its bias units are whole fingers of 10 um and its cascode gate diodes are copies of a 0.5 um unit, so that both are read at their own width.
 
 ## Checks
 
@@ -110,6 +112,8 @@ The suites `tests/lookup.test` and `tests/tables.test` hold the tables and the l
 | the noise fit against a spectrum made from a known floor and power law | tables-7 |
 | an ngspice error line, a missing sweep, a garbled data file, a failing run, a process that the kit lacks | tables-8 to tables-13 |
 | passive corners swapped as the sign-off swaps them | tables-14 |
+| the 10 um tables and the pseudo-resistor table at every corner of the limits file | tables-15 |
+| the pseudo-resistor point nearest 10 fA against MPA as `sisamp emit` writes it, within 2 % | tables-16 |
 | a 0.5 um table of each model at every corner, with width_um 0.5 | tables-17 |
 | a 0.5/10 um nfet_01v8 diode at 0.1 uA at tt against a single-device `.op` with the corner's cards, VGS within 2 mV, and the 10 um table more than 10 mV off | tables-18 |
 | `table_for` at 0.5 and 0.5004 um, and refused at 0.42 and 0.5006 um, at an empty width and for the model nokit | tables-19 |
