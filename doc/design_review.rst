@@ -112,12 +112,12 @@ First review
        fault rebuilds only the cells that its patch touches, and the CI
        budget has a 2-core column.
      - Partly covered. Both faults of the pair rebuild only its layout
-       (``make layout``). A whole ``.ci/run`` on a clean clone, pinned to two
-       cores with ``taskset -c 0,1``, took 5 min 41 s (4 min 10 s on 8 cores)
-       with the tables of four corners built from source, the sweep of 3402
-       candidates of both topologies (99 s of it on two workers) with its
-       region check, the prediction check and biopot_pair as the only cell
-       drawn. The benches, which carry most of the budget, do not exist yet.
+       (``make layout``). A whole ``.ci/run`` on a clean clone of commit
+       9b2534b, pinned to two cores with ``taskset -c 0,1``, took 12 min 55 s
+       (10 min 46 s on 8 cores) with the tables of four corners built from
+       source, the sweep of 3402 candidates of both topologies (300 s of it
+       on two workers) with its region check, the prediction check and
+       biopot_pair as the only cell drawn. The benches, which carry most of the budget, do not exist yet.
    * - R8
      - At tt the two OTA input nets differ by 50 fF of wiring, giving
        58.8 dB of CMRR against 60 dB in every sample.

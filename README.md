@@ -1,6 +1,6 @@
 # sisamp-sizer
 
-sisamp-sizer turns a biopotential amplifier specification into sized SKY130 1.8 V devices and carries the sized circuit through schematic, layout and sign-off. Its first block is biopot_amp, a capacitively coupled amplifier for ECG and neural field potentials (`doc/biopot_amp.md`). The first cell drawn and signed off is biopot_pair, the NMOS input pair of its OTA (`doc/biopot_pair.md`).
+sisamp-sizer turns a biopotential amplifier specification into sized SKY130 1.8 V devices and carries the sized circuit through schematic, layout and sign-off. Its first block is biopot_amp, a capacitively coupled amplifier for ECG and neural field potentials (`doc/biopot_amp.md`). The first cell drawn is biopot_pair, the input pair of its OTA (`doc/biopot_pair.md`), which is clean in DRC, LVS and extraction in the sign-off. It is not signed off, since the sign-off's verdict stays SIGNOFF OPEN while items stand in the pending list.
 
 ## Commands
 
@@ -15,15 +15,36 @@ Other targets: `make tables` (the device tables alone), `make sweep` (the sweep,
 
 The tool itself is `bin/sisamp` (`sisamp help` lists its commands). Its reference is `doc/sisamp.md`, and the table format and lookup are described in `doc/tables.md`.
 
-## Table build time
-
-`sisamp tables` starts 4 ngspice processes, one for each corner of the specification, and runs them in parallel. On this machine, with 8 cores, `/usr/bin/time -f "elapsed %e s" bin/sisamp tables --out build/timing/eight` took 38.5 s. Pinned to two cores with `taskset -c 0,1` in front of the same command (out folder `build/timing/two`), it took 74.4 s.
-
 ## Topology and hot-corner margins
 
-`bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`, which `make sweep` runs, evaluates 1458 telescopic and 1944 folded-cascode candidates at every corner and picks the telescopic OTA. It is the only topology with candidates that meet every binding row; the folded cascode draws 8.37 uA or more. The study, with the feasible-region plots, is the reference Topology study of the biopot_amp OTA (`doc/topology.md`). In the run whose figures the study gives, the candidates took 59 s and the whole command 84 s with 8 workers on this machine. A whole `.ci/run` on a clean clone took 4 min 10 s on 8 cores and 5 min 41 s pinned to two with `taskset -c 0,1`.
+`bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`, which `make sweep` runs, evaluates 1458 telescopic and 1944 folded-cascode candidates at every corner and picks the telescopic OTA, candidate 1228. Ten telescopic candidates and no folded one meet every binding row, since the folded cascode draws 7.838 uA or more. The study, with the feasible-region plots, is the reference Topology study of the biopot_amp OTA (`doc/topology.md`).
 
-The winner's sizing predicts at ff_hot an f_H of 7.256 kHz, 3.7 % above the 7 kHz of the f_high row, and a supply current of 4.890 uA, 2.2 % under the 5 uA of the supply_current row. The biasing report `design/biopot_amp/biasing.md` gives them with every other row. In the sweep's region check ngspice puts f_H at ff_hot at 7.787 kHz and the current at 4.916 uA.
+The winner's sizing predicts at ff_hot an f_H of 7.146 kHz, 2.1 % above the 7 kHz of the f_high row, and a supply current of 4.731 uA, 5.4 % under the 5 uA of the supply_current row. The biasing report `design/biopot_amp/biasing.md` gives them with every other row.
+
+The sweep's region check runs the winner in ngspice at every corner, with 10 pF on OUT, and prints each figure predicted against simulated. The simulated figures of the command above are given here. The midband gain holds the gain row with the sizer's 0.3 dB margin (39.3 dB) at every corner.
+
+| corner | gain (dB) | f_H (kHz) | noise (uVrms) | supply current (uA) |
+| --- | --- | --- | --- | --- |
+| tt | 39.42 | 7.699 | 5.069 | 4.687 |
+| ss_cold | 39.46 | 8.434 | 4.693 | 4.631 |
+| ff_hot | 39.39 | 7.468 | 5.222 | 4.712 |
+| ss_1v62 | 39.43 | 7.580 | 5.097 | 4.671 |
+
+## Headroom
+
+Every device in the OTA's signal path holds VDS at or above the larger of VDSsat + 50 mV and 4 UT at every corner, with VDSsat as ngspice reports it. `make check-op` (`bin/sisamp check-op --sizing design/biopot_amp/sizing.tcl --netlist design/biopot_amp/biopot_amp.spice`) puts all 36 signal-path rows in saturation, and its predicted VDS lies within 5.0 mV of ngspice. The least margins over the rule are all at ff_hot.
+
+| device | role | VDS in ngspice (V) | needed (V) | margin (mV) |
+| --- | --- | --- | --- | --- |
+| M6 | PMOS cascode | 0.1783 | 0.1553 | +23.0 |
+| M1 | input pair | 0.1381 | 0.1114 | +26.7 |
+| M8 | mirror load | 0.1622 | 0.1284 | +33.7 |
+
+## Run times
+
+`sisamp tables` starts 4 ngspice processes, one for each corner of the specification, and runs them in parallel. On this machine, with 8 cores, `/usr/bin/time -f "elapsed %e s" bin/sisamp tables --out build/timing/eight` took 46.9 s. Pinned to two cores with `taskset -c 0,1` in front of the same command (out folder `build/timing/two`), it took 113.6 s.
+
+The sweep above evaluated its candidates in 121 s, and the whole command took 2 min 51 s with 8 workers. A whole `.ci/run` on a clean clone of commit 9b2534b, with an empty HOME, took 10 min 46 s on 8 cores and 12 min 55 s pinned to two with `taskset -c 0,1`, each including the Debian package step.
 
 ## Tools
 
