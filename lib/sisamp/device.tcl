@@ -268,20 +268,33 @@ proc sisamp::device::table_for {tables model finger_um} {
     if {![string is double -strict $finger_um] || $finger_um <= 0} {
         error "device: finger width '$finger_um' of $model is not a positive number of um"
     }
-    set widths {}
-    foreach key [dict keys $tables] {
-        if {$key ne $model && ![string match $model@* $key]} {
-            continue
-        }
-        set handle [dict get $tables $key]
-        set width [dict get [sisamp::lookup::section $handle dc] width_um]
-        if {[nanometres $width] == [nanometres $finger_um]} {
-            return $handle
-        }
-        lappend widths $width
+    set handle [table_at $tables $model $finger_um]
+    if {$handle ne ""} {
+        return $handle
     }
+    set widths [lmap key [model_keys $tables $model] {
+        dict get [sisamp::lookup::section [dict get $tables $key] dc] width_um
+    }]
     if {![llength $widths]} {
         error "device: no table of $model at a finger width of $finger_um um; there is no table of $model at all"
     }
     error "device: no table of $model at a finger width of $finger_um um; its tables are at [join [lsort -real -decreasing $widths] {, }] um"
+}
+
+# The handle of a model's table at a finger width, or an empty string when
+# the model has no table at that width.
+proc sisamp::device::table_at {tables model finger_um} {
+    foreach key [model_keys $tables $model] {
+        set handle [dict get $tables $key]
+        if {[nanometres [dict get [sisamp::lookup::section $handle dc] width_um]] == [nanometres $finger_um]} {
+            return $handle
+        }
+    }
+    return ""
+}
+
+proc sisamp::device::model_keys {tables model} {
+    lmap key [dict keys $tables] {
+        expr {$key eq $model || [string match $model@* $key] ? $key : [continue]}
+    }
 }

@@ -189,11 +189,9 @@ proc sisamp::ota::network_devices {network} {
 proc sisamp::ota::parts {tables devices name} {
     set device [dict get $devices $name]
     set model [dict get $device model]
-    set handle [dict get $tables $model]
-    foreach key [dict keys $tables $model@*] {
-        if {abs([string range $key [string length $model@] end] - [dict get $device finger_width_um]) < 5e-4} {
-            set handle [dict get $tables $key]
-        }
+    set handle [sisamp::device::table_at $tables $model [dict get $device finger_width_um]]
+    if {$handle eq ""} {
+        set handle [dict get $tables $model]
     }
     return [list $handle [dict get $device length_um] [width $device]]
 }
