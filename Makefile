@@ -5,6 +5,7 @@ KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 
 CELLS := biopot_pair
+AMP_CELLS := biopot_ota biopot_mim biopot_pres biopot_amp
 SIZING := design/biopot_amp/sizing.tcl
 GENERATORS := layout/build.tcl layout/draw.tcl layout/guard.tcl layout/pair.tcl \
     lib/sisamp/grid.tcl lib/sisamp/sizing.tcl lib/sisamp/values.tcl
@@ -19,6 +20,8 @@ SWEEP := build/sweep/sizing.tcl
 SWEEP_SOURCES := $(SIZE_SOURCES) lib/sisamp/sweep.tcl lib/sisamp/plot.tcl lib/sisamp/region.tcl \
     lib/sisamp/runs.tcl lib/sisamp/emit.tcl lib/sisamp/sizing.tcl lib/sisamp/check.tcl signoff/pending
 NETLIST := build/schematic/biopot_amp.spice
+BENCH_NAMES := ac noise cmrr psrr loop mc
+BENCHES := build/benches/mc.spice
 TABLE_SOURCES := bin/sisamp lib/sisamp/config.tcl lib/sisamp/models.tcl lib/sisamp/runs.tcl \
     lib/sisamp/tables.tcl signoff/biopot_amp.toml signoff/biopot_amp.limits.toml
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -29,10 +32,10 @@ GUARDED := biopot_pair:ptap:nmos
 
 .DELETE_ON_ERROR:
 
-.PHONY: all tables size sweep figures check-sizing design check-op layout schematic views check-guard \
-    picture test tcltest pending signoff clean
+.PHONY: all tables size sweep figures check-sizing design check-op layout schematic benches views check-guard \
+    picture test tcltest pending signoff check-schematic clean
 
-all: tables sweep layout schematic
+all: tables sweep layout schematic benches
 
 tables: $(TABLES)
 
@@ -57,7 +60,7 @@ figures:
 	$(TCLSH) bin/sisamp plot --out doc/figures
 
 # The committed sizing is the one that the sweep writes; `make design` copies
-# it and emits the netlist from it.
+# it and draws the schematics from it.
 check-sizing: $(SWEEP)
 	@cmp -s $(SWEEP) $(SIZING) || { echo "$(SIZING) differs from $(SWEEP); run make design"; exit 1; }
 	@cmp -s build/sweep/sizing.md design/biopot_amp/biasing.md \
@@ -67,7 +70,7 @@ check-sizing: $(SWEEP)
 design: $(SWEEP)
 	cp $(SWEEP) $(SIZING)
 	cp build/sweep/sizing.md design/biopot_amp/biasing.md
-	$(TCLSH) bin/sisamp emit --netlist --sizing $(SIZING) --out design/biopot_amp/biopot_amp.spice
+	$(MAKE) views
 
 check-op: $(NETLIST) $(TABLES)
 	$(TCLSH) bin/sisamp check-op --sizing $(SIZING) --netlist design/biopot_amp/biopot_amp.spice
@@ -85,18 +88,29 @@ build/gds/%.gds: $(GENERATORS) $(SIZING)
 schematic: $(SCHEMATICS) $(NETLIST)
 
 $(NETLIST): $(SIZING) bin/sisamp lib/sisamp/emit.tcl lib/sisamp/sizing.tcl lib/sisamp/values.tcl \
-    lib/sisamp/grid.tcl lib/sisamp/models.tcl
-	@mkdir -p build/schematic
-	$(TCLSH) bin/sisamp emit --netlist --sizing $(SIZING) --out $@
+    lib/sisamp/grid.tcl lib/sisamp/models.tcl lib/sisamp/schematic.tcl lib/sisamp/xschem/cells.tcl
+	$(TCLSH) bin/sisamp emit --schematic --sizing $(SIZING) --out build/schematic
+
+# The benches place the committed cells; xschem draws and netlists all six in
+# one run, so the last one stands for them.
+benches: $(BENCHES)
+
+$(BENCHES): $(SIZING) $(SPEC) bin/sisamp lib/sisamp/benches.tcl lib/sisamp/xschem/benches.tcl \
+    lib/sisamp/schematic.tcl lib/sisamp/spec.tcl $(AMP_CELLS:%=design/biopot_amp/%.sym)
+	$(TCLSH) bin/sisamp emit --benches --sizing $(SIZING) --out build/benches
 
 build/schematic/biopot_pair.spice: lib/sisamp/xschem/pair.tcl lib/sisamp/sizing.tcl lib/sisamp/values.tcl \
     tools/schematic.sh $(SIZING)
 	tools/schematic.sh lib/sisamp/xschem/pair.tcl $(SIZING) biopot_pair build/schematic
 
-# Copies the schematics just built over the committed ones; the sign-off's
-# rebuilt check fails while the two differ.
+# Copies the schematics and benches just built over the committed ones; the
+# sign-off's rebuilt check fails while the two differ.
 views: schematic
 	cp $(CELLS:%=build/schematic/%.sch) $(CELLS:%=build/schematic/%.spice) design/biopot_amp/
+	cp $(AMP_CELLS:%=build/schematic/%.sch) $(AMP_CELLS:%=build/schematic/%.sym) \
+	    $(AMP_CELLS:%=build/schematic/%.spice) design/biopot_amp/
+	$(MAKE) benches
+	cp $(BENCH_NAMES:%=build/benches/%.sch) $(BENCH_NAMES:%=build/benches/%.spice) benches/
 
 check-guard: layout
 	@mkdir -p build/guard; status=0; for entry in $(GUARDED); do \
@@ -111,6 +125,7 @@ check-guard: layout
 picture: layout
 	$(KLAYOUT) -zz -r tools/picture.py -rd gds=build/gds/biopot_pair.gds \
 	    -rd png=doc/figures/biopot_pair.png -rd lyp=$$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	$(TCLSH) bin/sisamp emit --picture --out doc/figures/biopot_amp_schematic.svg
 
 tcltest: layout tables
 	$(TCLSH) tests/all.tcl
@@ -122,7 +137,11 @@ pending:
 signoff: all
 	$(SIGNOFF) run signoff/biopot_amp.toml
 
-test: all check-sizing check-op check-guard signoff pending tcltest
+# Reads the figures of the last whole sign-off run, so it follows signoff.
+check-schematic:
+	$(TCLSH) bin/sisamp check-schematic
+
+test: all check-sizing check-op check-guard signoff check-schematic pending tcltest
 
 clean:
 	rm -rf build

@@ -10,10 +10,14 @@ set sizing {
     mim {unit_w_um 10 unit_l_um 10 cf_units 3 cin_units 289}
     cells {
         biopot_ota {ports {INN INP OUT IBIAS VDD VSS}}
+        biopot_mim {ports {INN INP XN XP OUT VREF}}
+        biopot_pres {ports {XN XP OUT VREF IBIAS RST VDD VSS}}
         biopot_amp {ports {VDD VSS INP INN OUT VREF IBIAS RST}}
     }
     instances {
         XOTA {cell biopot_amp of biopot_ota nets {XN XP OUT IBIAS VDD VSS}}
+        XMIM {cell biopot_amp of biopot_mim nets {INN INP XN XP OUT VREF}}
+        XPRES {cell biopot_amp of biopot_pres nets {XN XP OUT VREF IBIAS RST VDD VSS}}
     }
     devices {
         M1 {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 8.585 length_um 4 fingers 24 m 1 nets {d DN g INN s TAIL b VSS} rows 2}
@@ -30,31 +34,31 @@ set sizing {
         MB3 {cell biopot_ota role {cascode bias diode} model pfet_01v8_lvt finger_width_um 0.5 length_um 8 fingers 1 m 1 nets {d VCP g VCP s VDD b VDD}}
         MB4 {cell biopot_ota role {cascode bias source} model pfet_01v8_lvt finger_width_um 0.5 length_um 8 fingers 1 m 2 nets {d VCN g VCP s VDD b VDD}}
         MB5 {cell biopot_ota role {cascode bias diode} model nfet_01v8 finger_width_um 0.5 length_um 8 fingers 1 m 1 nets {d VCN g VCN s TAIL b VSS}}
-        MQ1 {cell biopot_amp role {chain sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d Q1 g IBIAS s VSS b VSS}}
-        MQ2 {cell biopot_amp role {chain mirror diode} model pfet_01v8 finger_width_um 10 length_um 0.5 fingers 4 m 1 nets {d Q1 g Q1 s VDD b VDD}}
-        MQ3 {cell biopot_amp role {chain mirror} model pfet_01v8 finger_width_um 2 length_um 20 fingers 1 m 1 nets {d Q2 g Q1 s VDD b VDD}}
-        MQ4 {cell biopot_amp role {chain diode} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 2 nets {d Q2 g Q2 s VSS b VSS}}
-        MQ5 {cell biopot_amp role {replica sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d GREF g Q2 s VSS b VSS}}
-        MQ6 {cell biopot_amp role {replica sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d GOUT g Q2 s VSS b VSS}}
-        MRA {cell biopot_amp role replica model pfet_01v8 finger_width_um 2 length_um 2 fingers 1 m 8 nets {d GREF g GREF s VREF b VREF}}
-        MRB {cell biopot_amp role replica model pfet_01v8 finger_width_um 2 length_um 2 fingers 1 m 8 nets {d GOUT g GOUT s OUT b OUT}}
-        MPA {cell biopot_amp role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMN g GREF s XN b VREF}}
-        MPB {cell biopot_amp role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMN g GOUT s OUT b OUT}}
-        MPC {cell biopot_amp role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMP g GREF s XP b VREF}}
-        MPD {cell biopot_amp role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMP g GREF s VREF b VREF}}
-        MI1 {cell biopot_amp role {reset inverter} model pfet_01v8 finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d RSTB g RST s VDD b VDD}}
-        MI2 {cell biopot_amp role {reset inverter} model nfet_01v8 finger_width_um 0.42 length_um 0.35 fingers 1 m 1 nets {d RSTB g RST s VSS b VSS}}
-        MSA {cell biopot_amp role {reset switch} model pfet_01v8_lvt finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d NSN g RSTB s XN b VREF}}
-        MSB {cell biopot_amp role {reset switch} model nfet_01v8 finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d OUT g RST s NSN b VSS}}
-        MSC {cell biopot_amp role {reset hold} model nfet_01v8 finger_width_um 0.42 length_um 0.35 fingers 1 m 1 nets {d VREF g RSTB s NSN b VSS}}
-        MSD {cell biopot_amp role {reset switch} model pfet_01v8_lvt finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d VREF g RSTB s XP b VREF}}
+        MQ1 {cell biopot_pres role {chain sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d Q1 g IBIAS s VSS b VSS}}
+        MQ2 {cell biopot_pres role {chain mirror diode} model pfet_01v8 finger_width_um 10 length_um 0.5 fingers 4 m 1 nets {d Q1 g Q1 s VDD b VDD}}
+        MQ3 {cell biopot_pres role {chain mirror} model pfet_01v8 finger_width_um 2 length_um 20 fingers 1 m 1 nets {d Q2 g Q1 s VDD b VDD}}
+        MQ4 {cell biopot_pres role {chain diode} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 2 nets {d Q2 g Q2 s VSS b VSS}}
+        MQ5 {cell biopot_pres role {replica sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d GREF g Q2 s VSS b VSS}}
+        MQ6 {cell biopot_pres role {replica sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d GOUT g Q2 s VSS b VSS}}
+        MRA {cell biopot_pres role replica model pfet_01v8 finger_width_um 2 length_um 2 fingers 1 m 8 nets {d GREF g GREF s VREF b VREF}}
+        MRB {cell biopot_pres role replica model pfet_01v8 finger_width_um 2 length_um 2 fingers 1 m 8 nets {d GOUT g GOUT s OUT b OUT}}
+        MPA {cell biopot_pres role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMN g GREF s XN b VREF}}
+        MPB {cell biopot_pres role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMN g GOUT s OUT b OUT}}
+        MPC {cell biopot_pres role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMP g GREF s XP b VREF}}
+        MPD {cell biopot_pres role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMP g GREF s VREF b VREF}}
+        MI1 {cell biopot_pres role {reset inverter} model pfet_01v8 finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d RSTB g RST s VDD b VDD}}
+        MI2 {cell biopot_pres role {reset inverter} model nfet_01v8 finger_width_um 0.42 length_um 0.35 fingers 1 m 1 nets {d RSTB g RST s VSS b VSS}}
+        MSA {cell biopot_pres role {reset switch} model pfet_01v8_lvt finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d NSN g RSTB s XN b VREF}}
+        MSB {cell biopot_pres role {reset switch} model nfet_01v8 finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d OUT g RST s NSN b VSS}}
+        MSC {cell biopot_pres role {reset hold} model nfet_01v8 finger_width_um 0.42 length_um 0.35 fingers 1 m 1 nets {d VREF g RSTB s NSN b VSS}}
+        MSD {cell biopot_pres role {reset switch} model pfet_01v8_lvt finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d VREF g RSTB s XP b VREF}}
     }
     signal_path {M0 M1 M2 M3 M4 M5 M6 M7 M8}
     capacitors {
-        CINN {cell biopot_amp role {input capacitor} top XN bottom INN units 289}
-        CFN {cell biopot_amp role {feedback capacitor} top XN bottom OUT units 3}
-        CINP {cell biopot_amp role {input capacitor} top XP bottom INP units 289}
-        CFP {cell biopot_amp role {feedback capacitor} top XP bottom VREF units 3}
+        CINN {cell biopot_mim role {input capacitor} top XN bottom INN units 289}
+        CFN {cell biopot_mim role {feedback capacitor} top XN bottom OUT units 3}
+        CINP {cell biopot_mim role {input capacitor} top XP bottom INP units 289}
+        CFP {cell biopot_mim role {feedback capacitor} top XP bottom VREF units 3}
     }
     predicted {
         tt {

@@ -252,13 +252,17 @@ proc sisamp::check::bench {sizing vdd load_pf} {
 # quarter of the lower edge keeps that near 0.02 % where the input-referred
 # noise rises as f^2.
 proc sisamp::check::noise_analysis {band} {
+    return "noise v(OUT) Vin [noise_grid $band]"
+}
+
+proc sisamp::check::noise_grid {band} {
     variable steps_per_edge
     variable intervals_least
     variable intervals_most
     lassign $band lower upper
     set intervals [expr {int(ceil($steps_per_edge * ($upper - $lower) / double($lower)))}]
     set intervals [expr {min($intervals_most, max($intervals_least, $intervals))}]
-    return "noise v(OUT) Vin lin [expr {$intervals + 1}] $lower $upper"
+    return "lin [expr {$intervals + 1}] $lower $upper"
 }
 
 # The bench of one corner. SPECIFICATION gives the noise band and the load.
@@ -591,18 +595,28 @@ proc sisamp::check::pending {path} {
 }
 
 # Holds the misses against the pending list. Returns a dict of unlisted, the
-# misses that the list lacks, and stale, the listed prediction and
-# saturation rows that no longer miss.
-proc sisamp::check::verdict {misses pending} {
+# misses that the list lacks, and stale, the listed rows of this check that
+# no longer miss. The check owns the keys that match a pattern of OWNED and
+# none of FOREIGN, which another check holds.
+proc sisamp::check::verdict {misses pending
+        {owned {sisamp:predict:* sisamp:saturation:*}} {foreign {sisamp:predict:*:block.*}}} {
     set unlisted [lmap key $misses {expr {[dict exists $pending $key] ? [continue] : $key}}]
     set stale {}
     foreach key [dict keys $pending] {
-        if {([string match sisamp:predict:* $key] || [string match sisamp:saturation:* $key])
-                && $key ni $misses} {
+        if {[matches $key $owned] && ![matches $key $foreign] && $key ni $misses} {
             lappend stale $key
         }
     }
     return [dict create unlisted $unlisted stale $stale]
+}
+
+proc sisamp::check::matches {key patterns} {
+    foreach pattern $patterns {
+        if {[string match $pattern $key]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # printing

@@ -192,46 +192,40 @@ proc sisamp::emit::mosfet {name device} {
 
 # A diffusion on an OTA input leaks onto a node that only the pseudo-resistor
 # holds, so every junction there must have VREF on its far side and carry no
-# current while the input sits at VREF. An OTA input is a net that meets a
-# port which, inside its cell, reaches gates and nothing else.
+# current while the input sits at VREF. The OTA inputs are the gate nets of
+# the input pair, followed up through the ports of the cells that hold them
+# and down into every cell that meets them.
 proc sisamp::emit::junctions {cells devices instances} {
     variable reference
 
-    # ports that reach gates and nothing else
-    set reach [dict create]
+    set inputs [dict create]
     dict for {name device} $devices {
-        dict for {terminal net} [dict get $device nets] {
-            dict set reach [dict get $device cell] $net [expr {$terminal eq "g" ? "gate" : "other"}] 1
-        }
-    }
-    set gated [dict create]
-    foreach cell [order $cells $instances] {
-        dict for {name instance} $instances {
-            if {[dict get $instance cell] ne $cell} {
-                continue
-            }
-            set of [dict get $instance of]
-            foreach net [dict get $instance nets] port [dict get $cells $of ports] {
-                if {[dict exists $gated $of $port]} {
-                    dict set reach $cell $net [expr {[dict get $gated $of $port] ? "gate" : "other"}] 1
-                }
-            }
-        }
-        foreach port [dict get $cells $cell ports] {
-            if {[dict exists $reach $cell $port]} {
-                dict set gated $cell $port [expr {![dict exists $reach $cell $port other]}]
-            }
+        if {[dict exists $device role] && [dict get $device role] eq "input pair"} {
+            dict set inputs [dict get $device cell] [dict get $device nets g] "gate of $name"
         }
     }
 
-    # OTA input nets of each cell
-    set inputs [dict create]
-    dict for {name instance} $instances {
-        set of [dict get $instance of]
-        foreach net [dict get $instance nets] port [dict get $cells $of ports] {
-            if {[dict exists $gated $of $port] && [dict get $gated $of $port] && $net ne $reference} {
-                dict set inputs [dict get $instance cell] $net "$port of $name"
+    # a pass for each level of the hierarchy is enough
+    for {set pass 0} {$pass <= [dict size $instances]} {incr pass} {
+        set changed 0
+        dict for {name instance} $instances {
+            set parent [dict get $instance cell]
+            set of [dict get $instance of]
+            foreach net [dict get $instance nets] port [dict get $cells $of ports] {
+                if {$net eq $reference} {
+                    continue
+                }
+                if {[dict exists $inputs $of $port] && ![dict exists $inputs $parent $net]} {
+                    dict set inputs $parent $net "$port of $name"
+                    set changed 1
+                } elseif {[dict exists $inputs $parent $net] && ![dict exists $inputs $of $port]} {
+                    dict set inputs $of $port "[dict get $inputs $parent $net] through port $port of $name"
+                    set changed 1
+                }
             }
+        }
+        if {!$changed} {
+            break
         }
     }
 

@@ -143,7 +143,8 @@ proc sisamp::ota::unit_diode {table finger current target vsb most} {
     return [lrange $best 1 2]
 }
 
-# Devices of the feedback network in biopot_amp.
+# Devices of the feedback network in biopot_pres: the pseudo-resistors, the
+# chain and replicas that bias them, and the reset switches.
 proc sisamp::ota::network_devices {network} {
     set chain [dict get $network chain_length_um]
     set chain_w [dict get $network chain_w_um]
@@ -178,7 +179,7 @@ proc sisamp::ota::network_devices {network} {
         MSC "reset hold" nfet_01v8 $small_w $small_l 1 {d VREF g RSTB s NSN b VSS} 1 \
         MSD "reset switch" pfet_01v8_lvt $sw $sl $sf {d VREF g RSTB s XP b VREF} 1 \
     ] {
-        dict set devices $name [device biopot_amp $role $model $finger $length $count $nets $copies]
+        dict set devices $name [device biopot_pres $role $model $finger $length $count $nets $copies]
     }
     return $devices
 }
@@ -428,19 +429,26 @@ proc sisamp::ota::forecast {topology spec tables best} {
     return $forecasts
 }
 
-# Cells, own instances and capacitors of biopot_amp around this OTA.
+# Cells, own instances and capacitors of biopot_amp around this OTA. The
+# feedback network is a cell of its own beside the OTA, so that the loop bench
+# can break the loop at OUT between them.
 proc sisamp::ota::structure {mim} {
     set cells [dict create \
         biopot_ota {ports {INN INP OUT IBIAS VDD VSS}} \
+        biopot_mim {ports {INN INP XN XP OUT VREF}} \
+        biopot_pres {ports {XN XP OUT VREF IBIAS RST VDD VSS}} \
         biopot_amp {ports {VDD VSS INP INN OUT VREF IBIAS RST}}]
-    set instances [dict create XOTA {cell biopot_amp of biopot_ota nets {XN XP OUT IBIAS VDD VSS}}]
+    set instances [dict create \
+        XOTA {cell biopot_amp of biopot_ota nets {XN XP OUT IBIAS VDD VSS}} \
+        XMIM {cell biopot_amp of biopot_mim nets {INN INP XN XP OUT VREF}} \
+        XPRES {cell biopot_amp of biopot_pres nets {XN XP OUT VREF IBIAS RST VDD VSS}}]
     set cin [dict get $mim cin_units]
     set cf [dict get $mim cf_units]
     set capacitors [dict create \
-        CINN [list cell biopot_amp role "input capacitor" top XN bottom INN units $cin] \
-        CFN [list cell biopot_amp role "feedback capacitor" top XN bottom OUT units $cf] \
-        CINP [list cell biopot_amp role "input capacitor" top XP bottom INP units $cin] \
-        CFP [list cell biopot_amp role "feedback capacitor" top XP bottom VREF units $cf]]
+        CINN [list cell biopot_mim role "input capacitor" top XN bottom INN units $cin] \
+        CFN [list cell biopot_mim role "feedback capacitor" top XN bottom OUT units $cf] \
+        CINP [list cell biopot_mim role "input capacitor" top XP bottom INP units $cin] \
+        CFP [list cell biopot_mim role "feedback capacitor" top XP bottom VREF units $cf]]
     return [list $cells $instances $capacitors]
 }
 

@@ -6,13 +6,14 @@ source [file join [file dirname [file normalize [info script]]] values.tcl]
 namespace eval sisamp::spec {
     variable keys {
         vdd_v vdd_min_v current_max_ua gain_db gain_tol_db band_hz
-        noise_max_uv load_pf swing_pk_v corners margins
+        noise_max_uv load_pf swing_pk_v cmrr_hz psrr_hz corners margins
     }
     variable scalars {
         vdd_v vdd_min_v current_max_ua gain_db gain_tol_db noise_max_uv load_pf swing_pk_v
+        cmrr_hz psrr_hz
     }
     variable positive {
-        vdd_v vdd_min_v current_max_ua gain_tol_db noise_max_uv load_pf swing_pk_v
+        vdd_v vdd_min_v current_max_ua gain_tol_db noise_max_uv load_pf swing_pk_v cmrr_hz psrr_hz
     }
     variable margin_keys {f_high_pct current_pct noise_pct gain_db}
 

@@ -17,7 +17,7 @@ set sizing {
             length_um 1 fingers 2 m 1 rows 1 nets {d IBIAS g IBIAS s VSS b VSS}}
         MT {cell biopot_ota role {output sink} model nfet_01v8 finger_width_um 2
             length_um 1 fingers 2 m 2 rows 1 nets {d OUT g IBIAS s VSS b VSS}}
-        MI {cell biopot_ota role {input gate} model nfet_01v8 finger_width_um 2
+        MI {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 2
             length_um 1 fingers 1 m 1 rows 1 nets {d VSS g INN s VSS b VSS}}
         MR {cell biopot_amp role {reset switch} model pfet_01v8_lvt finger_width_um 0.42
             length_um 0.35 fingers 1 m 1 rows 1 nets {d XN g RST s VREF b VREF}}
