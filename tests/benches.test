@@ -215,11 +215,9 @@ test benches-4 {ac: a transistor of the model nokit fails the run, and no figure
 # noise
 
 # The deck reads inoise_total of noise2: the root of the input-referred
-# density integrated over the points of its dec 50 analysis from 10 Hz,
-# whose last point is 6918 Hz, not 7 kHz. A flat density so reads 0.6 %
-# under the full band, inside the 1 % here. NEF takes that figure, the
-# supply current of the operating point, IBIAS included, the temperature
-# of node TEMP, and a width of 7000 - 10 Hz.
+# density integrated over the prediction check's linear grid from 10 Hz to
+# 7 kHz. NEF takes that figure, the supply current of the operating point,
+# IBIAS included, the temperature of node TEMP, and a width of 7000 - 10 Hz.
 test benches-5 {noise: 10 k from OUT back to INP reads sqrt(4 k T R (7000 - 10)) at 37 C, and NEF from it and the supply current, within 1 %} {
     set values {noise_ohm 10e3 supply_ohm 1e6 bias_ohm 1e6}
     set result [benches_test::run benches-5 noise bench_noise.spice $values]

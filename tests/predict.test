@@ -41,7 +41,7 @@ test predict-2 {a prediction 14.9 % off passes and one 15.1 % off misses, on eit
         [predict_test::misses [predict_test::sizing tt f_high_khz 11.51]] \
         [predict_test::misses [predict_test::sizing ff_hot noise_uv 4.245]] \
         [predict_test::misses [predict_test::sizing ss_cold current_ua 4.61 ff_hot current_ua 4.59]]
-} {{} sisamp:predict:tt:block.f_high sisamp:predict:ff_hot:block.noise sisamp:predict:ss_cold:block.supply_current}
+} {{} sisamp:predict:tt:schematic.f_high sisamp:predict:ff_hot:schematic.noise sisamp:predict:ss_cold:schematic.supply_current}
 
 test predict-3 {the error is the prediction over the schematic's figure, less one} {
     set rows [sisamp::predict::compare [predict_test::sizing tt gain_db 44] [predict_test::values values_good.csv]]
@@ -67,9 +67,9 @@ test predict-6 {a missing file, a missing header, a short line, a garbled value,
 } {{check-schematic: no figures file values_none.csv; run the sign-off first} {check-schematic: values_no_header.csv does not begin with the header row,where,value,unit,netlist} {check-schematic: values_short_line.csv line 14 has 4 fields, not 5: f_low,tt,0.1,Hz} {check-schematic: values_garbled.csv line 13 has the value 'ten', not a number} {check-schematic: values_twice.csv gives gain at tt twice} {check-schematic: values_open_quote.csv line 2 has 3 fields, not 5: gain,tt,"40,dB,schematic}}
 
 test predict-7 {each check holds its own pending rows: check-op leaves the block's rows alone, check-schematic leaves the devices' rows alone} {
-    set pending [dict create sisamp:predict:tt:block.f_high x sisamp:predict:tt:MB4.gds x]
+    set pending [dict create sisamp:predict:tt:schematic.f_high x sisamp:predict:tt:MB4.gds x]
     list [sisamp::check::verdict {} $pending] \
-        [sisamp::check::verdict {} $pending {sisamp:predict:*:block.*} {}] \
-        [sisamp::check::verdict {sisamp:predict:ff_hot:block.noise} $pending {sisamp:predict:*:block.*} {}]
-} {{unlisted {} stale sisamp:predict:tt:MB4.gds} {unlisted {} stale sisamp:predict:tt:block.f_high} {unlisted sisamp:predict:ff_hot:block.noise stale sisamp:predict:tt:block.f_high}}
+        [sisamp::check::verdict {} $pending {sisamp:predict:*:schematic.*} {}] \
+        [sisamp::check::verdict {sisamp:predict:ff_hot:schematic.noise} $pending {sisamp:predict:*:schematic.*} {}]
+} {{unlisted {} stale sisamp:predict:tt:MB4.gds} {unlisted {} stale sisamp:predict:tt:schematic.f_high} {unlisted sisamp:predict:ff_hot:schematic.noise stale sisamp:predict:tt:schematic.f_high}}
 

@@ -599,7 +599,7 @@ proc sisamp::check::pending {path} {
 # no longer miss. The check owns the keys that match a pattern of OWNED and
 # none of FOREIGN, which another check holds.
 proc sisamp::check::verdict {misses pending
-        {owned {sisamp:predict:* sisamp:saturation:*}} {foreign {sisamp:predict:*:block.*}}} {
+        {owned {sisamp:predict:* sisamp:saturation:*}} {foreign {sisamp:predict:*:schematic.*}}} {
     set unlisted [lmap key $misses {expr {[dict exists $pending $key] ? [continue] : $key}}]
     set stale {}
     foreach key [dict keys $pending] {

@@ -15,7 +15,7 @@ namespace eval sisamp::predict {
         phase_margin   {phase_margin_deg deg}
     }
     variable corners {tt ss_cold ff_hot}
-    variable device block
+    variable device schematic
 }
 
 # Reads the sign-off's table of figures (spec/values.csv of a run) into a

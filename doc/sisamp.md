@@ -1,6 +1,6 @@
 # sisamp
 
-sisamp is the Tcl tool that sizes biopot_amp from a specification file and carries the sized circuit to sign-off. It runs on Tcl 8.6 with tcllib, from the project's root, and drives ngspice. Its packages live in `lib/sisamp/`, and its entry is `bin/sisamp`.
+sisamp is the Tcl tool that sizes biopot_amp from a specification file and carries the sized circuit to sign-off. It runs on Tcl 8.6 with tcllib, from the project's root, and drives ngspice and xschem. Its packages live in `lib/sisamp/`, and its entry is `bin/sisamp`.
 
 ## Commands
 
@@ -12,8 +12,12 @@ sisamp is the Tcl tool that sizes biopot_amp from a specification file and carri
 | `sisamp size [SPEC]` | sizes biopot_amp with a telescopic or a folded-cascode OTA from the tables and writes the sizing and the biasing report (see size below) |
 | `sisamp sweep [SPEC]` | evaluates every candidate of both topologies, checks the region in ngspice, picks the winner and writes its sizing (see sweep below) |
 | `sisamp plot [SPEC]` | draws the feasible regions of the last sweep (see plot below) |
-| `sisamp emit --netlist` | writes the SPICE netlist of the cells of a sizing file (see emit below) |
+| `sisamp emit --netlist` | writes the sizer's own SPICE netlist of the cells of a sizing file (see emit below) |
+| `sisamp emit --schematic` | draws every cell of a sizing and its symbol with xschem, and netlists each cell against the sizer's netlist (see emit below) |
+| `sisamp emit --benches` | draws the six testbenches of biopot_amp with xschem and netlists each into an ngspice deck (see emit below) |
+| `sisamp emit --picture` | exports the schematic of biopot_amp as SVG (see emit below) |
 | `sisamp check-op` | holds the sizer's predictions against ngspice at every predicted corner (see check-op below) |
+| `sisamp check-schematic` | holds the sizer's predicted figures against the sign-off's figures of the schematic (see check-schematic below) |
 | `sisamp help` | lists the commands; `sisamp COMMAND --help` lists a command's options |
 
 `sisamp tables` takes `--config` (the sign-off configuration, `signoff/biopot_amp.toml` by default), `--corners`, `--out` (`build/tables`) and `--jobs`. It starts one process for each corner, which runs one ngspice process and then writes that corner's tables. A failure of any command stops it with a non-zero exit status and a message on standard error that names the file and the key, bound or corner at fault.
@@ -55,6 +59,8 @@ Each key carries its unit in its name. Every key must be present and no other ke
 | `noise_max_uv` | uV | 6 | input-referred noise over the band |
 | `load_pf` | pF | 10 | load capacitance |
 | `swing_pk_v` | V | 0.28 | output swing held each way from VREF, for the ECG rows |
+| `cmrr_hz` | Hz | 50 | frequency at which the cmrr bench measures its row |
+| `psrr_hz` | Hz | 700e3 | frequency at which the psrr bench measures its row |
 | `corners` | | {tt ss_cold ff_hot ss_1v62} | corners at which the sizing holds, named as in the limits file |
 | `margins` | | see below | margin kept on each predicted figure |
 
@@ -104,7 +110,7 @@ A change to a corner is therefore made in the limits file, and every spec that n
 | `spec` is not a dict, or sets a key twice | `PATH: spec is not a dict`, `PATH: spec sets KEY twice` |
 | an unknown key, then a missing key | `PATH: spec key KEY is not known (known: ...)`, `PATH: spec has no KEY` |
 | a scalar that is not a number | `PATH: KEY 'VALUE' is not a number` |
-| a supply, the current, the gain tolerance, the noise, the load or the swing at 0 or below | `PATH: KEY VALUE is not above 0` |
+| a supply, the current, the gain tolerance, the noise, the load, the swing or a bench frequency at 0 or below | `PATH: KEY VALUE is not above 0` |
 | `vdd_min_v` above `vdd_v` | `PATH: vdd_min_v VALUE is above vdd_v VALUE` |
 | `band_hz` with no edge, not two numbers, a lower edge at 0 or below, or a lower edge not below the upper one | `PATH: band_hz is empty`, `... is not two numbers`, `... lower edge VALUE is not above 0`, `... its lower edge VALUE is not below its upper edge VALUE` |
 | `corners` empty or naming a corner twice | `PATH: corners is empty`, `PATH: corners names CORNER twice` |
@@ -211,7 +217,7 @@ The biasing report gives the choices, IBIAS and the unit counts, the predicted f
 
 ## sweep
 
-`sisamp sweep [SPEC]` evaluates every combination of the lists of both topologies at every corner, writes one CSV file a topology, picks the best candidate of each and the winner, writes the winner's sizing and biasing report, and checks the region in ngspice. `make sweep` runs it on the default specification, `make design` copies `build/sweep/sizing.tcl` and `build/sweep/sizing.md` into `design/biopot_amp/` (as `sizing.tcl` and `biasing.md`) and emits the netlist, and `make check-sizing` fails while the committed files differ from the ones just made.
+`sisamp sweep [SPEC]` evaluates every combination of the lists of both topologies at every corner, writes one CSV file a topology, picks the best candidate of each and the winner, writes the winner's sizing and biasing report, and checks the region in ngspice. `make sweep` runs it on the default specification. `make design` copies `build/sweep/sizing.tcl` and `build/sweep/sizing.md` into `design/biopot_amp/` (as `sizing.tcl` and `biasing.md`) and then runs `make views`, which draws the schematics and the benches from that sizing (see emit below). `make check-sizing` fails while the committed files differ from the ones just made.
 
 | option | default | meaning |
 | --- | --- | --- |
@@ -264,35 +270,47 @@ The reader refuses, naming the file and the line, a missing or short header, a l
 
 ## emit
 
-`sisamp emit --netlist` reads a sizing file and writes a plain SPICE netlist that holds one `.subckt` for every cell of the sizing. The netlist holds kit devices and instances of the sizing's own cells only, so it can be included in any ngspice deck that loads the kit's model library. The netlist is the only view emitted so far, and the command stops with a message when `--netlist` is not given.
+`sisamp emit` writes the views of a sizing file. The sizer's own netlist is the reference, and the cells that xschem draws are netlisted and held against it. Each run takes exactly one view, and a run with none or with two stops with `sisamp: emit: give one of --netlist, --schematic, --benches and --picture`.
+
+| view | writes | default `--out` |
+| --- | --- | --- |
+| `--netlist` | the sizer's own SPICE netlist of every cell | `build/sized/biopot_amp.spice` |
+| `--schematic` | the xschem schematic, symbol and netlist of every cell | `build/schematic` |
+| `--benches` | the xschem schematic and the ngspice deck of each testbench | `build/benches` |
+| `--picture` | the schematic of biopot_amp as SVG | `doc/figures/biopot_amp_schematic.svg` |
 
 | option | default | meaning |
 | --- | --- | --- |
-| `--netlist` | | write the netlist |
-| `--sizing` | `design/biopot_amp/sizing.tcl` | sizing file, read with `sisamp::sizing::read` |
-| `--out` | `design/biopot_amp/biopot_amp.spice` | netlist file |
+| `--sizing` | `design/biopot_amp/sizing.tcl` | sizing file, read with `sisamp::sizing::read`, for every view but the picture |
+| `--spec` | `specs/biopot_amp.spec` | specification file, for the benches |
+| `--cells` | `design/biopot_amp` | folder of the cells' schematics and symbols, which the benches place and the picture exports |
+| `--out` | see above | netlist file, folder of the schematics or benches, or picture file |
 
-The package is `sisamp::emit` 0.1 in `lib/sisamp/emit.tcl`. `sisamp::emit::netlist SIZING SOURCE` returns the text for a sizing dict, and `sisamp::emit::write_netlist ROOT SIZING OUT` reads the file and writes the netlist.
+`make schematic` draws the schematics into `build/schematic`. `make views` copies the schematics, symbols and netlists just built into `design/biopot_amp/`, then draws the benches from them and copies those into `benches/`. The sign-off's rebuilt check fails while the committed views differ from the ones just built. `make picture` exports the picture.
 
 ### Sizing keys read
 
 | key | used for |
 | --- | --- |
 | `cells` | one subcircuit for each cell, with the ports of its `ports` in their order |
-| `devices` | MOSFETs, each with `cell`, `model`, `finger_width_um`, `length_um`, `fingers`, `m` and `nets` with `d`, `g`, `s` and `b` |
+| `devices` | MOSFETs, each with `cell`, `model`, `finger_width_um`, `length_um`, `fingers`, `m` and `nets` with `d`, `g`, `s` and `b`, and optionally `role` |
 | `capacitors` | MIM capacitors, each with `cell`, `top`, `bottom` and `units` |
 | `mim` | `unit_w_um` and `unit_l_um` of one capacitor unit, needed when there are capacitors |
 | `instances` | instances of own cells, each with `cell` (the parent), `of` (the child) and `nets` in the order of the child's ports |
 
 `devices`, `capacitors` and `instances` may be left out. The other keys of a sizing, such as `predicted`, are not read.
 
-An OTA input is a net that meets a port which, inside its cell, reaches gates and nothing else, other than VREF. In biopot_amp these are XN and XP, the nets of the ports INN and INP of XOTA.
+The OTA inputs are the gate nets of the devices whose `role` is `input pair`. They are followed up through the ports of the cells that hold them, and down into every cell whose instance meets them, except where the net is VREF. In biopot_amp the gates INN and INP of M1 and M2 in biopot_ota reach XN and XP through XOTA, and from there the ports XN and XP of biopot_mim and biopot_pres.
 
 ### Netlist
 
+`sisamp emit --netlist` reads a sizing file and writes a plain SPICE netlist that holds one `.subckt` for every cell of the sizing. The netlist holds kit devices and instances of the sizing's own cells only, so it can be included in any ngspice deck that loads the kit's model library.
+
+The package is `sisamp::emit` 0.1 in `lib/sisamp/emit.tcl`. `sisamp::emit::netlist SIZING SOURCE` returns the text for a sizing dict, and `sisamp::emit::write_netlist ROOT SIZING OUT` reads the file and writes the netlist, creating the folder of OUT where needed.
+
 The first line is a comment that names the command and the sizing file by its path relative to the project root, and says that the file is not edited by hand. The netlist carries no date or time, so the same sizing always gives the same bytes.
 
-The cells are written children first and otherwise in the order of `cells`, so biopot_ota comes before biopot_amp. Each `.subckt` line is followed by a `*.PININFO` line that gives every port a direction.
+The cells are written children first and otherwise in the order of `cells`, so biopot_ota, biopot_mim and biopot_pres come before biopot_amp. Each `.subckt` line is followed by a `*.PININFO` line that gives every port a direction.
 
 | port | direction |
 | --- | --- |
@@ -315,7 +333,7 @@ In ngspice, a device M1 of biopot_ota placed as XOTA in biopot_amp, itself place
 
 ### Errors
 
-Every fault stops the command with exit status 1 and the message `sisamp: emit: SIZING: ...` on standard error, where SIZING is the path of the sizing file relative to the project root. The netlist is written to `OUT.PID.part` and renamed to OUT only when complete, so a refused sizing leaves no new file. A netlist that an earlier run wrote at OUT is left as it was.
+Every fault of the sizing stops `--netlist` with exit status 1 and the message `sisamp: emit: SIZING: ...` on standard error, where SIZING is the path of the sizing file relative to the project root. The netlist is written to `OUT.PID.part` and renamed to OUT only when complete, so a refused sizing leaves no new file. A netlist that an earlier run wrote at OUT is left as it was.
 
 | fault | message after the path |
 | --- | --- |
@@ -333,14 +351,123 @@ Every fault stops the command with exit status 1 and the message `sisamp: emit: 
 | an instance name that does not begin with X, or a net count that differs from the child's port count | `instance NAME does not begin with X, ...`, `instance NAME has N nets for the M ports of CELL` |
 | a cell that holds itself through its instances | `cell CELL holds itself through A > B > A` |
 | two instances of one name in a cell, compared without case as ngspice does | `cell CELL would hold two instances named NAME` |
-| a device with its body on an OTA input, or with its drain or source on one and its body on another net than VREF | `device NAME has its d on XN, INN of XOTA, and its body on VSS; a junction on an OTA input must have VREF on its far side` |
+| a device with its body on an OTA input, or with its drain or source on one and its body on another net than VREF | `device NAME has its d on XN, INN of XOTA, and its body on VSS; a junction on an OTA input must have VREF on its far side`, and for an input reached down through a port `... has its d on N, INN of XOTA through port N of XNET, and its body on VDD; ...`; for a body `device NAME has its body on XN, INN of XOTA; the well junction would leak onto that input` |
 | capacitors without `mim`, or a unit size that is not a number above 0 | `the sizing has capacitors and no mim`, `mim KEY 'VALUE' is not a number above 0` |
 
 A missing or unreadable sizing file stops the command with the message of `sisamp::sizing::read`.
 
+### Schematics
+
+`sisamp emit --schematic` draws every cell of the sizing with xschem, through xschem's Tcl API in batch without a display. The cells are drawn children first, in the order of the netlist, so biopot_ota, biopot_mim, biopot_pres and then biopot_amp. For each cell, the script `lib/sisamp/xschem/cells.tcl` places the items that `sisamp::schematic::plan` gives, saves `CELL.sch` and makes the symbol `CELL.sym` with `xschem make_symbol`. The symbol is then given a text that names its generator and the sizing file. A parent places the symbols of its children just made.
+
+| item | drawn as |
+| --- | --- |
+| title | a text that names the cell and the sizing file |
+| port | `ipin.sym`, `opin.sym` or `iopin.sym` by the port's direction in the netlist (see Netlist), in the order of the ports |
+| device | the kit symbol `sky130_fd_pr/MODEL.sym` with the emitter's L, W, nf and geometry parameters, `mult=1` and `spiceprefix=X` |
+| device of `m` copies | one such symbol whose name lists `NAME_1,NAME_2,...`, which xschem netlists as the instances `XNAME_1` to `XNAME_m` on the same nets, with a text that gives the count |
+| capacitor of N units | one `sky130_fd_pr/cap_mim_m3_1.sym` whose name lists the N unit names, with the unit's W and L and `MF=1` |
+| instance of an own cell | the child's symbol, in a row below the devices and capacitors |
+
+Every terminal and pin meets its net through a `lab_pin.sym` label, and no wires are drawn. The copies of a device are one symbol because xschem reports overlapping instances as netlist errors. A child symbol whose pins are not the ports of its cell, in their order, is refused.
+
+Each cell is then netlisted by xschem with the top as a subcircuit, so the netlist of biopot_amp holds every cell below it. `sisamp::schematic::compare` holds that netlist against the sizer's own netlist of the same sizing, element for element, and the command writes nothing into OUT when the two differ. For each subcircuit the comparison takes the ports in order and the element lines in any order, with continuation lines joined, comments and `.end` dropped, and the `mult=1 m=1` that xschem adds to every kit device taken off. Runs of spaces count as one, and otherwise the lines must match exactly.
+
+The drawings are made in the run folder, and the command then writes `CELL.sch`, `CELL.sym` and `CELL.spice` of every cell into OUT. Each `CELL.spice` is xschem's netlist under the first line `** generated by xschem from design/biopot_amp/CELL.sch, drawn by sisamp emit --schematic`, without xschem's `** sch_path:` and `** sym_path:` lines, which name the build folder.
+
+### xschem runs
+
+Every xschem run works in a run folder under `build/xschem/`, `cells` for the schematics, `benches` for the benches and `picture` for the picture, which the command clears before its first run. The run has a HOME of its own in that folder and keeps its undo in memory, because parallel xschem runs otherwise exit without a netlist. Its start-up file `xschemrc` sources the kit's `$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc` and adds the folder of the cells' symbols to XSCHEM_LIBRARY_PATH, the run folder itself for the schematics and the `--cells` folder for the benches and the picture, because xschem finds the own symbols through its library path and not beside the schematic. xschem hands a script no arguments, so the sizing, the specification and the folders reach the script in environment variables named `SCHEMATIC_...`. The output of every run is appended to `xschem.out` in the run folder.
+
+| fault | message after `sisamp: ` |
+| --- | --- |
+| no kit start-up file | `schematic: no xschemrc under PDK_ROOT (PATH)` |
+| xschem ends with a non-zero status | `schematic: xschem failed (CODE); see RUN/xschem.out` |
+| a drawing, symbol or netlist that xschem did not write | `schematic: xschem wrote no CELL.sch; see RUN/xschem.out`, `schematic: xschem wrote no netlist PATH` |
+| a netlist without the cell's subcircuit | `schematic: the netlist PATH has no subcircuit CELL` |
+| a cell that the sizing lacks, or a child symbol with other pins | `schematic: cell CELL is not among the sizing's cells`, `schematic: the symbol of CELL has pins ..., not the ports ...` |
+| an xschem netlist that differs from the sizer's | `schematic: the xschem netlist differs from the sizer's netlist:` and up to ten lines such as `biopot_mim: only the sizer's netlist has: XCFN_3 ...` |
+
+### Benches
+
+`sisamp emit --benches` draws the six testbenches ac, noise, cmrr, psrr, loop and mc of the top cell in one xschem run (`lib/sisamp/xschem/benches.tcl`) from `sisamp::benches::plan`, and netlists each into a plain ngspice deck. The benches place the symbols in the `--cells` folder, so the cells must be drawn into that folder first, and xschem netlists the cells from their schematics there. The command writes `BENCH.sch` and `BENCH.spice` of each bench into OUT. Each deck is xschem's netlist under the first line `** BENCH bench of biopot_amp, netlisted by xschem from benches/BENCH.sch`, without the lines that name the build folder. The sign-off configuration names the committed decks in `benches/`.
+
+Every bench but loop places the top cell as XDUT, with VSS on ground. The loop bench places the instances of the top cell apart instead, with VSS on ground and the OUT of the OTA on the node OTAOUT, so that a probe breaks the loop between the OTA and the feedback network. The OTA is the one instance whose cell holds the devices of role `input pair`.
+
+| part | between | value |
+| --- | --- | --- |
+| VSUP | VDD and ground | `dc {vdd} ac 0` |
+| VVREF | VREF and ground | `vref_v` of the sizing |
+| IBIAS | from VDD into IBIAS | `ibias_ua` of the sizing |
+| VRST | RST and ground | 0 V |
+| CLOAD | OUT and ground | `load_pf` of the specification |
+| BTEMP | TEMP and ground | the simulator's temperature |
+| VINP, VINN | INP and INN, each from VREF | `dc 0 ac 0.5`, and `dc 0 ac 0.5 180` on VINN, so the difference has a magnitude of 1 |
+| VINP, VINN in the loop bench | INP and INN, each from VREF | `dc 0` |
+| VPROBE, loop bench only | OTAOUT to OUT | `dc 0 ac 1` |
+| IPROBE, loop bench only | from ground into OUT | `dc 0 ac 0` |
+
+A deck holds neither the kit's model library nor the temperature nor the parameter `vdd`, which the run that uses it supplies. Its control text stands in the schematic as a code block. It sets the gmin of check-op's deck (see Bench under check-op) and, inside `.control`, one thread, then runs the parts of its bench.
+
+| bench | analyses | printed |
+| --- | --- | --- |
+| ac | `op`, then `ac dec 50 1e-5 1e6` | `idd_ua`, `input_dc_mv`, `gain_db`, `f_low_hz`, `f_high_khz` |
+| noise | `op`, then `noise v(out) vinp` on the linear grid of check-op over `band_hz`, with VINP at ac 1 and VINN at ac 0 | `vn_uv`, `nef` |
+| cmrr | `op`, then one ac point at `cmrr_hz` driven differentially and one with VINN turned in phase | `cmrr_db` |
+| psrr | `op`, then one ac point at `psrr_hz` driven differentially and one with the inputs off and VSUP at ac 1 | `psrr_db` |
+| loop | `ac dec 50 1 1e9` with VPROBE at ac 1, then again with IPROBE at ac 1 and VPROBE at ac 0 | `loop_gain_db`, `ugf_hz`, `pm_deg` |
+| mc | the analyses of ac and noise | the figures of ac and noise, and `pass` |
+
+| figure | unit | read as |
+| --- | --- | --- |
+| `idd_ua` | uA | the current drawn from VSUP at the operating point, IBIAS included |
+| `input_dc_mv` | mV | the larger distance of XN and XP from VREF at the operating point |
+| `gain_db` | dB | the peak of db(v(out) / (v(inp) - v(inn))) over the sweep |
+| `f_low_hz`, `f_high_khz` | Hz, kHz | the first rising and the last falling crossing of 10 log10(2) dB under the peak |
+| `vn_uv` | uV | `inoise_total`, the input-referred noise integrated over the grid |
+| `nef` | | vn sqrt(2 Idd / (pi UT 4kT (f2 - f1))), with T from the node TEMP and f1, f2 the edges of `band_hz` |
+| `cmrr_db` | dB | 20 log10 of the differential gain over the gain from both inputs in phase |
+| `psrr_db` | dB | 20 log10 of the differential gain over the gain from VDD |
+| `loop_gain_db` | dB | the loop gain at the geometric centre of `band_hz` |
+| `ugf_hz` | Hz | the last falling 0 dB crossing of the loop gain |
+| `pm_deg` | degree | 180 plus the phase of the loop gain at `ugf_hz` |
+| `pass` | | 1 when `gain_db` lies within `gain_tol_db` of the specification's `gain_db`, `f_low_hz` is at or below the lower edge of `band_hz`, f_high at or above the upper edge and `vn_uv` at or below `noise_max_uv`, and 0 otherwise |
+
+The loop gain joins the voltage run and the current run of Tian's probe by Middlebrook's formula. A measure that finds no crossing leaves its vector unset, so the echo that uses it is an ngspice error and the figure is not printed at all. The band, the gain limits, the noise limit, the load, `cmrr_hz` and `psrr_hz` come from the specification, VREF and IBIAS from the sizing, and the sweeps and gmin from `lib/sisamp/benches.tcl`.
+
+| fault | message after `sisamp: ` |
+| --- | --- |
+| a bench that is not one of the six | `benches: no bench NAME (benches: ac noise cmrr psrr loop mc)` |
+| no top cell, or more than one | `benches: the sizing has top cells A, B, not one` |
+| an input pair in no instance, or in more than one | `benches: the input pair sits in N instances, not one` |
+| a bench that xschem did not draw | `benches: xschem wrote no BENCH.sch; see RUN/xschem.out` |
+| a deck without its control block | `benches: the netlist PATH has no control block` |
+
+### Picture
+
+`sisamp emit --picture` loads `biopot_amp.sch` from the `--cells` folder in xschem, zooms to fit and writes OUT with xschem's own `print svg`. xschem writes no PNG without a display, so the picture is SVG only. A picture that an earlier run wrote at OUT is deleted first, and a run that writes none stops with `schematic: xschem wrote no picture OUT; see RUN/xschem.out`. The sizing is not read.
+
+### Packages
+
+| proc | returns |
+| --- | --- |
+| `sisamp::schematic::draw ROOT SIZING OUT` | the cells, drawn, netlisted and held against the sizer's netlist |
+| `sisamp::schematic::plan SIZING CELL DIRECTORY SOURCE` | the items of one cell's drawing, `{instance SYMBOL X Y FLIP PROPERTIES}` and `{text X Y SIZE STRING}` |
+| `sisamp::schematic::compare FIRST SECOND` | one line for each difference of two netlists, none when they hold the same subcircuits, ports and elements |
+| `sisamp::schematic::picture ROOT CELLS CELL OUT` | OUT, the SVG of CELL |
+| `sisamp::benches::plan BENCH SIZING SPEC CELLS` | the items of one bench's drawing |
+| `sisamp::benches::deck BENCH SPEC PROBES` | the lines that the bench's code block adds to the deck |
+| `sisamp::benches::draw ROOT SIZING SPEC CELLS OUT` | the benches, drawn and netlisted |
+
+The packages are `sisamp::schematic` 0.1 in `lib/sisamp/schematic.tcl` and `sisamp::benches` 0.1 in `lib/sisamp/benches.tcl`.
+
 ### Tests
 
-`tests/emit.test` emits the small sizing `tests/cases/sizing_emit.tcl` and compares the result with the expected text. It changes one key of that sizing at a time for each fault, runs the command for the exit status and the absence of an output file, and loads the netlist in ngspice. In the ngspice run, MT is two copies of the diode MB on one gate, and its drain current must lie within 15 % of twice the bias current.
+`tests/emit.test` emits the small sizing `tests/cases/sizing_emit.tcl` and compares the result with the expected text. It changes one key of that sizing at a time for each fault, runs the command for the exit status and the absence of an output file, and loads the netlist in ngspice. In the ngspice run, MT is two copies of the diode MB on one gate, and its drain current must lie within 15 % of twice the bias current. The junction cases hold a switch on an OTA input in the top cell, in a cell between the top and the OTA, and in a sibling cell of the OTA that meets the input through its port. A run with no view or with two must stop and write nothing.
+
+`tests/schematic.test` runs no xschem. It holds the committed xschem netlist of biopot_amp against the sizer's netlist of the committed sizing and the pins of the committed symbols against the ports. It finds a changed width, a lost element, an added one, ports in another order and a subcircuit in one netlist only, whichever netlist holds them, and refuses an element outside a subcircuit, an unknown cell and a child symbol with other pins. Its plan of biopot_mim names every capacitor unit once. It builds the control texts of mc, loop, cmrr and psrr from a changed specification and finds its limits and frequencies there, refuses an unknown bench, two top cells and an input pair in no instance, and finds in the committed decks the names that the probes read.
+
+`tests/benches.test` runs each committed deck in ngspice with its own copies of the block's cells dropped, as the sign-off drops them, and a known circuit from `tests/cases/bench_*.spice` in their place, at a supply of 1.8 V and 37 C. Each figure is held against its hand value. The circuits are a band-pass of gain 100 for ac and mc, with offsets of either sign on XN and XP, a 10 kohm resistor for the noise and its NEF, two unequal dividers for cmrr, a known supply gain for psrr, and a loop of one pole and of two poles. A lower edge below the sweep must leave `f_low_hz` unprinted and fail the run, and a transistor of a model that the kit lacks must fail the run with no figure. The mc deck must pass just inside and fail just past each limit of gain, both band edges and noise. A figure that ngspice does not print, or a run with an error line, counts as failed and never as zero.
 
 ## check-op
 
@@ -349,7 +476,7 @@ A missing or unreadable sizing file stops the command with the message of `sisam
 | option | default | meaning |
 | --- | --- | --- |
 | `--sizing` | `design/biopot_amp/sizing.tcl` | sizing file that holds `predicted` |
-| `--netlist` | `design/biopot_amp/biopot_amp.spice` | netlist of biopot_amp and its cells, as `sisamp emit --netlist` writes it |
+| `--netlist` | `design/biopot_amp/biopot_amp.spice` | netlist of biopot_amp and its cells, as `sisamp emit --schematic` or `--netlist` writes it |
 | `--config` | `signoff/biopot_amp.toml` | sign-off configuration, whose limits file defines the corners and whose `[spice]` table gives the simulator options |
 | `--pending` | `signoff/pending` | open items, where accepted misses are listed |
 | `--jobs` | the number of cores | ngspice runs at once |
@@ -403,7 +530,7 @@ The command prints the comparison with the columns corner, device, quantity, uni
 
 Each miss has the key `sisamp:predict:CORNER:DEVICE.QUANTITY`, such as `sisamp:predict:tt:M1.gds` or `sisamp:predict:tt:M1.vds`. The noise row is `sisamp:predict:CORNER:block.noise`. A device out of saturation has the key `sisamp:saturation:CORNER:DEVICE`. A miss is accepted when its key is listed in the pending file, which holds one `key  reason` a line with `#` comments and blank lines between.
 
-The command exits with status 1 when a miss is not listed, and also when a listed `sisamp:predict:` or `sisamp:saturation:` row no longer misses, so that the list stays true. Each such key is named on standard error. Otherwise it exits with 0. Other rows of the pending file are not read. With `--rows`, the command prints a pending row for each current miss, the key and a reason that gives both figures and the error in % or mV, or for a device out of saturation its VDS, the VDS needed, VDSsat and the margin, ready to paste.
+The command exits with status 1 when a miss is not listed, and also when a listed `sisamp:predict:` or `sisamp:saturation:` row no longer misses, so that the list stays true. Each such key is named on standard error. Otherwise it exits with 0. Listed rows of the form `sisamp:predict:CORNER:schematic.ROW` belong to check-schematic, and check-op never takes them as no longer missing. Other rows of the pending file are not read. With `--rows`, the command prints a pending row for each current miss, the key and a reason that gives both figures and the error in % or mV, or for a device out of saturation its VDS, the VDS needed, VDSsat and the margin, ready to paste.
 
 ### Package and tests
 
@@ -415,8 +542,66 @@ The package is `sisamp::check` 0.1 in `lib/sisamp/check.tcl`. The comparison run
 | `sisamp::check::saturation CORNER TEMPERATURE NAMES SIMULATED` | one headroom-rule row for each device of NAMES |
 | `sisamp::check::hold SIZING CONFIG SIMULATED` | the rows, the left-out devices and the headroom-rule rows of every simulated corner |
 | `sisamp::check::noise_analysis BAND` | the noise line of the deck for a band |
+| `sisamp::check::noise_grid BAND` | the linear grid of that line, which the noise and mc benches share |
 | `sisamp::check::pending PATH` | the pending file as a dict from key to reason |
-| `sisamp::check::verdict MISSES PENDING` | the unlisted misses and the listed rows that no longer miss |
+| `sisamp::check::verdict MISSES PENDING ?OWNED? ?FOREIGN?` | the unlisted misses, and the listed rows that no longer miss among those whose key matches a pattern of OWNED and none of FOREIGN, by default check-op's |
 | `sisamp::check::simulate ROOT SIZING CONFIG NETLIST JOBS` | the simulated dict of every predicted corner |
 
 `tests/check.test` feeds the comparison with figures of known error, at 14.9, 15 and 15.1 % of either sign and at 19.9, 20 and 20.1 mV, with negative pfet figures, and with currents about 1 nA. It holds the headroom rule 0.1 mV either side of each of its two terms and at two temperatures, the pending rules for both kinds of key, the deck with its load and its noise grid, a corner without devices or pseudo, a sizing without spec or signal_path, the reading of outputs that lack a figure, hold an error or warn of a singular matrix, and the one number reader on 040, 1e-3, abc and an empty text. Three cases run ngspice. The first includes a netlist that calls a missing subcircuit. The other two run the command on the stand-in `tests/cases/check_amp.spice` with the hand-worked sizing `tests/cases/check_sizing.tcl` at tt. The first of them lists every miss, and the second lists one miss too few and one row that no longer misses. Both use the command's own run folder `build/runs/check/tt`. The stand-in's noise comes from one 1 Mohm resistor and must lie within 0.1 % of sqrt(4 k T R (7000 Hz - 10 Hz)) at 310.15 K, which is 10.94 uV.
+
+## check-schematic
+
+`sisamp check-schematic` holds the sizer's predicted figures of the block against the sign-off's figures of the schematic. It reads the table of figures that the sign-off writes for its last whole run, and compares six figures at tt, ss_cold and ff_hot with the figures under `predicted CORNER figures` of the sizing. It runs no simulation. `make check-schematic` runs it after the sign-off.
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--sizing` | `design/biopot_amp/sizing.tcl` | sizing file that holds `predicted` |
+| `--values` | `build/signoff/biopot_amp/spec/values.csv` | the sign-off's figures of its last whole run |
+| `--pending` | `signoff/pending` | open items, where accepted misses are listed |
+| `--markdown` | | print the rows as a Markdown table |
+
+### Figures file
+
+The file begins with the header `row,where,value,unit,netlist` and holds one figure a line, split as CSV. Only the lines whose `netlist` is `schematic` and whose `where` is a plain corner name are read. Lines of mismatch samples and of summaries, whose `where` holds a space, and lines of other netlists are skipped.
+
+| fault | message after `sisamp: check-schematic: ` |
+| --- | --- |
+| no readable file | `no figures file PATH; run the sign-off first` |
+| another first line | `PATH does not begin with the header row,where,value,unit,netlist` |
+| a line that does not split, or that does not hold five fields | `PATH line N does not parse: LINE`, `PATH line N has K fields, not 5: LINE` |
+| a value that is not a plain number | `PATH line N has the value 'VALUE', not a number` |
+| a row given twice at one corner | `PATH gives ROW at CORNER twice` |
+| a row that the file lacks at a corner | `the sign-off printed no ROW at CORNER` |
+| a prediction that the sizing lacks | `the sizing predicts no KEY at CORNER` |
+
+Each fault stops the command with exit status 1, so a missing figure is never taken as zero.
+
+### Comparison
+
+| row | prediction | unit |
+| --- | --- | --- |
+| `gain` | `gain_db` | dB |
+| `noise` | `noise_uv` | uV |
+| `supply_current` | `current_ua` | uA |
+| `f_high` | `f_high_khz` | kHz |
+| `f_low` | `f_low_hz` | Hz |
+| `phase_margin` | `phase_margin_deg` | deg |
+
+Each row is compared as a relative row of check-op, with the error predicted / schematic - 1 and the same band (see Comparison under check-op). The command prints the rows with the columns corner, row, unit, predicted, schematic, error and `miss`, and a summary line with the counts of rows, misses and listed misses. With `--markdown`, the rows are printed instead as a Markdown table with the columns row, corner, unit, predicted, schematic and difference, for the block's document.
+
+### Misses and signoff/pending
+
+Each miss has the key `sisamp:predict:CORNER:schematic.ROW`, such as `sisamp:predict:tt:schematic.f_high`. The command exits with status 1 when a miss is not listed in the pending file, and also when a listed row of that form no longer misses, and names each such key on standard error. Otherwise it exits with 0. The device rows and the headroom-rule rows are left to check-op. Each check passes `sisamp::check::verdict` the key patterns that it owns.
+
+### Package and tests
+
+The package is `sisamp::predict` 0.1 in `lib/sisamp/predict.tcl`. It reads the file with tcllib's `csv` and compares with `sisamp::check::row`.
+
+| proc | returns |
+| --- | --- |
+| `sisamp::predict::values PATH` | the schematic's figures at plain corners, as a dict from row to corner to value |
+| `sisamp::predict::compare SIZING VALUES` | the rows of every corner, each a row of `sisamp::check::row` with its unit |
+| `sisamp::predict::table ROWS` | the printed table, one line a row |
+| `sisamp::predict::markdown ROWS` | the Markdown table |
+
+`tests/predict.test` reads `tests/cases/values_good.csv`, whose lines of samples and of another netlist must be skipped. It holds predictions 14.9 % and 15.1 % off a figure on either side, the error as the prediction over the schematic's figure less one, a row that the file lacks at a corner, a prediction that the sizing lacks, and a missing file, a missing header, a short line, a garbled value, a figure given twice and an open quote, each matched to its message. It also holds the ownership of the pending rows both ways, so that check-op leaves the block's rows alone and check-schematic leaves the devices' rows alone.
