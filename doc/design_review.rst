@@ -44,8 +44,13 @@ First review
      - high
      - Extracted input-net and output capacitance fed back into the sizer,
        and IBIAS refined by simulation at the binding corner.
-     - Not covered yet. No top-level layout, no ac bench and no refine run
-       exist.
+     - Partly covered. The ac bench measures f_H on the schematic at every
+       corner. In the sign-off run of ``.ci/run`` on commit 8266070 the least
+       was 7.486 kHz at ff_hot, 6.9 % above the row, and the sizer predicted
+       4.6 % or less under the schematic at every corner
+       (``make check-schematic``). The extracted capacitance and the refine
+       run need the layout of biopot_amp, which does not exist (pending rows
+       sisamp:cell:biopot_amp and sisamp:refine).
    * - R3
      - A startup bench with VREF and IBIAS ideal from t = 0 starts the
        non-inverting input at VREF, so a bias that never releases still
@@ -97,13 +102,14 @@ First review
      - Cin and Cf unit counts stored apart, the W fault halves the finger
        width and keeps the count, and the sizer prints the figures it
        predicts under each fault. The design is never weakened for a fault.
-     - Partly covered. The sizing stores the Cin and Cf unit counts apart
-       (289 and 3), and ``sisamp sweep`` and ``sisamp size`` print the
-       forecast. In the sweep of candidate 1228, halving the pair's finger
-       width gives 6.520 uV at ff_hot, past the 6 uV row, and doubling the
-       Cf count gives 33.53 dB, past the gain row. The fault
-       entries wait for the noise and ac benches (pending rows
-       sisamp:fault:pair_w_halved and sisamp:fault:cf_doubled).
+     - Covered on the schematic. The sizing stores the Cin and Cf unit counts
+       apart (289 and 3), and ``sisamp sweep`` and ``sisamp size`` print the
+       forecast: 6.520 uV at ff_hot with the pair's finger width halved, and
+       33.53 dB with the Cf count doubled. The faults pair_w_halved and
+       cf_doubled patch the sizing in a copy and draw the schematics again.
+       In the sign-off run of ``.ci/run`` on commit 8266070 they were caught
+       by spec:noise/schematic (6.362 uV at ff_hot) and spec:gain/schematic
+       (33.51 dB at ff_hot).
    * - R7
      - On 2 cores, 97 sign-off runs of about 5 s of model loading each, and
        faults that rebuild everything, take 64 to 92 min against 60 min.
@@ -124,9 +130,12 @@ First review
      - medium
      - The two input nets drawn as mirror images, with a 15 fF budget on
        their difference that ``make check-symmetry`` prints.
-     - Not covered yet. The input nets, the cmrr bench and the symmetry check
-       do not exist. In biopot_pair the INN and INP gate tracks swap near and
-       far places from row to row, so that their stubs are equal.
+     - Partly covered. The cmrr bench runs 30 fixed-seed mismatch samples at
+       tt on the schematic. In the sign-off run of ``.ci/run`` on commit
+       8266070 the least was 76.5 dB. The wiring imbalance needs the layout of
+       the input nets and the symmetry check, neither of which exists. In
+       biopot_pair the INN and INP gate tracks swap near and far places from
+       row to row, so that their stubs are equal.
    * - R9
      - The telescopic tail sits at VREF - VGS1, so VREF must be 0.63 V or
        more, the cascodes sit at VSB 0.3 to 0.55 V, and the output swings
@@ -153,8 +162,11 @@ First review
      - Partly covered. The replica bias is in the netlist, and the sizer holds
        each pseudo-resistor pair between 1e12 and 1e13 ohm at every corner
        (2.43e12 to 3.80e12 ohm predicted). ``make check-op`` finds the
-       simulated pair within 15 % of the prediction at every corner. The f_low
-       row and the ac bench from 1e-5 Hz wait for the benches.
+       simulated pair within 15 % of the prediction at every corner. The ac
+       bench sweeps from 1e-5 Hz, and in the sign-off run of ``.ci/run`` on
+       commit 8266070 it found f_L between 0.0769 Hz (ff_hot) and 0.0893 Hz
+       (ss_cold) on the schematic, within 4.5 % of the prediction. The
+       extracted netlist waits for the layout.
    * - R11
      - Rounding W before splitting it into fingers gives fingers off the
        grid (6.005 um in 2) or under the model's bins (0.6 um in 2).
@@ -172,8 +184,10 @@ First review
        of Cp and more than 5 uA.
      - low
      - The NEF stretch row is recorded as expected unmet near 3.3.
-     - Not covered yet. The noise bench is not written, so the stretch row
-       is not measured.
+     - Covered on the schematic. The noise bench measures NEF, and in the
+       sign-off run of ``.ci/run`` on commit 8266070 it lay between 4.853
+       (ff_hot) and 5.115 (ss_cold), further from 3 than the expected 3.3.
+       The stretch row stands in ``signoff/pending`` as sisamp:stretch:nef.
    * - R13
      - The flow listed the prediction check before the emitter whose netlist
        it reads, and committed generated views had no check against what CI
@@ -182,8 +196,10 @@ First review
      - The check runs after emit, and deterministic committed views get a
        rebuilt entry.
      - Covered for the parts built. The sign-off's rebuilt check compares the
-       committed netlists of biopot_pair and biopot_amp with the ones that CI
-       makes, and ``make check-op`` reads the emitted netlist.
+       committed schematics, symbols and netlists of every cell, and the
+       benches with their decks, with the ones that CI draws. ``sisamp emit
+       --schematic`` refuses an xschem netlist that differs from the sizer's,
+       and ``make check-op`` reads the xschem netlist.
 
 Second review
 -------------

@@ -1,17 +1,17 @@
 # sisamp-sizer
 
-sisamp-sizer turns a biopotential amplifier specification into sized SKY130 1.8 V devices and carries the sized circuit through schematic, layout and sign-off. Its first block is biopot_amp, a capacitively coupled amplifier for ECG and neural field potentials (`doc/biopot_amp.md`). The first cell drawn is biopot_pair, the input pair of its OTA (`doc/biopot_pair.md`), which is clean in DRC, LVS and extraction in the sign-off. It is not signed off, since the sign-off's verdict stays SIGNOFF OPEN while items stand in the pending list.
+sisamp-sizer turns a biopotential amplifier specification into sized SKY130 1.8 V devices and carries the sized circuit through schematic, layout and sign-off. Its first block is biopot_amp, a capacitively coupled amplifier for ECG and neural field potentials (`doc/biopot_amp.md`). Its cells are drawn as xschem schematics, and six small-signal testbenches let the sign-off judge every small-signal row of the specification on the schematic at every corner and over mismatch. The first cell laid out is biopot_pair, the input pair of its OTA (`doc/biopot_pair.md`), which is clean in DRC, LVS and extraction in the sign-off. The block is not signed off, since the sign-off's verdict stays SIGNOFF OPEN while items stand in the pending list.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job on the default specification: builds the device tables of every corner (`build/tables/`), sweeps both OTA topologies and sizes biopot_amp with the winner (`build/sweep/`), and builds every layout (`build/gds/`) and every netlist (`build/schematic/`) from source |
-| `make test` | builds, checks that the committed sizing is the one just made, runs the prediction check, the guard check and the sign-off, prints the pending list, and passes the tcltest suites, whose last line is `N passed, N failed` |
+| `make` | the main job on the default specification: builds the device tables of every corner (`build/tables/`), sweeps both OTA topologies and sizes biopot_amp with the winner (`build/sweep/`), and builds every layout (`build/gds/`), every schematic, symbol and netlist (`build/schematic/`) and every testbench (`build/benches/`) from source |
+| `make test` | builds, checks that the committed sizing is the one just made, runs the prediction check, the guard check and the sign-off, holds the sizer's figures against the sign-off's figures of the schematic, prints the pending list, and passes the tcltest suites, whose last line is `N passed, N failed` |
 
 `.ci/run` installs the Debian packages that the build uses (tcl, tcllib, make, patch, python3, gnuplot-nox) and calls `make test`. Both commands work with an empty HOME and no standard input.
 
-Other targets: `make tables` (the device tables alone), `make sweep` (the sweep, its region check and the winner's sizing and biasing report), `make figures` (the feasible-region plots in `doc/figures/` from the last sweep), `make size` (the telescopic OTA's staged search alone, in `build/size/`), `make design` (copies the sweep's sizing and report into `design/biopot_amp/` and emits the netlist), `make check-op` (the prediction check), `make check-guard` (the guard-ring check on every guarded cell), `make picture` (the layout picture in `doc/figures/`), `make views` (copies the schematics just drawn over the committed ones in `design/biopot_amp/`), `make signoff` and `make clean`.
+Other targets: `make tables` (the device tables alone), `make sweep` (the sweep, its region check and the winner's sizing and biasing report), `make figures` (the feasible-region plots in `doc/figures/` from the last sweep), `make size` (the telescopic OTA's staged search alone, in `build/size/`), `make design` (copies the sweep's sizing and report into `design/biopot_amp/` and runs `make views`), `make check-op` (the prediction check), `make check-guard` (the guard-ring check on every guarded cell), `make picture` (the layout picture and the schematic picture in `doc/figures/`), `make benches` (the testbenches alone), `make views` (copies the schematics, symbols, netlists and testbenches just drawn over the committed ones in `design/biopot_amp/` and `benches/`), `make signoff`, `make check-schematic` (the sizer's figures against the last whole sign-off run) and `make clean`.
 
 The tool itself is `bin/sisamp` (`sisamp help` lists its commands). Its reference is `doc/sisamp.md`, and the table format and lookup are described in `doc/tables.md`.
 
@@ -63,8 +63,9 @@ The specification is `signoff/biopot_amp.limits.toml`, copied unchanged from the
 | `bin/sisamp` | the command-line entry of the tool |
 | `specs/` | specification files; `biopot_amp.spec` is the default |
 | `layout/` | Magic Tcl generators (`draw`, `guard`, `pair`) and the batch driver `build.tcl` |
-| `lib/sisamp/` | Tcl packages: `config` (sign-off configuration and corners), `spec` (specification files), `models` (kit model cards), `runs` (ngspice run folders and pool), `tables`, `lookup`, `device` (operating points from the tables), `amplifier` (feedback network and closed-loop figures), `ota` (what both topologies share), `telescopic` and `folded` (the sizers), `sweep` (both topologies over their full lists), `region` (the sweep's ngspice check), `plot` (its CSV reader and gnuplot figures, with `feasible.gp`), `report` (sizing file and biasing report), `emit` (netlist), `check` (prediction check), `grid` (device size rules), `sizing`, `guard` (ring check), the Magic driver of the guard check, and xschem schematic scripts |
-| `design/biopot_amp/` | the sizing and biasing report that `sisamp sweep` writes, the netlist that `sisamp emit` writes, and the committed schematics and LVS netlists that xschem generates |
+| `lib/sisamp/` | Tcl packages: `config` (sign-off configuration and corners), `spec` (specification files), `models` (kit model cards), `runs` (ngspice run folders and pool), `tables`, `lookup`, `device` (operating points from the tables), `amplifier` (feedback network and closed-loop figures), `ota` (what both topologies share), `telescopic` and `folded` (the sizers), `sweep` (both topologies over their full lists), `region` (the sweep's ngspice check), `plot` (its CSV reader and gnuplot figures, with `feasible.gp`), `report` (sizing file and biasing report), `emit` (the sizer's netlist), `schematic` (xschem schematics, symbols and their netlists), `benches` (xschem testbenches), `check` (prediction check), `predict` (the sizer's figures against the sign-off's), `grid` (device size rules), `sizing`, `guard` (ring check), the Magic driver of the guard check, and the xschem scripts in `xschem/` |
+| `design/biopot_amp/` | the sizing and biasing report that `sisamp sweep` writes, and the schematics, symbols and netlists that xschem draws from it through `sisamp emit --schematic` |
+| `benches/` | the testbenches that xschem draws through `sisamp emit --benches`, each with its ngspice deck |
 | `signoff/` | sign-off configuration, locked specification, pending list |
 | `tests/` | tcltest suites, `cases/` (inputs written here), `faults/` (planted bugs) |
 | `tools/` | shell helpers for Magic, xschem, the layout picture and the extracted coupling of mirrored nets (`coupling.sh`) |

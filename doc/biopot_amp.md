@@ -1,6 +1,6 @@
 # biopot_amp
 
-biopot_amp is a capacitively coupled amplifier for ECG and neural field potentials, with a gain of 40 dB set by Cin/Cf, a band of 10 Hz to 7 kHz and a budget of 5 uA from a 1.8 V supply. Its specification is `signoff/biopot_amp.limits.toml`, a copy of the locked file. The OTA is a telescopic cascode with an NMOS input pair, pfet_01v8_lvt loads and cascodes, and nfet_01v8 tail and sinks. The telescopic OTA won the sweep of both topologies against a folded cascode (see the reference Topology study of the biopot_amp OTA). The sizes come from `sisamp sweep` (`lib/sisamp/sweep.tcl` with `lib/sisamp/telescopic.tcl`), which writes `design/biopot_amp/sizing.tcl` and the biasing report `design/biopot_amp/biasing.md`. `sisamp emit --netlist` writes the netlist `design/biopot_amp/biopot_amp.spice` from the sizing.
+biopot_amp is a capacitively coupled amplifier for ECG and neural field potentials, with a gain of 40 dB set by Cin/Cf, a band of 10 Hz to 7 kHz and a budget of 5 uA from a 1.8 V supply. Its specification is `signoff/biopot_amp.limits.toml`, a copy of the locked file. The OTA is a telescopic cascode with an NMOS input pair, pfet_01v8_lvt loads and cascodes, and nfet_01v8 tail and sinks. The telescopic OTA won the sweep of both topologies against a folded cascode (see the reference Topology study of the biopot_amp OTA). The sizes come from `sisamp sweep` (`lib/sisamp/sweep.tcl` with `lib/sisamp/telescopic.tcl`), which writes `design/biopot_amp/sizing.tcl` and the biasing report `design/biopot_amp/biasing.md`. `sisamp emit --schematic` draws the schematics and symbols of every cell from the sizing through xschem, and xschem netlists each cell into `design/biopot_amp/CELL.spice`.
 
 ## Pins
 
@@ -15,15 +15,15 @@ biopot_amp is a capacitively coupled amplifier for ECG and neural field potentia
 
 ## Cells
 
-| cell | state |
-| --- | --- |
-| biopot_pair | drawn, netlisted and signed off for drc, lvs and pex (see the reference biopot_pair) |
-| biopot_ota | sized and netlisted, not drawn |
-| biopot_mim | counted in the sizing (Cin and Cf units), not drawn |
-| biopot_pres | sized and netlisted inside biopot_amp, not drawn |
-| biopot_amp | netlisted, not drawn |
+| cell | content | state |
+| --- | --- | --- |
+| biopot_pair | the input pair M1 and M2 | laid out, and clean in drc, lvs and pex in the sign-off (see the reference biopot_pair) |
+| biopot_ota | the telescopic OTA and its bias | schematic and symbol, no layout |
+| biopot_mim | CINN, CINP, CFN and CFP | schematic and symbol, no layout |
+| biopot_pres | the pseudo-resistors, their replica bias and the reset switches | schematic and symbol, no layout |
+| biopot_amp | XOTA, XMIM and XPRES | schematic and the hand-over symbol `biopot_amp.sym`, no layout |
 
-Every part not built stands in `signoff/pending`.
+The feedback network is a cell apart from the OTA, so that the loop bench can break the loop at OUT between them. `doc/figures/biopot_amp_schematic.svg` is xschem's own export of the top schematic. Every part not built stands in `signoff/pending`.
 
 ## OTA
 
@@ -92,7 +92,7 @@ The sizer's figures for the committed sizing, candidate 1228 of the sweep `tclsh
 | rectified current (fA) | 42.74 | 0.51 | 161.8 | 42.74 |
 | a tenth of 2 UT/R (fA) | 1.723 | 1.937 | 1.465 | 1.677 |
 
-The least VDS margin at ff_hot is that of M6. The supply current's spread comes from the mismatch between the reference MB1 and its copies. It stands for the project's supply_current_mismatch row, which waits for the mc bench.
+The least VDS margin at ff_hot is that of M6. The supply current's spread comes from the mismatch between the reference MB1 and its copies. It stands beside the project's supply_current_mismatch row, which the ac bench measures over 30 mismatch samples (see Figures on the schematic below).
 
 ### Input junctions
 
@@ -100,17 +100,75 @@ The junctions on an OTA input have VREF on their far side, so they carry no curr
 
 The rectified-current row is short at tt, ff_hot and ss_1v62. The middle node NMN of the series pseudo-resistor MPA and MPB sits halfway between the OTA input and OUT, so it swings with half the output signal. On the half-cycle above VREF it forward-biases the drain diffusion of MPA in its well at VREF, so the mean current into the input does not cancel. With the ECG swing of 0.28 V at OUT, that current exceeds a tenth of 2 UT/R at every corner but ss_cold. The plan fixes MPA and MPB, so no choice of the sweep moves the row. It adds to neither shortfall of the ranking, and its three short rows stand in `signoff/pending`.
 
-For the planted faults the sizer forecasts that halving the pair's finger width raises the noise to 6.520 uV at ff_hot, past the specification's 6 uV, and that doubling the Cf count lowers the gain to 33.53 dB, past its 39 dB.
+For the planted faults the sizer forecasts that halving the pair's finger width raises the noise to 6.520 uV at ff_hot, past the specification's 6 uV, and that doubling the Cf count lowers the gain to 33.53 dB, past its 39 dB. Both are caught on the schematic (see Figures on the schematic).
+
+## Benches
+
+Each bench is an xschem testbench in `benches/`, drawn by `sisamp emit --benches` and netlisted into a plain ngspice deck beside it. Every deck feeds the block from `{vdd}`, takes VREF (0.85 V), IBIAS (47.9 nA, drawn from VDD) and RST (low) from ideal sources, loads OUT with 10 pF and sets gmin to 1e-18. The sign-off supplies the models, the corner, the seed and the cells.
+
+| bench | analysis | figures |
+| --- | --- | --- |
+| ac | `.op`, then `.ac` of the differential gain from 1e-5 Hz to 1 MHz | gain_db at the peak, f_low_hz and f_high_khz at the half-power points, idd_ua, input_dc_mv |
+| noise | `.noise` referred to INP, on a linear grid from 10 Hz to 7 kHz | vn_uv, nef |
+| cmrr | `.ac` at 50 Hz, differential and then common-mode | cmrr_db |
+| psrr | `.ac` at 700 kHz, differential and then from VDD | psrr_db |
+| loop | Tian's probe between OTA and feedback network, two `.ac` runs from 1 Hz to 1 GHz | loop_gain_db at 264.6 Hz, ugf_hz, pm_deg |
+| mc | the ac and noise runs in one deck | their figures, and pass, 1 when gain, both band edges and noise meet their rows |
+
+The loop bench places biopot_ota, biopot_mim and biopot_pres apart, with the probe between the OTA output and OUT, and 264.6 Hz is the geometric centre of the band. The limits of the mc bench's pass, the band and the two test frequencies come from the specification file. Each measure is held on small circuits whose answers are known by hand (`tests/benches.test`).
+
+## Figures on the schematic
+
+The sign-off run of `.ci/run` on a clean clone of commit 8266070 judged every small-signal row on the schematic. Every binding row and every project row that a bench measures is met at every corner that it names. Each row still fails in the sign-off, because biopot_amp has no layout yet, and stands in `signoff/pending`.
+
+`make check-schematic` holds the sizer's figures against those of the schematic. The difference is the prediction over the schematic's figure, less one. No row lies more than 15 % off, so none stands in `signoff/pending` as a `sisamp:predict` miss.
+
+| row | corner | unit | predicted | schematic | difference |
+| --- | --- | --- | --- | --- | --- |
+| gain | tt | dB | 39.45 | 39.42 | +0.08 % |
+| gain | ss_cold | dB | 39.47 | 39.46 | +0.05 % |
+| gain | ff_hot | dB | 39.42 | 39.39 | +0.09 % |
+| noise | tt | uV | 5.202 | 5.069 | +2.62 % |
+| noise | ss_cold | uV | 4.800 | 4.694 | +2.26 % |
+| noise | ff_hot | uV | 5.367 | 5.222 | +2.79 % |
+| supply_current | tt | uA | 4.697 | 4.687 | +0.21 % |
+| supply_current | ss_cold | uA | 4.678 | 4.631 | +1.02 % |
+| supply_current | ff_hot | uA | 4.731 | 4.712 | +0.39 % |
+| f_high | tt | kHz | 7.362 | 7.717 | -4.61 % |
+| f_high | ss_cold | kHz | 8.150 | 8.450 | -3.55 % |
+| f_high | ff_hot | kHz | 7.146 | 7.486 | -4.55 % |
+| f_low | tt | Hz | 0.08301 | 0.08138 | +2.01 % |
+| f_low | ss_cold | Hz | 0.09327 | 0.08929 | +4.45 % |
+| f_low | ff_hot | Hz | 0.07752 | 0.07686 | +0.86 % |
+| phase_margin | tt | deg | 89.80 | 91.13 | -1.45 % |
+| phase_margin | ss_cold | deg | 89.80 | 90.99 | -1.30 % |
+| phase_margin | ff_hot | deg | 89.80 | 91.35 | -1.70 % |
+
+The rows that the sizer does not predict came out as follows in the same run.
+
+| row | samples | limit | least | greatest | status |
+| --- | --- | --- | --- | --- | --- |
+| cmrr (dB) | 30 at tt | at least 60 | 76.50 | 100.6 | met |
+| yield | 40 at ss_1v62 | at least 0.95 | 1 | 1 | met, 40 of 40 pass |
+| supply_current_mismatch (uA) | 30 at tt | at most 5 | 4.630 | 4.717 | met |
+| input_dc (mV) | tt, ss_cold, ff_hot, ss_1v62 | at most 5 | 0.045 | 0.177 | met |
+| psrr (dB), stretch | tt, ss_cold, ff_hot | at least 40 | 51.96 | 52.70 | met |
+| f_low_ecg (Hz), stretch | tt, ss_cold, ff_hot | at most 0.5 | 0.0769 | 0.0893 | met |
+| nef, stretch | tt, ss_cold, ff_hot | at most 3 | 4.853 | 5.115 | missed |
+
+The NEF stretch row is missed, as the first design review expected (R12), though further off than its estimate of about 3.3. It stands in `signoff/pending` as sisamp:stretch:nef.
+
+In the same run the faults pair_w_halved and cf_doubled were caught on the schematic. Halving the pair's finger width raised the noise to 6.362 uV at ff_hot, and doubling both Cf lowered the gain to 33.51 dB.
 
 ## Prediction check
 
-`make check-op` runs `sisamp check-op`, which simulates `.op` and `.noise` of the emitted netlist at every corner with 10 pF on OUT, integrates the noise from exactly 10 Hz to 7 kHz, and compares the results with the predictions. Its run on the committed sizing compared 268 rows, of which 3 miss the 15 % band. They are the gds of MB4 at tt, ff_hot and ss_1v62, at +15.30, +18.80 and +18.66 %. MB4 feeds the diode MB5, whose predicted gm is 460 to 620 times its gds, so the error does not move the cascode bias. The three rows stand in `signoff/pending`. Every other gm and gds, both pseudo-resistor pairs and the noise agree within 15 %. VDS is predicted within about 5 mV of ngspice, inside the 20 mV band of the VDS and headroom rows. The replica chain's MQ3 to MQ6 carry a few pA and are left out.
+`make check-op` runs `sisamp check-op`, which simulates `.op` and `.noise` of the netlist at every corner with 10 pF on OUT, integrates the noise from exactly 10 Hz to 7 kHz, and compares the results with the predictions. Its run on the committed sizing compared 268 rows, of which 3 miss the 15 % band. They are the gds of MB4 at tt, ff_hot and ss_1v62, at +15.30, +18.80 and +18.66 %. MB4 feeds the diode MB5, whose predicted gm is 460 to 620 times its gds, so the error does not move the cascode bias. The three rows stand in `signoff/pending`. Every other gm and gds, both pseudo-resistor pairs and the noise agree within 15 %. VDS is predicted within about 5 mV of ngspice, inside the 20 mV band of the VDS and headroom rows. The replica chain's MQ3 to MQ6 carry a few pA and are left out.
 
 The 36 signal-path rows, M0 to M8 at four corners, all hold the headroom rule in simulation. The least margins of VDS over the larger of VDSsat + 50 mV and 4 UT are those of M6 (+23.0 mV), M1 (+26.7 mV) and M8 (+33.7 mV), all at ff_hot.
 
 ## Rules of the reviews
 
-A second review of the plan found three cases that the first plan missed, and a review of the changed plan found four more (rules 4 to 7). They bind the reset switches, the pseudo-resistors, the sizer and the benches. The netlist follows rules 4, 6 and 7, and `sisamp emit` refuses a junction on an OTA input whose far side is not VREF. The sizer holds the rows of rules 4, 5 and 7. For rule 4 these are the baseline forecast through the offset gain and the rectified current, as given under Input junctions above. The benches that rules 1 to 7 name are not written yet.
+A second review of the plan found three cases that the first plan missed, and a review of the changed plan found four more (rules 4 to 7). They bind the reset switches, the pseudo-resistors, the sizer and the benches. The netlist follows rules 4, 6 and 7, and `sisamp emit` refuses a junction on an OTA input whose far side is not VREF. The sizer holds the rows of rules 4, 5 and 7. For rule 4 these are the baseline forecast through the offset gain and the rectified current, as given under Input junctions above. The ac bench measures the input_dc row of rule 4 on the schematic. The benches that the other rules name are not written yet.
 
 1. The power-on reset must keep the OTA in feedback. With both inputs held at VREF and the loop open, an input offset drives OUT to a limit, Cf stores it, and the pseudo-resistor takes seconds to recover it. The startup bench runs with input offsets of both signs, and the startup row must hold in each.
 2. The pseudo-resistor must conduct alike with OUT above and below VREF over the swing of a normal signal, so that the mean of OUT does not move. The pseudo-resistor table therefore reaches VDS of both signs over that swing (200 mV for a 2 mV input), not only up to 50 mV. A bench applies 2 mV peak at 10 Hz and bounds the shift of the output baseline and the distortion.
