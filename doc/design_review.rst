@@ -118,12 +118,14 @@ First review
        fault rebuilds only the cells that its patch touches, and the CI
        budget has a 2-core column.
      - Partly covered. Both faults of the pair rebuild only its layout
-       (``make layout``). A whole ``.ci/run`` on a clean clone of commit
-       9b2534b, pinned to two cores with ``taskset -c 0,1``, took 12 min 55 s
-       (10 min 46 s on 8 cores) with the tables of four corners built from
-       source, the sweep of 3402 candidates of both topologies (300 s of it
-       on two workers) with its region check, the prediction check and
-       biopot_pair as the only cell drawn. The benches, which carry most of the budget, do not exist yet.
+       (``make layout``), and the two spec faults only draw the schematics
+       again. A whole ``.ci/run`` on a clean clone of commit 68a3246, pinned
+       to two cores with ``taskset -c 0,1``, took 15 min 1 s (10 min 38 s on
+       8 cores for commit 8266070) with the tables of four corners built
+       from source, the sweep of 3402 candidates of both topologies with its
+       region check, the prediction check, biopot_pair as the only cell laid
+       out, and the six small-signal benches (92 s in the sign-off on two
+       cores). The transient benches are not written yet.
    * - R8
      - At tt the two OTA input nets differ by 50 fF of wiring, giving
        58.8 dB of CMRR against 60 dB in every sample.

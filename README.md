@@ -44,7 +44,7 @@ Every device in the OTA's signal path holds VDS at or above the larger of VDSsat
 
 `sisamp tables` starts 4 ngspice processes, one for each corner of the specification, and runs them in parallel. On this machine, with 8 cores, `/usr/bin/time -f "elapsed %e s" bin/sisamp tables --out build/timing/eight` took 46.9 s. Pinned to two cores with `taskset -c 0,1` in front of the same command (out folder `build/timing/two`), it took 113.6 s.
 
-The sweep above evaluated its candidates in 121 s, and the whole command took 2 min 51 s with 8 workers. A whole `.ci/run` on a clean clone of commit 9b2534b, with an empty HOME, took 10 min 46 s on 8 cores and 12 min 55 s pinned to two with `taskset -c 0,1`, each including the Debian package step.
+The sweep above evaluated its candidates in 121 s, and the whole command took 2 min 51 s with 8 workers. A whole `.ci/run` on a clean clone of commit 8266070, with an empty HOME, took 10 min 38 s on 8 cores and 15 min 1 s pinned to two with `taskset -c 0,1` (clone of commit 68a3246, which changes only documents and the pending list), each including the Debian package step. In the two-core run the sign-off spent 92 s on the benches and 21 s on the four faults.
 
 ## Tools
 
