@@ -288,9 +288,8 @@ proc sisamp::benches::draw {root sizing_path spec_path cells out} {
     package require sisamp::spec
     package require sisamp::config
 
-    set run [file join $root build xschem benches]
-    file delete -force $run
-    file mkdir [file join $run home .xschem] [file join $root $out]
+    set run [sisamp::schematic::run_folder $root benches]
+    file mkdir [file join $root $out]
     set library [file join $root $cells]
     set environment [list SCHEMATIC_SIZING [file join $root $sizing_path] SCHEMATIC_SPEC $spec_path \
         SCHEMATIC_ROOT $root SCHEMATIC_CELLS $library SCHEMATIC_OUT $run SCHEMATIC_BENCHES $names]
@@ -313,20 +312,6 @@ proc sisamp::benches::draw {root sizing_path spec_path cells out} {
 # A bench's deck as committed: a title line that names it, then xschem's
 # netlist without the lines that name the build folder.
 proc sisamp::benches::deck_text {path bench} {
-    if {![file readable $path]} {
-        error "benches: xschem wrote no netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^\.endc$} $text]} {
-        error "benches: the netlist $path has no control block"
-    }
-    set lines [list "** $bench bench of biopot_amp, netlisted by xschem from benches/$bench.sch"]
-    foreach line [split [string trimright $text \n] \n] {
-        if {![regexp {^\*\* (sch|sym)_path:} $line]} {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]\n
+    sisamp::schematic::netlisted benches $path {^\.endc$} "has no control block" \
+        "** $bench bench of biopot_amp, netlisted by xschem from benches/$bench.sch"
 }

@@ -20,8 +20,9 @@ namespace eval sisamp::predict {
 
 # Reads the sign-off's table of figures (spec/values.csv of a run) into a
 # dict from row to corner to value, for the figures of the schematic at a
-# plain corner. Rows of mismatch samples and of other netlists are skipped;
-# a line that does not parse fails.
+# plain corner. Rows of mismatch samples and of other netlists are skipped,
+# because the sizer predicts no figure for them; a line that does not parse
+# fails.
 proc sisamp::predict::values {path} {
     if {![file readable $path]} {
         error "check-schematic: no figures file $path; run the sign-off first"

@@ -12,17 +12,6 @@ set spec [sisamp::spec::read $env(SCHEMATIC_ROOT) $env(SCHEMATIC_SPEC)]
 foreach bench $env(SCHEMATIC_BENCHES) {
     set items [sisamp::benches::plan $bench $sizing $spec $env(SCHEMATIC_CELLS)]
     xschem clear force
-    foreach item $items {
-        switch [lindex $item 0] {
-            instance {
-                lassign $item - symbol x y flip properties
-                xschem instance $symbol $x $y 0 $flip $properties
-            }
-            text {
-                lassign $item - x y size string
-                xschem text $x $y 0 0 $string {} $size 1
-            }
-        }
-    }
+    sisamp::schematic::render $items
     xschem saveas [file join $env(SCHEMATIC_OUT) $bench.sch] schematic
 }

@@ -10,18 +10,7 @@ set directory $env(SCHEMATIC_OUT)
 foreach cell $env(SCHEMATIC_CELLS) {
     set items [sisamp::schematic::plan $sizing $cell $directory $env(SCHEMATIC_SOURCE)]
     xschem clear force
-    foreach item $items {
-        switch [lindex $item 0] {
-            instance {
-                lassign $item - symbol x y flip properties
-                xschem instance $symbol $x $y 0 $flip $properties
-            }
-            text {
-                lassign $item - x y size string
-                xschem text $x $y 0 0 $string {} $size 1
-            }
-        }
-    }
+    sisamp::schematic::render $items
     xschem saveas [file join $directory $cell.sch] schematic
     xschem make_symbol
 

@@ -562,7 +562,7 @@ The package is `sisamp::check` 0.1 in `lib/sisamp/check.tcl`. The comparison run
 
 ### Figures file
 
-The file begins with the header `row,where,value,unit,netlist` and holds one figure a line, split as CSV. Only the lines whose `netlist` is `schematic` and whose `where` is a plain corner name are read. Lines of mismatch samples and of summaries, whose `where` holds a space, and lines of other netlists are skipped.
+The file begins with the header `row,where,value,unit,netlist` and holds one figure a line, split as CSV. Only the lines whose `netlist` is `schematic` and whose `where` is a plain corner name are read. Lines of mismatch samples and of summaries, whose `where` holds a space, and lines of other netlists are skipped, because the sizer predicts no figure for them.
 
 | fault | message after `sisamp: check-schematic: ` |
 | --- | --- |
