@@ -15,7 +15,7 @@ SIZE := build/size/telescopic.tcl
 SIZE_SOURCES := bin/sisamp lib/sisamp/spec.tcl lib/sisamp/config.tcl lib/sisamp/values.tcl \
     lib/sisamp/lookup.tcl lib/sisamp/device.tcl lib/sisamp/amplifier.tcl lib/sisamp/ota.tcl \
     lib/sisamp/telescopic.tcl lib/sisamp/folded.tcl lib/sisamp/report.tcl lib/sisamp/grid.tcl \
-    lib/sisamp/models.tcl $(SPEC)
+    lib/sisamp/models.tcl lib/sisamp/highpass.tcl lib/sisamp/bounds.tcl $(SPEC)
 SWEEP := build/sweep/sizing.tcl
 SWEEP_SOURCES := $(SIZE_SOURCES) lib/sisamp/sweep.tcl lib/sisamp/plot.tcl lib/sisamp/region.tcl \
     lib/sisamp/runs.tcl lib/sisamp/emit.tcl lib/sisamp/sizing.tcl lib/sisamp/check.tcl signoff/pending

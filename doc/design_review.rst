@@ -45,12 +45,13 @@ First review
      - Extracted input-net and output capacitance fed back into the sizer,
        and IBIAS refined by simulation at the binding corner.
      - Partly covered. The ac bench measures f_H on the schematic at every
-       corner. In the sign-off run of ``.ci/run`` on commit 8266070 the least
-       was 7.486 kHz at ff_hot, 6.9 % above the row, and the sizer predicted
-       4.6 % or less under the schematic at every corner
-       (``make check-schematic``). The extracted capacitance and the refine
-       run need the layout of biopot_amp, which does not exist (pending rows
-       sisamp:cell:biopot_amp and sisamp:refine).
+       corner. In the sign-off run ``signoff run signoff/biopot_amp.toml`` on
+       the working tree of the issue 16 change the least was 7.504 kHz at
+       ff_hot, 0.504 kHz above the row, and the sizer predicted 4.8 % or less
+       under the schematic at every corner (``sisamp check-schematic``). The
+       extracted capacitance and the refine run need the layout of
+       biopot_amp, which does not exist (pending rows sisamp:cell:biopot_amp
+       and sisamp:refine).
    * - R3
      - A startup bench with VREF and IBIAS ideal from t = 0 starts the
        non-inverting input at VREF, so a bias that never releases still
@@ -91,9 +92,9 @@ First review
        point of each other device (tables-2, tables-3). ``make check-op``
        compares gm and gds of every device carrying 1 nA or more, the
        resistance of both pseudo-resistor pairs and the noise at every corner.
-       Its 3 misses, gds of the bias source MB4 at tt, ff_hot and ss_1v62
-       (15.3 to 18.8 % over ngspice), stand in ``signoff/pending``, and its
-       own rules are held by ``tests/check.test``.
+       Its one miss, gds of the cascode bias diode MB3 at ff_hot (15.20 %
+       over ngspice), stands in ``signoff/pending``, and its own rules are
+       held by ``tests/check.test``.
    * - R6
      - Doubling Cf with Cin derived from the Cf count leaves the gain at
        40 dB, halving the pair at the plan's 4 uV point gives 5.0 uV under
@@ -103,13 +104,14 @@ First review
        width and keeps the count, and the sizer prints the figures it
        predicts under each fault. The design is never weakened for a fault.
      - Covered on the schematic. The sizing stores the Cin and Cf unit counts
-       apart (289 and 3), and ``sisamp sweep`` and ``sisamp size`` print the
-       forecast: 6.520 uV at ff_hot with the pair's finger width halved, and
-       33.53 dB with the Cf count doubled. The faults pair_w_halved and
-       cf_doubled patch the sizing in a copy and draw the schematics again.
-       In the sign-off run of ``.ci/run`` on commit 8266070 they were caught
-       by spec:noise/schematic (6.362 uV at ff_hot) and spec:gain/schematic
-       (33.51 dB at ff_hot).
+       apart (288 and 3), and ``sisamp sweep`` and ``sisamp size`` print the
+       forecast: 6.575 uV at ff_hot with the pair's finger width halved, a
+       fault that also fails the f_high_khz row there, and 33.50 dB with the
+       Cf count doubled. The faults pair_w_halved and cf_doubled patch the
+       sizing in a copy and draw the schematics again. In the sign-off run
+       ``signoff run signoff/biopot_amp.toml`` on the working tree of the
+       issue 16 change they were caught by spec:noise/schematic and
+       spec:gain/schematic.
    * - R7
      - On 2 cores, 97 sign-off runs of about 5 s of model loading each, and
        faults that rebuild everything, take 64 to 92 min against 60 min.
@@ -133,8 +135,9 @@ First review
      - The two input nets drawn as mirror images, with a 15 fF budget on
        their difference that ``make check-symmetry`` prints.
      - Partly covered. The cmrr bench runs 30 fixed-seed mismatch samples at
-       tt on the schematic. In the sign-off run of ``.ci/run`` on commit
-       8266070 the least was 76.5 dB. The wiring imbalance needs the layout of
+       tt on the schematic. In the sign-off run ``signoff run
+       signoff/biopot_amp.toml`` on the working tree of the issue 16 change
+       the least was 76.7 dB. The wiring imbalance needs the layout of
        the input nets and the symmetry check, neither of which exists. In
        biopot_pair the INN and INP gate tracks swap near and far places from
        row to row, so that their stubs are equal.
@@ -147,9 +150,9 @@ First review
        corner and records swing for every candidate. The 1 Vpp THD stretch
        row is expected to stay unmet for the telescopic OTA.
      - Covered by the sizer and the sweep. The biasing report gives the VREF
-       window and the swing at every corner, and VREF 0.85 V lies inside
-       every window (0.671 V to 1.116 V at their narrowest). The swing below
-       VREF is 0.316 V at ff_hot. The rows are held by telescopic-15 and
+       window and the swing at every corner, and VREF 0.95 V lies inside
+       every window (0.689 V to 1.093 V at their narrowest). The swing below
+       VREF is 0.304 V at ff_hot. The rows are held by telescopic-15 and
        telescopic-17, and ``make sweep`` writes the least swing of every
        candidate of both topologies in its CSV files. The thd stretch row
        waits for its bench.
@@ -163,12 +166,13 @@ First review
        1e-5 Hz.
      - Partly covered. The replica bias is in the netlist, and the sizer holds
        each pseudo-resistor pair between 1e12 and 1e13 ohm at every corner
-       (2.43e12 to 3.80e12 ohm predicted). ``make check-op`` finds the
+       (2.48e12 to 3.89e12 ohm predicted). ``make check-op`` finds the
        simulated pair within 15 % of the prediction at every corner. The ac
-       bench sweeps from 1e-5 Hz, and in the sign-off run of ``.ci/run`` on
-       commit 8266070 it found f_L between 0.0769 Hz (ff_hot) and 0.0893 Hz
-       (ss_cold) on the schematic, within 4.5 % of the prediction. The
-       extracted netlist waits for the layout.
+       bench sweeps from 1e-5 Hz, and in the sign-off run ``signoff run
+       signoff/biopot_amp.toml`` on the working tree of the issue 16 change
+       it found f_L between 0.0760 Hz (ff_hot) and 0.0889 Hz (ss_cold) on the
+       schematic, within 2.7 % of the prediction. The extracted netlist waits
+       for the layout.
    * - R11
      - Rounding W before splitting it into fingers gives fingers off the
        grid (6.005 um in 2) or under the model's bins (0.6 um in 2).
@@ -178,17 +182,19 @@ First review
      - Partly covered. ``tests/grid.test`` refuses 0.415 um and an L of
        0.345 um, passes 0.42 and 0.35 um, and refuses widths and lengths off
        the 5 nm grid. ``tests/pair.test`` holds the layout generator to the
-       same check, end to end through Magic. The sizer chooses the finger
-       count first and rounds the finger width to 5 nm with its floor
-       (telescopic-1 to telescopic-5).
+       same check, end to end through Magic. The sizer no longer rounds a
+       finger width. Every finger is drawn at one of the tables' widths,
+       10 um or 0.5 um, the width is a whole count of fingers and a device
+       at any other width is refused (telescopic-5, narrow-1 to narrow-6).
    * - R12
      - NEF 3 at 4.7 uA needs 3.1 uV, which forces a 2400 um^2 pair, 7.4 pF
        of Cp and more than 5 uA.
      - low
      - The NEF stretch row is recorded as expected unmet near 3.3.
      - Covered on the schematic. The noise bench measures NEF, and in the
-       sign-off run of ``.ci/run`` on commit 8266070 it lay between 4.853
-       (ff_hot) and 5.115 (ss_cold), further from 3 than the expected 3.3.
+       sign-off run ``signoff run signoff/biopot_amp.toml`` on the working
+       tree of the issue 16 change it lay between 4.869 and 5.137 (ss_cold),
+       further from 3 than the expected 3.3.
        The stretch row stands in ``signoff/pending`` as sisamp:stretch:nef.
    * - R13
      - The flow listed the prediction check before the emitter whose netlist
@@ -291,7 +297,7 @@ sixth case of that review, which concerns biopot_pair and has no row there.
      - Partly covered. Both sizers hold the swing row at every corner and,
        upward, at 1.62 V (telescopic-14 for the row), and ``make sweep``
        writes the least swing of every candidate in its CSV files. The
-       committed sizing swings 0.316 V below VREF at ff_hot and 0.503 V
+       committed sizing swings 0.304 V below VREF at ff_hot and 0.424 V
        above it at 1.62 V. The topology study gives both topologies' swing
        at every corner, and sweep-10 runs a 0.5 V swing, which the telescopic
        OTA misses and the folded cascode meets. The ecg_thd row waits for the
@@ -317,7 +323,7 @@ sixth case of that review, which concerns biopot_pair and has no row there.
        project's corner ss_cold_1v62.
      - Partly covered. The INP-side switch MSD is a pfet_01v8_lvt with its
        gate pulled to VSS, and the sizer predicts R_on (Cin + Cf + Cp) of
-       0.0013 ms at ss_cold against the 0.2 ms row. The electrode bench and the
+       0.0012 ms at ss_cold against the 0.2 ms row. The electrode bench and the
        corner ss_cold_1v62 are not built (pending row
        sisamp:case:noninverting_reset).
    * - T5
@@ -351,9 +357,9 @@ Third review
 The third review measured the sizing of candidate 1182 again with operating
 point, ac, noise, loop, step and start-up decks of its own at tt, ss_cold,
 ff_hot and ss_1v62, and read the sizer, its tests and its documents. The
-repairs changed the ranking, and the sweep now picks candidate 1228. The
-figures in the last column are those of candidate 1228, from the runs named
-there.
+repairs changed the ranking, and the sweep then picked candidate 1228. The
+figures in the last column are those of the present sizing, candidate 480 of
+the sweep after the change of issue 16, from the runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -380,8 +386,8 @@ there.
        diode unit, check-24 to check-34 the comparison and its pending rows.
        ``make check-op`` on the committed netlist puts every one of the 36
        signal-path rows in saturation. The least margins over the rule are
-       23.0 mV (M6), 26.7 mV (M1) and 33.7 mV (M8), all at ff_hot, and the
-       predicted VDS lies within about 5 mV of ngspice.
+       36.1 mV (M8), 40.7 mV (M7) and 45.6 mV (M6), all at ff_hot, and the
+       predicted VDS lies within 4.3 mV of ngspice.
    * - U2
      - Every junction on an OTA input has VREF on its far side, so it is a
        conductance beside the pseudo-resistor, not a current source. The
@@ -398,9 +404,9 @@ there.
      - Partly covered. rows-4 and rows-5 hold the two limits, rows-7a the
        rank, and rows-15 holds the rectified current against a second
        ngspice run of the device within 20 % and shows the row fail on it.
-       emit-19 to emit-22 hold the emitter. The offset gain is 4.01 at
-       ff_hot and the baseline forecast 5.81 mV. The rectified row is short
-       at tt, ff_hot and ss_1v62 (161.8 fA against 1.465 fA at ff_hot) for
+       emit-19 to emit-22 hold the emitter. The offset gain is 4.08 at
+       ff_hot and the baseline forecast 5.93 mV. The rectified row is short
+       at tt, ff_hot and ss_1v62 (161.8 fA against 1.431 fA at ff_hot) for
        every candidate, since no choice of the sweep moves the two
        pseudo-resistor devices. It ranks nothing and stands in
        ``signoff/pending``.
@@ -416,8 +422,8 @@ there.
      - Covered. telescopic-19 holds the predicted gain within 0.1 dB of
        ngspice and fails Cin/Cf alone, region-27 and region-28 do the same
        at tt, and rows-8 to rows-10 hold the Cin count. The open-loop gain is
-       now 70.9 to 72.8 dB, and the Cin count 289. The sweep's fault forecast
-       still fails cf_doubled on gain (33.53 dB).
+       now 71.3 to 72.7 dB, and the Cin count 288. The sweep's fault forecast
+       still fails cf_doubled on gain (33.50 dB).
    * - U4
      - The noise integral ended at the last point of a decade sweep under
        7 kHz, 6918 Hz, and read about 0.2 % low.
@@ -479,7 +485,9 @@ there.
      - Partly covered. rows-6 and rows-11 hold the row and the mirror
        forecast, and mismatch-1 and mismatch-2 hold the threshold constants
        against the kit's mismatch models. mismatch-4 runs the committed
-       block at tt over 40 seeds and gives a sigma of 0.0302 uA against the
-       forecast 0.0378 uA, with the greatest sample at 4.746 uA. The project
-       row waits for the mc bench (pending row
-       biopot_amp:spec:supply_current_mismatch).
+       block at tt over 40 seeds and gives a sigma of 0.0262 uA against the
+       forecast 0.0373 uA, a ratio of 0.70 just inside its 30 % band, with
+       the greatest sample at 4.701 uA (the tcltest run of the issue 16
+       working tree). The sign-off's mc bench puts the greatest of 30
+       samples at 4.673 uA on the schematic, and the project row waits for
+       the layout (pending row biopot_amp:spec:supply_current_mismatch).

@@ -18,25 +18,26 @@ namespace eval folded_test {
     variable failed [catch {sisamp::device::tables [file join $helpers::root build tables] [dict get $spec corners]} \
         loaded]
 
-    # Candidate 1521 of build/sweep/folded.csv from `make sweep`, which meets
-    # every binding row but the current, at 8.280 uA.
+    # Candidate 133 of build/sweep/folded.csv from `make sweep`, at a tail
+    # current fixed at 4.6 uA, for the structure tests.
     variable frugal {
-        pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id 24 sink_length_um 10 cascode_units 16
-        load_gm_over_id 10 load_length_um 4 ncascode_gm_over_id 24 ncascode_length_um 1
-        pcascode_gm_over_id 20 pcascode_length_um 2 tail_ua 4.6 cf_units 2 vref_v 0.95 replica_units 8
+        pair_gm_over_id 20 pair_length_um 0.7 sink_gm_over_id 23 sink_length_um 10 cascode_units 16
+        load_gm_over_id 10 load_length_um 4 ncascode_gm_over_id 23 ncascode_length_um 1
+        pcascode_gm_over_id 19 pcascode_length_um 2 tail_ua 4.6 cf_units 2 vref_v 0.75 replica_units 8
     }
 
-    # the folded cascode's best candidate in the sweep, candidate 1515
+    # the folded cascode's best candidate in the sweep, candidate 133, with
+    # its tail solved from the rows
     variable best {
-        pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id 24 sink_length_um 10 cascode_units 16
-        load_gm_over_id 10 load_length_um 4 ncascode_gm_over_id 24 ncascode_length_um 1
-        pcascode_gm_over_id 20 pcascode_length_um 2 tail_ua 4.4 cf_units 2 vref_v 0.95 replica_units 8
+        pair_gm_over_id 20 pair_length_um 0.7 sink_gm_over_id 23 sink_length_um 10 cascode_units 16
+        load_gm_over_id 10 load_length_um 4 ncascode_gm_over_id 23 ncascode_length_um 1
+        pcascode_gm_over_id 19 pcascode_length_um 2 cf_units 2 vref_v 0.75 replica_units 8
     }
 
     # lists around the least-current candidate, so that the size command
     # runs in seconds
-    variable near {pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id {20 24} cascode_units {16 24}
-        tail_ua {4.4 4.6 4.8} cf_units {2 3} vref_v {0.75 0.85 0.95}}
+    variable near {pair_gm_over_id 20 pair_length_um 0.7 sink_gm_over_id 23 cascode_units 16
+        cf_units {2 3} vref_v {0.75 0.85}}
 }
 
 proc folded_test::tables {} {
@@ -63,7 +64,7 @@ test folded-1 {the sinks are whole copies of their diode, and the tail of the pf
     set devices [dict get $result geometry devices]
     list [dict get $devices M9 m] [dict get $devices M9 finger_width_um] [dict get $devices MB5 finger_width_um] \
         [dict get $devices M0 m] [dict get $devices M0 model] [dict get $devices M1 nets]
-} {8 8.435 8.435 96 pfet_01v8_lvt {d FN g INN s TAIL b TAIL}}
+} {8 10 10 96 pfet_01v8_lvt {d FN g INN s TAIL b TAIL}}
 
 test folded-2 {a sink current that is no whole number of diode copies is refused} {
     set result [sisamp::ota::candidate sisamp::folded $folded_test::spec [folded_test::tables] \
@@ -129,8 +130,9 @@ proc folded_test::edge_khz {gm cin cf cp load} {
 }
 
 # The sizer's gm1 is taken as it stands. The drain capacitances at OUT are
-# left out on both sides, being small beside the load.
-test folded-3 {f_H agrees within 1 % with gm1 beta / (2 pi C_Leff) on the kit's capacitances, and not without Cp, Cf (1 - beta) or the wiring, nor with twice Cp} {
+# left out on both sides, being small beside the load. The short pair's Cp
+# moves f_H by about 1 %, so the band is 0.5 %.
+test folded-3 {f_H agrees within 0.5 % with gm1 beta / (2 pi C_Leff) on the kit's capacitances, and not without Cp, Cf (1 - beta) or the wiring, nor with twice Cp} {
     set parts [folded_test::capacitances]
     dict with parts {}
     set best [folded_test::candidate]
@@ -145,7 +147,7 @@ test folded-3 {f_H agrees within 1 % with gm1 beta / (2 pi C_Leff) on the kit's 
         [folded_test::edge_khz $gm $cin $cf [expr {2 * $cgg + $input_f}] $load]]
     puts [format "folded-3 f_H predicted %.4f kHz, hand %.4f, without Cp %.4f, without Cf (1 - beta) %.4f, without wiring %.4f, twice Cp %.4f" \
         $predicted {*}$variants]
-    lmap figure $variants {helpers::agrees $predicted $figure 0.01}
+    lmap figure $variants {helpers::agrees $predicted $figure 0.005}
 } {1 0 0 0 0}
 
 test folded-4 {the supply current is both sinks and the bias branches, within 1 %} {
@@ -177,9 +179,9 @@ test folded-5 {the noise agrees within 5 % with the tables' noise of the pair, s
     lmap figure $variants {helpers::agrees $predicted $figure 0.05}
 } {1 0 0}
 
-# The least feasible supply current of the folded cascode is 7.9349 uA, at
-# candidates 1513 to 1516 of the sweep. Its row, less the 2 % margin, lies
-# just under it at a budget of 8.096 uA and just over it at 8.097 uA.
+# The least feasible supply current of the folded cascode is 7.50986 uA, at
+# candidate 133 of the sweep. Its row, less the 2 % margin, lies just under
+# it at a budget of 7.6631 uA and just over it at 7.6632 uA.
 test folded-6 {a current budget just under the least feasible current has no candidate} {
     lassign [folded_test::size folded_current_under] status output written
     list $status [regexp {size: short binding +current_ua } $output] \
@@ -188,5 +190,5 @@ test folded-6 {a current budget just under the least feasible current has no can
 
 test folded-7 {a current budget just over the least feasible current sizes} {
     lassign [folded_test::size folded_current_over] status output written
-    list $status [regexp {size: short binding} $output] [regexp {current 7.935 uA} $output] $written
+    list $status [regexp {size: short binding} $output] [regexp {current 7.510 uA} $output] $written
 } {0 0 1 1}

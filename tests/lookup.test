@@ -215,18 +215,18 @@ test lookup-23 {the built table holds the plan's grid} {
     set dc [sisamp::lookup::section $lookup_test::nfet dc]
     list [dict get $dc l_um] [dict get $dc vsb_v] [dict get $dc vds_v] \
         [llength [dict get $dc vgs_v]] [lindex [dict get $dc vgs_v] 1] [lindex [dict get $dc vgs_v] end]
-} {{0.35 0.5 0.7 1 1.5 2 3 4 6 8 10} {0 0.2 0.4 0.6 0.8} {0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.4 0.6 0.9 1.2 1.5 1.8} 181 0.01 1.8}
+} {{0.35 0.5 0.7 1 1.5 2 3 4 6 8 10 14 20} {0 0.2 0.4 0.6 0.8} {0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3 0.4 0.6 0.9 1.2 1.5 1.8} 181 0.01 1.8}
 
 test lookup-24 {built table: each bound just inside is read and just past fails} {
     set found {}
     foreach {length vgs vds vsb} {
-        0.35 0.5 0.6 0   10 0.5 0.6 0   1 0 0.6 0   1 1.8 0.6 0
+        0.35 0.5 0.6 0   20 0.5 0.6 0   1 0 0.6 0   1 1.8 0.6 0
         1 0.5 0.025 0   1 0.5 1.8 0   1 0.5 0.6 0.8
     } {
         lappend found [catch {sisamp::lookup::point $lookup_test::nfet $length $vgs $vds $vsb}]
     }
     foreach {length vgs vds vsb} {
-        0.345 0.5 0.6 0   10.05 0.5 0.6 0   1 -0.005 0.6 0   1 1.805 0.6 0
+        0.345 0.5 0.6 0   20.05 0.5 0.6 0   1 -0.005 0.6 0   1 1.805 0.6 0
         1 0.5 0.0245 0   1 0.5 1.805 0   1 0.5 0.6 -0.005   1 0.5 0.6 0.805
     } {
         lappend found {*}[lookup_test::fails {
@@ -251,3 +251,15 @@ test lookup-25 {built table: a density just inside its range is read and just pa
     set found
 } {0 0 1 1 1 1}
 
+# The chain's mirror MQ3 is an L 20 um pfet_01v8 read from the built
+# pseudo-resistor table at its drain voltage, near the supply.
+test lookup-26 {built pseudo-resistor table: L 20 um and a VSD of 1.66 V are read, and just past the table's L and VSD fail} {
+    set table [sisamp::lookup::load [file join $helpers::root build tables tt pfet_01v8_pseudo.tbl]]
+    set found [list [catch {sisamp::lookup::pseudo $table 2 20 0.55 1.66}] [catch {sisamp::lookup::pseudo $table 2 20 0.55 1.8}]]
+    foreach {length vsd} {20.05 1.66   20 1.805} {
+        lappend found {*}[lookup_test::fails {
+            sisamp::lookup::pseudo $table 2 $length 0.55 $vsd
+        } "table *pfet_01v8_pseudo.tbl: * is outside the table's *"]
+    }
+    set found
+} {0 0 1 1 1 1}

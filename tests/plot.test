@@ -212,3 +212,47 @@ test plot-27 {a file of another topology fails} -body {
     list [catch {sisamp::plot::draw [dict create telescopic $path] [helpers::run_folder plot-swapped] \
         [dict get $plot_draw spec] {topology telescopic candidate 2}} message] [string map [list $path sweep_folded.csv] $message]
 } -result {1 {sweep_folded.csv line 2: topology folded, not telescopic}}
+
+# summary of the sweep
+test plot-28 {a summary of the spec that is drawn is taken, by a relative or an absolute path} {
+    set summary_path tests/cases/sweep_summary.tcl
+    list [dict get [sisamp::plot::summary $helpers::root $summary_path specs/biopot_amp.spec] winner] \
+        [dict get [sisamp::plot::summary $helpers::root $summary_path \
+            [file join $helpers::root specs biopot_amp.spec]] spec]
+} {telescopic specs/biopot_amp.spec}
+
+test plot-29 {a summary of another spec fails, naming both} -body {
+    sisamp::plot::summary $helpers::root tests/cases/sweep_summary_other.tcl specs/biopot_amp.spec
+} -returnCodes error -result {plot: tests/cases/sweep_summary_other.tcl is the sweep of tests/cases/spec_no_config.spec, not of specs/biopot_amp.spec; run 'sisamp sweep specs/biopot_amp.spec' or plot tests/cases/spec_no_config.spec}
+
+test plot-30 {a summary that names no spec fails} -body {
+    sisamp::plot::summary $helpers::root tests/cases/sweep_summary_no_spec.tcl specs/biopot_amp.spec
+} -returnCodes error -result {plot: tests/cases/sweep_summary_no_spec.tcl names no spec, as the summary of an older sweep does; run 'sisamp sweep specs/biopot_amp.spec' again}
+
+# sisamp plot on a sweep folder that holds a case summary and the good CSV
+# files; returns its status, its first line that begins with sisamp: and
+# whether it drew
+proc plot_command {name summary} {
+    set sweep build/tests/runs/$name
+    set folder [helpers::run_folder $name]
+    file copy [file join $::plot_cases $summary] [file join $folder summary.tcl]
+    dict for {topology path} $::plot_good {
+        file copy $path [file join $folder $topology.csv]
+    }
+    set status [catch {exec [info nameofexecutable] [file join $helpers::root bin sisamp] plot \
+        specs/biopot_amp.spec --sweep $sweep --out $sweep/figures 2>@1} output]
+    set stopped [lsearch -inline [split $output \n] sisamp:*]
+    list $status $stopped [file exists [file join $folder figures feasible_regions.png]]
+}
+
+test plot-31 {sisamp plot stops on the sweep of another spec before it draws} {
+    plot_command plot-other-spec sweep_summary_other.tcl
+} {1 {sisamp: plot: build/tests/runs/plot-other-spec/summary.tcl is the sweep of tests/cases/spec_no_config.spec, not of specs/biopot_amp.spec; run 'sisamp sweep specs/biopot_amp.spec' or plot tests/cases/spec_no_config.spec} 0}
+
+test plot-32 {sisamp plot stops on a summary that names no spec before it draws} {
+    plot_command plot-no-spec sweep_summary_no_spec.tcl
+} {1 {sisamp: plot: build/tests/runs/plot-no-spec/summary.tcl names no spec, as the summary of an older sweep does; run 'sisamp sweep specs/biopot_amp.spec' again} 0}
+
+test plot-33 {sisamp plot draws the sweep of its own spec} {
+    plot_command plot-own-spec sweep_summary.tcl
+} {0 {} 1}

@@ -43,8 +43,8 @@ test schematic-2 {the committed symbols have the pins of their cells' ports, in 
 
 test schematic-3 {a changed width, a lost element and an added one are each found, whichever netlist holds them} {
     set emitted [schematic_test::emitted]
-    set changed [string map {"XMB3 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=0.5"
-        "XMB3 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=0.55"} $emitted]
+    regexp -line {^XMB3 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=\S+ W=0.5} $emitted diode
+    set changed [string map [list $diode ${diode}5] $emitted]
     set lost [regsub -line {^XCFN_3 .*$} $emitted ""]
     set added [string map {".ends biopot_ota" "XMX OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1\n.ends biopot_ota"} $emitted]
     list [llength [sisamp::schematic::compare $emitted $changed]] \
@@ -80,8 +80,10 @@ test schematic-7 {every device copy and capacitor unit of a cell is drawn under 
             lappend names {*}[split $list ,]
         }
     }
-    list [llength $names] [llength [lsort -unique $names]] [lindex $names 0] [lindex $names end]
-} {584 584 CINN_1 CFP_3}
+    set units [expr {2 * ([dict get $schematic_test::sizing mim cin_units] + [dict get $schematic_test::sizing mim cf_units])}]
+    list [expr {[llength $names] - $units}] [expr {[llength [lsort -unique $names]] - $units}] [lindex $names 0] \
+        [lindex $names end]
+} {0 0 CINN_1 CFP_3}
 
 # benches
 
@@ -120,5 +122,6 @@ test schematic-11 {the committed benches place the cells under the names that th
     set loop [schematic_test::text benches/loop.spice]
     list [regexp -line {^XDUT VDD 0 INP INN OUT VREF IBIAS RST biopot_amp$} $ac] \
         [regexp {v\(xdut\.xn\)} $ac] [regexp -line {^XOTA XN XP OTAOUT IBIAS VDD 0 biopot_ota$} $loop] \
-        [regexp -line {^VPROBE OTAOUT OUT dc 0 ac 1$} $loop] [regexp -line {^IBIAS VDD IBIAS dc 0.0479167u$} $ac]
+        [regexp -line {^VPROBE OTAOUT OUT dc 0 ac 1$} $loop] \
+        [regexp -line "^IBIAS VDD IBIAS dc [dict get $schematic_test::sizing ibias_ua]u\$" $ac]
 } {1 1 1 1 1}

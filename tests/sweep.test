@@ -13,11 +13,11 @@ namespace eval sweep_test {
     variable tables [sisamp::device::tables [file join $helpers::root build tables] $corners]
 
     # A few candidates of each topology around its best, so that a sweep runs
-    # in seconds.
+    # in a minute. Each takes its tail current from the f_H and noise rows.
     variable near {
-        telescopic {pair_gm_over_id 24 pair_length_um 4 tail_ua {4.6 4.7} cf_units {2 3} vref_v {0.85 0.95}}
-        folded {pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id 24 cascode_units 16 tail_ua 4.6
-            cf_units {2 3} vref_v {0.75 0.85}}
+        telescopic {pair_gm_over_id 24 pair_length_um 4 load_gm_over_id {13 16} load_length_um 4 cf_units 3
+            vref_v {0.90 0.95}}
+        folded {pair_gm_over_id 20 sink_gm_over_id 23 cascode_units 16 cf_units 3 vref_v {0.75 0.85}}
     }
 }
 
@@ -29,17 +29,20 @@ proc sweep_test::row {candidate status current area {noise 5} {binding 0} {own 0
 
 # The sweep's own steps in this process: one part, merged, read back, and
 # the best of each topology and the winner picked.
-proc sweep_test::sweep {path} {
+proc sweep_test::sweep {path {choices ""}} {
     variable tables
     variable near
+    if {$choices eq ""} {
+        set choices $near
+    }
     set spec [sisamp::spec::read $helpers::root $path signoff/biopot_amp.toml]
     set folder [helpers::run_folder sweep-[file rootname [file tail $path]]]
     set part [file join $folder 0.csv]
     set channel [open $part w]
-    sisamp::sweep::work $spec $tables $near 0 1 $channel
+    sisamp::sweep::work $spec $tables $choices 0 1 $channel
     close $channel
     set bests [dict create]
-    dict for {topology path} [sisamp::sweep::merge [list $part] $near $folder] {
+    dict for {topology path} [sisamp::sweep::merge $spec $tables [list $part] $choices $folder] {
         dict set bests $topology [sisamp::sweep::best [dict get [sisamp::plot::read_csv $path] rows]]
     }
     set winner [sisamp::sweep::winner $bests]
@@ -86,25 +89,27 @@ test sweep-5 {the ends of the feasible edge are found in either order, infeasibl
 
 # CSV lines and parts
 test sweep-6 {an error candidate has empty figures and its note without commas} {
-    set line [sisamp::sweep::line folded 12 [dict create choice {tail_ua 4.6 cf_units 2} error "table tt, L 1: beyond"]]
-    list [llength [split $line ,]] [lindex [split $line ,] end] [lindex [split $line ,] 4]
-} {18 {table tt; L 1: beyond} error}
+    set line [sisamp::sweep::line folded 12 [dict create choice {cf_units 2 vref_v 0.75} error "table tt, L 1: beyond"]]
+    list [llength [split $line ,]] [lindex [split $line ,] end] [lindex [split $line ,] 4] [lindex [split $line ,] 5]
+} {19 {table tt; L 1: beyond} {} error}
 
 test sweep-7 {a worker part without its count line fails the merge} {
     set folder [helpers::run_folder sweep-cut]
     set part [file join $folder 0.csv]
     set channel [open $part w]
-    puts $channel "telescopic,1,24,4,8,4,23,1,15,2,4.6,2,0.85,8,error,,,,,,,,,,,,,cut"
+    puts $channel "telescopic,1,24,4,8,4,22,1,17,2,2,0.85,8,,error,,,,,,,,,,,,,cut"
     close $channel
-    set choices {telescopic {pair_gm_over_id 24 pair_length_um 4 load_gm_over_id 8 tail_ua 4.6 cf_units 2
-        vref_v 0.85} folded {pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id 24 cascode_units 16
-        tail_ua 4.6 cf_units 2 vref_v 0.75}}
-    list [catch {sisamp::sweep::merge [list $part] $choices $folder} message] $message
+    set choices {telescopic {pair_gm_over_id 24 pair_length_um 4 load_gm_over_id 8 load_length_um 4
+        pcascode_gm_over_id 17 cf_units 2 vref_v 0.85} folded {pair_gm_over_id 20 pair_length_um 1 sink_gm_over_id 24 cascode_units 16
+        cf_units 2 vref_v 0.75}}
+    set spec [sisamp::spec::read $helpers::root specs/biopot_amp.spec]
+    list [catch {sisamp::sweep::merge $spec $sweep_test::tables [list $part] $choices $folder} message] $message
 } {1 {sweep: the workers returned 1 lines and counted 0 of 1 telescopic candidates}}
 
 test sweep-8 {a missing worker part fails the merge} {
     set folder [helpers::run_folder sweep-missing]
-    list [catch {sisamp::sweep::merge [list [file join $folder 3.csv]] {} $folder} message] \
+    set spec [sisamp::spec::read $helpers::root specs/biopot_amp.spec]
+    list [catch {sisamp::sweep::merge $spec $sweep_test::tables [list [file join $folder 3.csv]] {} $folder} message] \
         [string match "sweep: no worker part *3.csv" $message]
 } {1 1}
 
@@ -115,6 +120,10 @@ test sweep-9 {the telescopic OTA wins the default specification} {
     sweep_test::sweep specs/biopot_amp.spec
 } {telescopic {telescopic feasible folded infeasible}}
 
+# The folded candidates around the best of the swing case's full sweep
+# (doc/topology.md). Every folded candidate that meets the binding rows
+# there misses the baseline row, and the telescopic OTA misses the swing.
 test sweep-10 {the folded cascode wins a 1 Vpp swing with 9 uA} {
-    sweep_test::sweep tests/cases/spec_swing_one_volt.spec
-} {folded {telescopic own_short folded feasible}}
+    sweep_test::sweep tests/cases/spec_swing_one_volt.spec [dict replace $sweep_test::near folded \
+        {pair_gm_over_id 20 pair_length_um 0.7 sink_gm_over_id 23 cascode_units 16 cf_units 2 vref_v {0.75 0.85}}]
+} {folded {telescopic own_short folded own_short}}

@@ -368,3 +368,22 @@ test tables-21 {noise densities just past the current at either end of the gate 
         [sisamp::tables::unreached $currents 0.5 {1e-8}] \
         [catch {sisamp::tables::unreached $currents 0.5 {nokit}}]
 } {{1.9e-11 1.01e-6} {{} {}} 1}
+
+# The command runs with PATH on an empty folder, so it finds no ngspice, and
+# must stop before it makes a run folder for any corner.
+test tables-22 {sisamp tables without ngspice on PATH says so and starts no run} {
+    set empty [helpers::run_folder tables-no-ngspice]
+    set out build/tests/runs/tables-no-ngspice/no-ngspice
+    set runs [file join $helpers::root build runs no-ngspice]
+    file delete -force $runs
+    set saved $::env(PATH)
+    set ::env(PATH) $empty
+    try {
+        set status [catch {exec [info nameofexecutable] [file join $helpers::root bin sisamp] tables \
+            --corners tt --out $out 2>@1} output]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    list $status [lindex [split $output \n] 0] [file exists [file join $helpers::root $out]] \
+        [file exists [file join $runs tt]]
+} {1 {sisamp: tables: ngspice was not found on PATH} 0 0}

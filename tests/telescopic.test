@@ -30,10 +30,11 @@ test telescopic-4 {a finger width is rounded to 5 nm and held at 0.42 um} {
         [sisamp::telescopic::round_finger 0.3]
 } {1.235 1.240 0.420}
 
-test telescopic-5 {the finger count comes first, then the width of one finger} {
-    list [sisamp::telescopic::fingers 25 10] [sisamp::telescopic::fingers 6.005 10] \
-        [sisamp::telescopic::fingers 0.6 10 {2}]
-} {{4 6.250} {1 6.005} {2 0.420}}
+test telescopic-5 {a width becomes the nearest whole count of fingers of a table width, a multiple of the step and at least one} {
+    list [sisamp::telescopic::fingers 24 10] [sisamp::telescopic::fingers 26 10] \
+        [sisamp::telescopic::fingers 3 10] [sisamp::telescopic::fingers 52 10 2] [sisamp::telescopic::fingers 0.6 0.5] \
+        [catch {sisamp::telescopic::fingers 2571 10} message] $message
+} {{2 10} {3 10} {1 10} {6 10} {1 0.5} 1 {ota: a width of 2571 um needs 257 fingers of 10 um, more than 256}}
 
 # worst-case pickers, with unequal values in both orders
 test telescopic-6 {the worst of two corners is found in either order} {
@@ -151,6 +152,11 @@ namespace eval telescopic_test {
     variable figures [dict get $tt figures]
     variable points [dict get $tt devices]
     variable pi [expr {acos(-1)}]
+
+    # lists around the default winner, so that the size command runs in
+    # seconds
+    variable near {pair_gm_over_id 24 pair_length_um {4 6} load_gm_over_id {13 16} load_length_um 4
+        cf_units 3 vref_v 0.90}
 }
 
 proc telescopic_test::simulated {} {
@@ -240,18 +246,20 @@ test telescopic-20 {the noise agrees within 5 % with the tables' noise of the pa
 } {1 0 0}
 
 # An infeasible specification stops the sizer with the nearest candidate
-# and its shortfall on each row.
+# and its shortfall on each row. The tail is solved to meet the f_H row with
+# its 10 % margin, so the current row is the one left short.
 test telescopic-21 {a uniform 10 % margin on f_high and current has no candidate} {
     set out build/tests/size-uniform
     set status [catch {exec tclsh [file join $helpers::root bin sisamp] size \
-        tests/cases/spec_margin_uniform.spec --config signoff/biopot_amp.toml --out $out 2>@1} output]
+        tests/cases/spec_margin_uniform.spec --config signoff/biopot_amp.toml --out $out \
+        --choice $telescopic_test::near 2>@1} output]
     set short {}
     foreach row {f_high_khz current_ua} {
         lappend short [regexp "size: short binding +$row " $output]
     }
     list $status $short [regexp {no telescopic candidate meets every binding row} $output] \
         [file exists [file join $helpers::root $out telescopic.tcl]]
-} {1 {1 1} 1 0}
+} {1 {0 1} 1 0}
 
 # The prediction counts the whole Cgg of the pair in Cp, but the tail follows
 # the inputs and takes part of Cgs out of the loop, so ngspice may lie up to
@@ -275,3 +283,81 @@ test telescopic-22 {ngspice's f_H lies between 1 % under and 6 % over the predic
         expr {$ratio >= 0.99 && $ratio <= 1.06}
     }
 } {1 0 0 0}
+
+# the search that follows the specification
+namespace eval telescopic_test {
+    variable loaded
+    variable unloaded [catch {sisamp::device::tables [file join $helpers::root build tables] \
+        [dict get $::default_spec corners]} loaded]
+
+    # the committed choice without its VREF and tail, for single candidates
+    variable base {pair_gm_over_id 24 pair_length_um 4 load_gm_over_id 16 load_length_um 4
+        ncascode_gm_over_id 22 ncascode_length_um 1 pcascode_gm_over_id 17 pcascode_length_um 2 cf_units 3
+        vref_v 0.95 replica_units 8}
+}
+
+proc telescopic_test::tables {} {
+    variable unloaded
+    variable loaded
+    if {$unloaded} {
+        error "the tables could not be read: $loaded"
+    }
+    return $loaded
+}
+
+test telescopic-23 {a device at a finger width that no table holds is refused with the widths that the tables hold} {
+    set devices [dict get $::committed devices]
+    dict set devices M1 finger_width_um 8.585
+    list [catch {sisamp::ota::parts [dict get [telescopic_test::tables] tt] $devices M1} message] $message
+} {1 {M1: device: no table of nfet_01v8 at a finger width of 8.585 um; its tables are at 10, 0.5 um}}
+
+# A fixed tail of 3.0 or 3.5 uA could not be evaluated when the bias
+# diodes were fixed at the least width and the tables' longest L was 10 um.
+test telescopic-24 {a fixed tail of 3.0 or 3.5 uA on the default specification is evaluated and falls short of the f_high row} {
+    lmap tail {3.0 3.5} {
+        set result [sisamp::ota::candidate sisamp::telescopic $::default_spec [telescopic_test::tables] \
+            [dict merge $telescopic_test::base [dict create tail_ua $tail]]]
+        expr {[dict exists $result error] ? [dict get $result error] :
+            [lsearch -exact [lmap row [dict get $result rows] {
+                expr {[dict get $row shortfall] > 0 ? [dict get $row row] : [continue]}
+            }] f_high_khz] >= 0}
+    }
+} {1 1}
+
+# With a noise row that does not bind, the band's upper edge halved asks for
+# about half the gm1 and so about half the tail; a candidate list stepped
+# from the default could not follow.
+test telescopic-25 {the tail follows the f_high row of the specification: half the band edge asks for 0.4 to 0.6 of the tail} {
+    set wide $::default_spec
+    dict set wide noise_max_uv 20
+    set narrow $wide
+    dict set narrow band_hz {10 3500}
+    set tails {}
+    foreach spec [list $wide $narrow] {
+        set result [sisamp::ota::candidate sisamp::telescopic $spec [telescopic_test::tables] $telescopic_test::base]
+        lappend tails [dict get $result tail_ua]
+    }
+    expr {[lindex $tails 1] / [lindex $tails 0] < 0.6 && [lindex $tails 1] / [lindex $tails 0] > 0.4}
+} 1
+
+test telescopic-26 {a search with no candidate that can be evaluated gives each reason with its count} {
+    set lists [sisamp::telescopic::lists $::default_spec [telescopic_test::tables] \
+        [dict merge $telescopic_test::base {pair_gm_over_id {40 41}}]]
+    list [catch {sisamp::ota::search sisamp::telescopic $::default_spec [telescopic_test::tables] $lists} message] \
+        [regexp {^telescopic: no candidate could be evaluated\n  1 candidates \(first 1\): .*gm/ID 40 /V is outside the table's} $message] \
+        [regexp {\n  1 candidates \(first 2\): .*gm/ID 41 /V is outside} $message]
+} {1 1 1}
+
+test telescopic-27 {the sweep's bound on candidates holds at 600 and refuses 601} {
+    set at [dict create a [lrepeat 600 x]]
+    set past [dict create a [lrepeat 601 x]]
+    list [llength [sisamp::ota::bounded $at]] [catch {sisamp::ota::bounded $past} message] $message
+} {600 1 {ota: the lists give 601 candidates, more than the bound of 600}}
+
+test telescopic-28 {the lists follow the specification: a 46 dB gain keeps only the Cf counts whose Cin fits the array, and VREF follows the supply} {
+    set spec $::default_spec
+    dict set spec gain_db 46
+    dict set spec vdd_v 1.6
+    set lists [sisamp::telescopic::lists $spec [telescopic_test::tables]]
+    list [dict get $lists cf_units] [dict get $lists vref_v] [dict get [sisamp::telescopic::lists $::default_spec [telescopic_test::tables]] vref_v]
+} {2 {0.75 0.80 0.85} {0.85 0.90 0.95}}

@@ -4,10 +4,11 @@ set sizing {
     topology telescopic
     spec specs/biopot_amp.spec
     status feasible
-    choice {pair_gm_over_id 24 pair_length_um 4 load_gm_over_id 16 load_length_um 4 ncascode_gm_over_id 23 ncascode_length_um 1 pcascode_gm_over_id 15 pcascode_length_um 2 tail_ua 4.6 cf_units 3 vref_v 0.85 replica_units 8}
-    vref_v 0.85
-    ibias_ua 0.0479167
-    mim {unit_w_um 10 unit_l_um 10 cf_units 3 cin_units 289}
+    choice {pair_gm_over_id 24 pair_length_um 4 load_gm_over_id 16 load_length_um 4 ncascode_gm_over_id 22 ncascode_length_um 1 pcascode_gm_over_id 17 pcascode_length_um 2 cf_units 3 vref_v 0.95 replica_units 8}
+    vref_v 0.95
+    ibias_ua 0.0470702
+    tail_ua 4.51874
+    mim {unit_w_um 10 unit_l_um 10 cf_units 3 cin_units 288}
     cells {
         biopot_ota {ports {INN INP OUT IBIAS VDD VSS}}
         biopot_mim {ports {INN INP XN XP OUT VREF}}
@@ -20,20 +21,20 @@ set sizing {
         XPRES {cell biopot_amp of biopot_pres nets {XN XP OUT VREF IBIAS RST VDD VSS}}
     }
     devices {
-        M1 {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 8.585 length_um 4 fingers 24 m 1 nets {d DN g INN s TAIL b VSS} rows 2}
-        M2 {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 8.585 length_um 4 fingers 24 m 1 nets {d DP g INP s TAIL b VSS} rows 2}
-        M3 {cell biopot_ota role {nfet cascode} model nfet_01v8 finger_width_um 5.525 length_um 1 fingers 4 m 1 nets {d OUT g VCN s DN b VSS}}
-        M4 {cell biopot_ota role {nfet cascode} model nfet_01v8 finger_width_um 5.525 length_um 1 fingers 4 m 1 nets {d MIR g VCN s DP b VSS}}
-        M7 {cell biopot_ota role {mirror load} model pfet_01v8_lvt finger_width_um 9.33 length_um 4 fingers 12 m 1 nets {d SP5 g MIR s VDD b VDD}}
-        M8 {cell biopot_ota role {mirror load} model pfet_01v8_lvt finger_width_um 9.33 length_um 4 fingers 12 m 1 nets {d SP6 g MIR s VDD b VDD}}
-        M5 {cell biopot_ota role {pfet cascode} model pfet_01v8_lvt finger_width_um 6.82 length_um 2 fingers 4 m 1 nets {d OUT g VCP s SP5 b VDD}}
-        M6 {cell biopot_ota role {pfet cascode} model pfet_01v8_lvt finger_width_um 6.82 length_um 2 fingers 4 m 1 nets {d MIR g VCP s SP6 b VDD}}
+        M1 {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 10 length_um 4 fingers 20 m 1 nets {d DN g INN s TAIL b VSS} rows 2}
+        M2 {cell biopot_ota role {input pair} model nfet_01v8 finger_width_um 10 length_um 4 fingers 20 m 1 nets {d DP g INP s TAIL b VSS} rows 2}
+        M3 {cell biopot_ota role {nfet cascode} model nfet_01v8 finger_width_um 10 length_um 1 fingers 1 m 1 nets {d OUT g VCN s DN b VSS}}
+        M4 {cell biopot_ota role {nfet cascode} model nfet_01v8 finger_width_um 10 length_um 1 fingers 1 m 1 nets {d MIR g VCN s DP b VSS}}
+        M7 {cell biopot_ota role {mirror load} model pfet_01v8_lvt finger_width_um 10 length_um 4 fingers 11 m 1 nets {d SP5 g MIR s VDD b VDD}}
+        M8 {cell biopot_ota role {mirror load} model pfet_01v8_lvt finger_width_um 10 length_um 4 fingers 11 m 1 nets {d SP6 g MIR s VDD b VDD}}
+        M5 {cell biopot_ota role {pfet cascode} model pfet_01v8_lvt finger_width_um 10 length_um 2 fingers 6 m 1 nets {d OUT g VCP s SP5 b VDD}}
+        M6 {cell biopot_ota role {pfet cascode} model pfet_01v8_lvt finger_width_um 10 length_um 2 fingers 6 m 1 nets {d MIR g VCP s SP6 b VDD}}
         M0 {cell biopot_ota role tail model nfet_01v8 finger_width_um 10 length_um 10 fingers 1 m 96 nets {d TAIL g IBIAS s VSS b VSS}}
         MB1 {cell biopot_ota role {bias diode} model nfet_01v8 finger_width_um 10 length_um 10 fingers 1 m 1 nets {d IBIAS g IBIAS s VSS b VSS}}
         MB2 {cell biopot_ota role {cascode bias sink} model nfet_01v8 finger_width_um 10 length_um 10 fingers 1 m 2 nets {d VCP g IBIAS s VSS b VSS}}
-        MB3 {cell biopot_ota role {cascode bias diode} model pfet_01v8_lvt finger_width_um 0.5 length_um 8 fingers 1 m 1 nets {d VCP g VCP s VDD b VDD}}
-        MB4 {cell biopot_ota role {cascode bias source} model pfet_01v8_lvt finger_width_um 0.5 length_um 8 fingers 1 m 2 nets {d VCN g VCP s VDD b VDD}}
-        MB5 {cell biopot_ota role {cascode bias diode} model nfet_01v8 finger_width_um 0.5 length_um 8 fingers 1 m 1 nets {d VCN g VCN s TAIL b VSS}}
+        MB3 {cell biopot_ota role {cascode bias diode} model pfet_01v8_lvt finger_width_um 0.5 length_um 6 fingers 1 m 1 nets {d VCP g VCP s VDD b VDD}}
+        MB4 {cell biopot_ota role {cascode bias source} model pfet_01v8_lvt finger_width_um 0.5 length_um 6 fingers 1 m 2 nets {d VCN g VCP s VDD b VDD}}
+        MB5 {cell biopot_ota role {cascode bias diode} model nfet_01v8 finger_width_um 0.5 length_um 14 fingers 1 m 1 nets {d VCN g VCN s TAIL b VSS}}
         MQ1 {cell biopot_pres role {chain sink} model nfet_01v8 finger_width_um 0.5 length_um 10 fingers 1 m 1 nets {d Q1 g IBIAS s VSS b VSS}}
         MQ2 {cell biopot_pres role {chain mirror diode} model pfet_01v8 finger_width_um 10 length_um 0.5 fingers 4 m 1 nets {d Q1 g Q1 s VDD b VDD}}
         MQ3 {cell biopot_pres role {chain mirror} model pfet_01v8 finger_width_um 2 length_um 20 fingers 1 m 1 nets {d Q2 g Q1 s VDD b VDD}}
@@ -46,135 +47,135 @@ set sizing {
         MPB {cell biopot_pres role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMN g GOUT s OUT b OUT}}
         MPC {cell biopot_pres role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMP g GREF s XP b VREF}}
         MPD {cell biopot_pres role pseudo-resistor model pfet_01v8 finger_width_um 2 length_um 14 fingers 1 m 1 nets {d NMP g GREF s VREF b VREF}}
-        MI1 {cell biopot_pres role {reset inverter} model pfet_01v8 finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d RSTB g RST s VDD b VDD}}
-        MI2 {cell biopot_pres role {reset inverter} model nfet_01v8 finger_width_um 0.42 length_um 0.35 fingers 1 m 1 nets {d RSTB g RST s VSS b VSS}}
-        MSA {cell biopot_pres role {reset switch} model pfet_01v8_lvt finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d NSN g RSTB s XN b VREF}}
-        MSB {cell biopot_pres role {reset switch} model nfet_01v8 finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d OUT g RST s NSN b VSS}}
-        MSC {cell biopot_pres role {reset hold} model nfet_01v8 finger_width_um 0.42 length_um 0.35 fingers 1 m 1 nets {d VREF g RSTB s NSN b VSS}}
-        MSD {cell biopot_pres role {reset switch} model pfet_01v8_lvt finger_width_um 1 length_um 0.35 fingers 1 m 1 nets {d VREF g RSTB s XP b VREF}}
+        MI1 {cell biopot_pres role {reset inverter} model pfet_01v8 finger_width_um 0.5 length_um 0.35 fingers 1 m 2 nets {d RSTB g RST s VDD b VDD}}
+        MI2 {cell biopot_pres role {reset inverter} model nfet_01v8 finger_width_um 0.5 length_um 0.35 fingers 1 m 1 nets {d RSTB g RST s VSS b VSS}}
+        MSA {cell biopot_pres role {reset switch} model pfet_01v8_lvt finger_width_um 0.5 length_um 0.35 fingers 1 m 2 nets {d NSN g RSTB s XN b VREF}}
+        MSB {cell biopot_pres role {reset switch} model nfet_01v8 finger_width_um 0.5 length_um 0.35 fingers 1 m 2 nets {d OUT g RST s NSN b VSS}}
+        MSC {cell biopot_pres role {reset hold} model nfet_01v8 finger_width_um 0.5 length_um 0.35 fingers 1 m 1 nets {d VREF g RSTB s NSN b VSS}}
+        MSD {cell biopot_pres role {reset switch} model pfet_01v8_lvt finger_width_um 0.5 length_um 0.35 fingers 1 m 2 nets {d VREF g RSTB s XP b VREF}}
     }
     signal_path {M0 M1 M2 M3 M4 M5 M6 M7 M8}
     capacitors {
-        CINN {cell biopot_mim role {input capacitor} top XN bottom INN units 289}
+        CINN {cell biopot_mim role {input capacitor} top XN bottom INN units 288}
         CFN {cell biopot_mim role {feedback capacitor} top XN bottom OUT units 3}
-        CINP {cell biopot_mim role {input capacitor} top XP bottom INP units 289}
+        CINP {cell biopot_mim role {input capacitor} top XP bottom INP units 288}
         CFP {cell biopot_mim role {feedback capacitor} top XP bottom VREF units 3}
     }
     predicted {
         tt {
-            figures {gain_db 39.4517 f_high_khz 7.36182 f_low_hz 0.083011 noise_uv 5.20226 current_ua 4.69657 phase_margin_deg 89.801 open_loop_db 71.9553 swing_up_v 0.690954 swing_down_v 0.332751 swing_up_low_supply_v 0.510954 vref_low_v 0.642907 vref_high_v 1.3016 headroom_v 0.0400934 resistance_ohm 3.10171e+12 switch_ms 0.000880066 offset_gain 1.57995 offset_sigma_mv 0.487043 baseline_forecast_mv 2.30851 rectified_fa 42.7377 rectified_limit_fa 1.72335 current_sigma_ua 0.0377583 current_spread_ua 4.80985 noise_ota_uv 5.2015 noise_pseudo_uv 0.0887609 beta 0.00967121 cp_pf 3.74981 cin_pf 59.547 cf_pf 0.618135 replica_current_a 8.93763e-13 replica_vsg_v 0.375085}
+            figures {gain_db 39.429 f_high_khz 7.37459 f_low_hz 0.0820815 noise_uv 5.23425 current_ua 4.64262 phase_margin_deg 89.7955 open_loop_db 72.2024 swing_up_v 0.609293 swing_down_v 0.322231 swing_up_low_supply_v 0.429293 vref_low_v 0.661907 vref_high_v 1.27624 headroom_v 0.0431579 resistance_ohm 3.13683e+12 switch_ms 0.000775833 offset_gain 1.58652 offset_sigma_mv 0.488504 baseline_forecast_mv 2.32506 rectified_fa 42.7377 rectified_limit_fa 1.70405 current_sigma_ua 0.0373496 current_spread_ua 4.75467 noise_ota_uv 5.2335 noise_pseudo_uv 0.088569 beta 0.00972513 cp_pf 3.60153 cin_pf 59.341 cf_pf 0.618135 replica_current_a 8.84064e-13 replica_vsg_v 0.374699}
             devices {
-                MB1 {id_a 4.7917e-08 vgs_v 0.452912 vds_v 0.452912 vsb_v 0 vdsat_v 0.0451576 gm_s 1.10626e-06 gds_s 4.78348e-09 gm_over_id_per_v 23.087 region weak}
-                MB2 {id_a 1.02065e-07 vgs_v 0.453 vds_v 1.099 vsb_v 0 vdsat_v 0.0451683 gm_s 2.34132e-06 gds_s 9.28517e-09 gm_over_id_per_v 22.9395 region weak}
-                MB3 {id_a 1.02065e-07 vgs_v 0.701131 vds_v 0.701131 vsb_v 0 vdsat_v 0.254865 gm_s 6.85116e-07 gds_s 1.09371e-09 gm_over_id_per_v 6.71255 region strong}
-                MB4 {id_a 2.0396e-07 vgs_v 0.701 vds_v 0.706 vsb_v 0 vdsat_v 0.254773 gm_s 1.36954e-06 gds_s 2.15471e-09 gm_over_id_per_v 6.71473 region strong}
-                M0 {id_a 4.54458e-06 vgs_v 0.453 vds_v 0.314 vsb_v 0 vdsat_v 0.0451683 gm_s 0.000105063 gds_s 4.88424e-07 gm_over_id_per_v 23.1183 region weak}
-                M1 {id_a 2.17022e-06 vgs_v 0.536334 vds_v 0.147 vsb_v 0.314 vdsat_v 0.048014 gm_s 5.21909e-05 gds_s 6.18715e-07 gm_over_id_per_v 24.0487 region weak}
-                MB5 {id_a 2.0396e-07 vgs_v 0.779959 vds_v 0.779959 vsb_v 0.314 vdsat_v 0.176943 gm_s 2.09377e-06 gds_s 3.89333e-09 gm_over_id_per_v 10.2656 region moderate}
-                M3 {id_a 2.17031e-06 vgs_v 0.633007 vds_v 0.389 vsb_v 0.461 vdsat_v 0.0566299 gm_s 5.00441e-05 gds_s 3.79198e-07 gm_over_id_per_v 23.0585 region weak}
-                M2 {id_a 2.17022e-06 vgs_v 0.536334 vds_v 0.147 vsb_v 0.314 vdsat_v 0.048014 gm_s 5.21909e-05 gds_s 6.18715e-07 gm_over_id_per_v 24.0487 region weak}
-                M7 {id_a 2.17034e-06 vgs_v 0.446274 vds_v 0.163 vsb_v 0 vdsat_v 0.0727236 gm_s 3.48765e-05 gds_s 1.12522e-06 gm_over_id_per_v 16.0696 region moderate}
-                M5 {id_a 2.17031e-06 vgs_v 0.533516 vds_v 0.786 vsb_v 0.164 vdsat_v 0.0953549 gm_s 3.25716e-05 gds_s 2.45735e-07 gm_over_id_per_v 15.0078 region moderate}
-                M6 {id_a 2.17031e-06 vgs_v 0.537906 vds_v 0.283 vsb_v 0.164 vdsat_v 0.0975904 gm_s 3.26975e-05 gds_s 4.64155e-07 gm_over_id_per_v 15.0658 region moderate}
-                M8 {id_a 2.17034e-06 vgs_v 0.446274 vds_v 0.163 vsb_v 0 vdsat_v 0.0727236 gm_s 3.48765e-05 gds_s 1.12522e-06 gm_over_id_per_v 16.0696 region moderate}
-                M4 {id_a 2.17031e-06 vgs_v 0.629722 vds_v 0.893 vsb_v 0.461 vdsat_v 0.0559486 gm_s 4.98665e-05 gds_s 2.93663e-07 gm_over_id_per_v 22.9767 region weak}
-                MQ1 {id_a 2.01097e-09 vgs_v 0.453 vds_v 1.251 vsb_v 0 vdsat_v 0.0454378 gm_s 4.45958e-08 gds_s 1.07116e-10 gm_over_id_per_v 22.1763 region weak}
-                MQ2 {id_a 2.01096e-09 vgs_v 0.549211 vds_v 0.549211 vsb_v 0 vdsat_v 0.0452122 gm_s 5.58683e-08 gds_s 3.59087e-10 gm_over_id_per_v 27.7819 region weak}
-                MQ3 {id_a 1.72349e-12 vgs_v 0.549211 vds_v 1.66326 vsb_v 0 vdsat_v 0.106907 gm_s 4.77097e-11 gds_s 3.71906e-14 gm_over_id_per_v 27.682 region weak}
-                MQ4 {id_a 1.7235e-12 vgs_v 0.136735 vds_v 0.136735 vsb_v 0 vdsat_v 0.0396076 gm_s 4.35943e-11 gds_s 3.69783e-13 gm_over_id_per_v 25.294 region weak}
-                MQ5 {id_a 8.93763e-13 vgs_v 0.137 vds_v 0.475 vsb_v 0 vdsat_v 0.0396076 gm_s 2.26074e-11 gds_s 5.9254e-14 gm_over_id_per_v 25.2947 region weak}
-                MQ6 {id_a 8.93763e-13 vgs_v 0.137 vds_v 0.475 vsb_v 0 vdsat_v 0.0396076 gm_s 2.26074e-11 gds_s 5.9254e-14 gm_over_id_per_v 25.2947 region weak}
+                MB1 {id_a 4.707e-08 vgs_v 0.452142 vds_v 0.452142 vsb_v 0 vdsat_v 0.0450631 gm_s 1.08736e-06 gds_s 4.70869e-09 gm_over_id_per_v 23.101 region weak}
+                MB2 {id_a 1.00497e-07 vgs_v 0.45214 vds_v 1.145 vsb_v 0 vdsat_v 0.0450629 gm_s 2.30609e-06 gds_s 9.12009e-09 gm_over_id_per_v 22.9468 region weak}
+                MB3 {id_a 1.00495e-07 vgs_v 0.655263 vds_v 0.655263 vsb_v 0 vdsat_v 0.225972 gm_s 7.54286e-07 gds_s 1.98343e-09 gm_over_id_per_v 7.50571 region strong}
+                MB4 {id_a 2.00442e-07 vgs_v 0.65526 vds_v 0.552 vsb_v 0 vdsat_v 0.22597 gm_s 1.50332e-06 gds_s 5.80173e-09 gm_over_id_per_v 7.49999 region strong}
+                M0 {id_a 4.49307e-06 vgs_v 0.45214 vds_v 0.395 vsb_v 0 vdsat_v 0.0450629 gm_s 0.000103855 gds_s 4.56892e-07 gm_over_id_per_v 23.1144 region weak}
+                M1 {id_a 2.1464e-06 vgs_v 0.554586 vds_v 0.166 vsb_v 0.396 vdsat_v 0.0479775 gm_s 5.19915e-05 gds_s 4.98721e-07 gm_over_id_per_v 24.2226 region weak}
+                MB5 {id_a 2.0044e-07 vgs_v 0.852373 vds_v 0.852373 vsb_v 0.396 vdsat_v 0.226315 gm_s 1.59901e-06 gds_s 2.43955e-09 gm_over_id_per_v 7.97752 region strong}
+                M3 {id_a 2.1463e-06 vgs_v 0.686521 vds_v 0.389 vsb_v 0.561 vdsat_v 0.0662895 gm_s 4.69415e-05 gds_s 3.45735e-07 gm_over_id_per_v 21.8709 region weak}
+                M2 {id_a 2.1464e-06 vgs_v 0.554586 vds_v 0.166 vsb_v 0.396 vdsat_v 0.0479775 gm_s 5.19915e-05 gds_s 4.98721e-07 gm_over_id_per_v 24.2226 region weak}
+                M7 {id_a 2.14632e-06 vgs_v 0.446582 vds_v 0.166 vsb_v 0 vdsat_v 0.0728421 gm_s 3.44815e-05 gds_s 1.05449e-06 gm_over_id_per_v 16.0654 region moderate}
+                M5 {id_a 2.14632e-06 vgs_v 0.484941 vds_v 0.683 vsb_v 0.167 vdsat_v 0.0737687 gm_s 3.60488e-05 gds_s 3.106e-07 gm_over_id_per_v 16.7956 region moderate}
+                M6 {id_a 2.14632e-06 vgs_v 0.488824 vds_v 0.28 vsb_v 0.167 vdsat_v 0.0751945 gm_s 3.62936e-05 gds_s 4.86204e-07 gm_over_id_per_v 16.9097 region moderate}
+                M8 {id_a 2.14632e-06 vgs_v 0.446582 vds_v 0.166 vsb_v 0 vdsat_v 0.0728421 gm_s 3.44815e-05 gds_s 1.05449e-06 gm_over_id_per_v 16.0654 region moderate}
+                M4 {id_a 2.1463e-06 vgs_v 0.683989 vds_v 0.792 vsb_v 0.561 vdsat_v 0.0654749 gm_s 4.67851e-05 gds_s 2.70603e-07 gm_over_id_per_v 21.798 region weak}
+                MQ1 {id_a 1.97304e-09 vgs_v 0.45214 vds_v 1.251 vsb_v 0 vdsat_v 0.0453352 gm_s 4.37843e-08 gds_s 1.05315e-10 gm_over_id_per_v 22.1913 region weak}
+                MQ2 {id_a 1.97304e-09 vgs_v 0.548533 vds_v 0.548533 vsb_v 0 vdsat_v 0.045212 gm_s 5.48416e-08 gds_s 3.52573e-10 gm_over_id_per_v 27.7955 region weak}
+                MQ3 {id_a 1.71894e-12 vgs_v 0.548533 vds_v 1.66369 vsb_v 0 vdsat_v 0.106907 gm_s 4.76138e-11 gds_s 1.83634e-14 gm_over_id_per_v 27.6995 region weak}
+                MQ4 {id_a 1.7048e-12 vgs_v 0.136308 vds_v 0.136308 vsb_v 0 vdsat_v 0.0396075 gm_s 4.31212e-11 gds_s 3.68531e-13 gm_over_id_per_v 25.294 region weak}
+                MQ5 {id_a 8.84064e-13 vgs_v 0.13631 vds_v 0.575 vsb_v 0 vdsat_v 0.0396075 gm_s 2.23624e-11 gds_s 5.69214e-14 gm_over_id_per_v 25.295 region weak}
+                MQ6 {id_a 8.84064e-13 vgs_v 0.13631 vds_v 0.575 vsb_v 0 vdsat_v 0.0396075 gm_s 2.23624e-11 gds_s 5.69214e-14 gm_over_id_per_v 25.295 region weak}
             }
             pseudo {
-                RN {devices {MPA MPB} resistance_ohm 3.10171e+12}
-                RP {devices {MPC MPD} resistance_ohm 3.10171e+12}
+                RN {devices {MPA MPB} resistance_ohm 3.13683e+12}
+                RP {devices {MPC MPD} resistance_ohm 3.13683e+12}
             }
         }
         ss_cold {
-            figures {gain_db 39.4734 f_high_khz 8.15019 f_low_hz 0.0932681 noise_uv 4.79964 current_ua 4.67772 phase_margin_deg 89.8048 open_loop_db 72.8017 swing_up_v 0.712801 swing_down_v 0.379408 swing_up_low_supply_v 0.532801 vref_low_v 0.671153 vref_high_v 1.33345 headroom_v 0.0413024 resistance_ohm 2.43017e+12 switch_ms 0.00133243 offset_gain 1.00373 offset_sigma_mv 0.480608 baseline_forecast_mv 1.44719 rectified_fa 0.509551 rectified_limit_fa 1.93717 current_sigma_ua 0.0419618 current_spread_ua 4.80361 noise_ota_uv 4.79892 noise_pseudo_uv 0.0828423 beta 0.00972832 cp_pf 3.83346 cin_pf 67.6436 cf_pf 0.702183 replica_current_a 9.55377e-13 replica_vsg_v 0.495944}
+            figures {gain_db 39.4422 f_high_khz 8.09583 f_low_hz 0.0912346 noise_uv 4.84137 current_ua 4.59212 phase_margin_deg 89.7984 open_loop_db 72.709 swing_up_v 0.627919 swing_down_v 0.372554 swing_up_low_supply_v 0.447919 vref_low_v 0.689153 vref_high_v 1.31362 headroom_v 0.0443321 resistance_ohm 2.48434e+12 switch_ms 0.00117267 offset_gain 1.00381 offset_sigma_mv 0.482999 baseline_forecast_mv 1.45452 rectified_fa 0.509551 rectified_limit_fa 1.89493 current_sigma_ua 0.0412243 current_spread_ua 4.7158 noise_ota_uv 4.84067 noise_pseudo_uv 0.0822187 beta 0.00977931 cp_pf 3.69114 cin_pf 67.4095 cf_pf 0.702183 replica_current_a 9.3428e-13 replica_vsg_v 0.495276}
             devices {
-                MB1 {id_a 4.7917e-08 vgs_v 0.502606 vds_v 0.502606 vsb_v 0 vdsat_v 0.0398419 gm_s 1.23442e-06 gds_s 5.30084e-09 gm_over_id_per_v 25.7616 region weak}
-                MB2 {id_a 1.01611e-07 vgs_v 0.503 vds_v 0.958 vsb_v 0 vdsat_v 0.0398905 gm_s 2.60327e-06 gds_s 1.0488e-08 gm_over_id_per_v 25.6199 region weak}
-                MB3 {id_a 1.0161e-07 vgs_v 0.841634 vds_v 0.841634 vsb_v 0 vdsat_v 0.226016 gm_s 7.60722e-07 gds_s 1.02662e-09 gm_over_id_per_v 7.48669 region strong}
-                MB4 {id_a 2.03457e-07 vgs_v 0.842 vds_v 0.71 vsb_v 0 vdsat_v 0.226274 gm_s 1.52162e-06 gds_s 2.7696e-09 gm_over_id_per_v 7.47882 region strong}
-                M0 {id_a 4.52653e-06 vgs_v 0.503 vds_v 0.273 vsb_v 0 vdsat_v 0.0398905 gm_s 0.000116876 gds_s 5.63519e-07 gm_over_id_per_v 25.8203 region weak}
-                M1 {id_a 2.16157e-06 vgs_v 0.576907 vds_v 0.148 vsb_v 0.273 vdsat_v 0.0422599 gm_s 5.78787e-05 gds_s 5.96969e-07 gm_over_id_per_v 26.7763 region weak}
-                MB5 {id_a 2.03455e-07 vgs_v 0.817186 vds_v 0.817186 vsb_v 0.273 vdsat_v 0.166739 gm_s 2.14817e-06 gds_s 4.70264e-09 gm_over_id_per_v 10.5584 region strong}
-                M3 {id_a 2.16153e-06 vgs_v 0.669386 vds_v 0.429 vsb_v 0.421 vdsat_v 0.0496994 gm_s 5.45468e-05 gds_s 3.91968e-07 gm_over_id_per_v 25.2352 region weak}
-                M2 {id_a 2.16157e-06 vgs_v 0.576907 vds_v 0.148 vsb_v 0.273 vdsat_v 0.0422599 gm_s 5.78787e-05 gds_s 5.96969e-07 gm_over_id_per_v 26.7763 region weak}
-                M7 {id_a 2.1615e-06 vgs_v 0.598987 vds_v 0.154 vsb_v 0 vdsat_v 0.0626976 gm_s 3.80926e-05 gds_s 1.16209e-06 gm_over_id_per_v 17.6232 region moderate}
-                M5 {id_a 2.16153e-06 vgs_v 0.682968 vds_v 0.796 vsb_v 0.154 vdsat_v 0.0827954 gm_s 3.55311e-05 gds_s 2.74164e-07 gm_over_id_per_v 16.438 region moderate}
-                M6 {id_a 2.16153e-06 vgs_v 0.685815 vds_v 0.445 vsb_v 0.154 vdsat_v 0.0841767 gm_s 3.57591e-05 gds_s 3.21632e-07 gm_over_id_per_v 16.5434 region moderate}
-                M8 {id_a 2.1615e-06 vgs_v 0.598987 vds_v 0.154 vsb_v 0 vdsat_v 0.0626976 gm_s 3.80926e-05 gds_s 1.16209e-06 gm_over_id_per_v 17.6232 region moderate}
-                M4 {id_a 2.16153e-06 vgs_v 0.667133 vds_v 0.78 vsb_v 0.421 vdsat_v 0.0492805 gm_s 5.43935e-05 gds_s 3.30749e-07 gm_over_id_per_v 25.1643 region weak}
-                MQ1 {id_a 1.66232e-09 vgs_v 0.503 vds_v 1.15 vsb_v 0 vdsat_v 0.0398391 gm_s 4.08372e-08 gds_s 1.09905e-10 gm_over_id_per_v 24.5663 region weak}
-                MQ2 {id_a 1.66232e-09 vgs_v 0.650167 vds_v 0.650167 vsb_v 0 vdsat_v 0.0398072 gm_s 5.08728e-08 gds_s 2.8571e-10 gm_over_id_per_v 30.6035 region weak}
-                MQ3 {id_a 1.8632e-12 vgs_v 0.650167 vds_v 1.57049 vsb_v 0 vdsat_v 0.094153 gm_s 5.57805e-11 gds_s 4.23713e-14 gm_over_id_per_v 29.9379 region weak}
-                MQ4 {id_a 1.8632e-12 vgs_v 0.229514 vds_v 0.229514 vsb_v 0 vdsat_v 0.0348292 gm_s 5.29687e-11 gds_s 1.93337e-13 gm_over_id_per_v 28.4289 region weak}
-                MQ5 {id_a 9.55377e-13 vgs_v 0.23 vds_v 0.354 vsb_v 0 vdsat_v 0.0348292 gm_s 2.71591e-11 gds_s 8.22443e-14 gm_over_id_per_v 28.4276 region weak}
-                MQ6 {id_a 9.55377e-13 vgs_v 0.23 vds_v 0.354 vsb_v 0 vdsat_v 0.0348292 gm_s 2.71591e-11 gds_s 8.22443e-14 gm_over_id_per_v 28.4276 region weak}
+                MB1 {id_a 4.707e-08 vgs_v 0.501915 vds_v 0.501915 vsb_v 0 vdsat_v 0.0397567 gm_s 1.2135e-06 gds_s 5.21809e-09 gm_over_id_per_v 25.7808 region weak}
+                MB2 {id_a 9.92455e-08 vgs_v 0.50191 vds_v 1 vsb_v 0 vdsat_v 0.0397561 gm_s 2.54472e-06 gds_s 1.02278e-08 gm_over_id_per_v 25.6406 region weak}
+                MB3 {id_a 9.9245e-08 vgs_v 0.799947 vds_v 0.799947 vsb_v 0 vdsat_v 0.198224 gm_s 8.38338e-07 gds_s 2.16822e-09 gm_over_id_per_v 8.44715 region strong}
+                MB4 {id_a 1.97289e-07 vgs_v 0.79995 vds_v 0.562 vsb_v 0 vdsat_v 0.198227 gm_s 1.66719e-06 gds_s 6.64773e-09 gm_over_id_per_v 8.45047 region strong}
+                M0 {id_a 4.44419e-06 vgs_v 0.50191 vds_v 0.355 vsb_v 0 vdsat_v 0.0397561 gm_s 0.00011477 gds_s 5.18912e-07 gm_over_id_per_v 25.8246 region weak}
+                M1 {id_a 2.1234e-06 vgs_v 0.594822 vds_v 0.163 vsb_v 0.355 vdsat_v 0.042588 gm_s 5.71927e-05 gds_s 5.11475e-07 gm_over_id_per_v 26.9345 region weak}
+                MB5 {id_a 1.9729e-07 vgs_v 0.882973 vds_v 0.882973 vsb_v 0.355 vdsat_v 0.212728 gm_s 1.62999e-06 gds_s 2.36621e-09 gm_over_id_per_v 8.26189 region strong}
+                M3 {id_a 2.1234e-06 vgs_v 0.719599 vds_v 0.431 vsb_v 0.519 vdsat_v 0.0588942 gm_s 5.02882e-05 gds_s 3.48807e-07 gm_over_id_per_v 23.6829 region moderate}
+                M2 {id_a 2.1234e-06 vgs_v 0.594822 vds_v 0.163 vsb_v 0.355 vdsat_v 0.042588 gm_s 5.71927e-05 gds_s 5.11475e-07 gm_over_id_per_v 26.9345 region weak}
+                M7 {id_a 2.12344e-06 vgs_v 0.598903 vds_v 0.157 vsb_v 0 vdsat_v 0.0626679 gm_s 3.74402e-05 gds_s 1.08404e-06 gm_over_id_per_v 17.6319 region moderate}
+                M5 {id_a 2.12346e-06 vgs_v 0.638313 vds_v 0.692 vsb_v 0.158 vdsat_v 0.0640203 gm_s 3.84792e-05 gds_s 3.44044e-07 gm_over_id_per_v 18.121 region moderate}
+                M6 {id_a 2.12346e-06 vgs_v 0.640635 vds_v 0.441 vsb_v 0.158 vdsat_v 0.0648065 gm_s 3.87282e-05 gds_s 3.84292e-07 gm_over_id_per_v 18.2383 region moderate}
+                M8 {id_a 2.12344e-06 vgs_v 0.598903 vds_v 0.157 vsb_v 0 vdsat_v 0.0626679 gm_s 3.74402e-05 gds_s 1.08404e-06 gm_over_id_per_v 17.6319 region moderate}
+                M4 {id_a 2.1234e-06 vgs_v 0.718024 vds_v 0.683 vsb_v 0.519 vdsat_v 0.0584156 gm_s 5.01752e-05 gds_s 2.99768e-07 gm_over_id_per_v 23.6296 region moderate}
+                MQ1 {id_a 1.6186e-09 vgs_v 0.50191 vds_v 1.151 vsb_v 0 vdsat_v 0.0397146 gm_s 3.98062e-08 gds_s 1.07311e-10 gm_over_id_per_v 24.593 region weak}
+                MQ2 {id_a 1.6186e-09 vgs_v 0.649305 vds_v 0.649305 vsb_v 0 vdsat_v 0.039807 gm_s 4.95869e-08 gds_s 2.78448e-10 gm_over_id_per_v 30.6356 region weak}
+                MQ3 {id_a 1.84716e-12 vgs_v 0.649305 vds_v 1.57108 vsb_v 0 vdsat_v 0.094153 gm_s 5.53803e-11 gds_s 2.28388e-14 gm_over_id_per_v 29.9813 region weak}
+                MQ4 {id_a 1.8317e-12 vgs_v 0.228916 vds_v 0.228916 vsb_v 0 vdsat_v 0.0348291 gm_s 5.20758e-11 gds_s 1.90398e-13 gm_over_id_per_v 28.4303 region weak}
+                MQ5 {id_a 9.3428e-13 vgs_v 0.22892 vds_v 0.455 vsb_v 0 vdsat_v 0.0348291 gm_s 2.65618e-11 gds_s 7.65974e-14 gm_over_id_per_v 28.4302 region weak}
+                MQ6 {id_a 9.3428e-13 vgs_v 0.22892 vds_v 0.455 vsb_v 0 vdsat_v 0.0348291 gm_s 2.65618e-11 gds_s 7.65974e-14 gm_over_id_per_v 28.4302 region weak}
             }
             pseudo {
-                RN {devices {MPA MPB} resistance_ohm 2.43017e+12}
-                RP {devices {MPC MPD} resistance_ohm 2.43017e+12}
+                RN {devices {MPA MPB} resistance_ohm 2.48434e+12}
+                RP {devices {MPC MPD} resistance_ohm 2.48434e+12}
             }
         }
         ff_hot {
-            figures {gain_db 39.4208 f_high_khz 7.14563 f_low_hz 0.0775246 noise_uv 5.36741 current_ua 4.73073 phase_margin_deg 89.7956 open_loop_db 70.8891 swing_up_v 0.682594 swing_down_v 0.315453 swing_up_low_supply_v 0.502594 vref_low_v 0.625388 vref_high_v 1.29236 headroom_v 0.0192555 resistance_ohm 3.80255e+12 switch_ms 0.000656542 offset_gain 4.00552 offset_sigma_mv 0.483687 baseline_forecast_mv 5.81225 rectified_fa 161.809 rectified_limit_fa 1.46464 current_sigma_ua 0.0366651 current_spread_ua 4.84072 noise_ota_uv 5.36659 noise_pseudo_uv 0.0936869 beta 0.00959099 cp_pf 3.74207 cin_pf 52.0094 cf_pf 0.53989 replica_current_a 9.12404e-13 replica_vsg_v 0.321132}
+            figures {gain_db 39.4026 f_high_khz 7.14669 f_low_hz 0.0757474 noise_uv 5.39919 current_ua 4.66644 phase_margin_deg 89.7907 open_loop_db 71.2602 swing_up_v 0.603658 swing_down_v 0.304254 swing_up_low_supply_v 0.423658 vref_low_v 0.644388 vref_high_v 1.26619 headroom_v 0.0373032 resistance_ohm 3.89177e+12 switch_ms 0.000560313 offset_gain 4.07603 offset_sigma_mv 0.485128 baseline_forecast_mv 5.93219 rectified_fa 161.809 rectified_limit_fa 1.43107 current_sigma_ua 0.0361887 current_spread_ua 4.775 noise_ota_uv 5.39839 noise_pseudo_uv 0.0929284 beta 0.00964878 cp_pf 3.58489 cin_pf 51.8295 cf_pf 0.53989 replica_current_a 8.95169e-13 replica_vsg_v 0.320306}
             devices {
-                MB1 {id_a 4.7917e-08 vgs_v 0.425825 vds_v 0.425825 vsb_v 0 vdsat_v 0.0470096 gm_s 1.06639e-06 gds_s 4.64293e-09 gm_over_id_per_v 22.255 region weak}
-                MB2 {id_a 1.0324e-07 vgs_v 0.426 vds_v 1.204 vsb_v 0 vdsat_v 0.0470298 gm_s 2.2806e-06 gds_s 8.96609e-09 gm_over_id_per_v 22.0902 region weak}
-                MB3 {id_a 1.0324e-07 vgs_v 0.595764 vds_v 0.595764 vsb_v 0 vdsat_v 0.271444 gm_s 6.53484e-07 gds_s 1.22747e-09 gm_over_id_per_v 6.32976 region strong}
-                MB4 {id_a 2.06966e-07 vgs_v 0.596 vds_v 0.714 vsb_v 0 vdsat_v 0.27161 gm_s 1.30981e-06 gds_s 1.59099e-09 gm_over_id_per_v 6.32859 region strong}
-                M0 {id_a 4.57713e-06 vgs_v 0.426 vds_v 0.336 vsb_v 0 vdsat_v 0.0470299 gm_s 0.000101941 gds_s 4.67946e-07 gm_over_id_per_v 22.2719 region weak}
-                M1 {id_a 2.18505e-06 vgs_v 0.514317 vds_v 0.14 vsb_v 0.336 vdsat_v 0.0500242 gm_s 5.07194e-05 gds_s 7.06695e-07 gm_over_id_per_v 23.212 region weak}
-                MB5 {id_a 2.06965e-07 vgs_v 0.750351 vds_v 0.750351 vsb_v 0.336 vdsat_v 0.176747 gm_s 2.14686e-06 gds_s 3.44035e-09 gm_over_id_per_v 10.3731 region moderate}
-                M3 {id_a 2.18509e-06 vgs_v 0.610463 vds_v 0.374 vsb_v 0.476 vdsat_v 0.0589764 gm_s 4.88522e-05 gds_s 3.85327e-07 gm_over_id_per_v 22.357 region weak}
-                M2 {id_a 2.18505e-06 vgs_v 0.514317 vds_v 0.14 vsb_v 0.336 vdsat_v 0.0500242 gm_s 5.07194e-05 gds_s 7.06695e-07 gm_over_id_per_v 23.212 region weak}
-                M7 {id_a 2.18512e-06 vgs_v 0.340379 vds_v 0.164 vsb_v 0 vdsat_v 0.0786076 gm_s 3.3626e-05 gds_s 1.19953e-06 gm_over_id_per_v 15.3886 region moderate}
-                M5 {id_a 2.18507e-06 vgs_v 0.427279 vds_v 0.785 vsb_v 0.165 vdsat_v 0.102818 gm_s 3.1434e-05 gds_s 2.33338e-07 gm_over_id_per_v 14.3858 region moderate}
-                M6 {id_a 2.18507e-06 vgs_v 0.434561 vds_v 0.176 vsb_v 0.165 vdsat_v 0.106745 gm_s 3.08545e-05 gds_s 1.60933e-06 gm_over_id_per_v 14.1206 region moderate}
-                M8 {id_a 2.18512e-06 vgs_v 0.340379 vds_v 0.164 vsb_v 0 vdsat_v 0.0786076 gm_s 3.3626e-05 gds_s 1.19953e-06 gm_over_id_per_v 15.3886 region moderate}
-                M4 {id_a 2.18509e-06 vgs_v 0.606505 vds_v 0.984 vsb_v 0.476 vdsat_v 0.0582234 gm_s 4.86348e-05 gds_s 2.84448e-07 gm_over_id_per_v 22.2575 region weak}
-                MQ1 {id_a 2.4394e-09 vgs_v 0.426 vds_v 1.292 vsb_v 0 vdsat_v 0.0478484 gm_s 5.23667e-08 gds_s 1.13998e-10 gm_over_id_per_v 21.467 region weak}
-                MQ2 {id_a 2.4394e-09 vgs_v 0.507873 vds_v 0.507873 vsb_v 0 vdsat_v 0.0471452 gm_s 6.52828e-08 gds_s 4.59831e-10 gm_over_id_per_v 26.7618 region weak}
-                MQ3 {id_a 1.71466e-12 vgs_v 0.507873 vds_v 1.7085 vsb_v 0 vdsat_v 0.111388 gm_s 4.60043e-11 gds_s 3.62601e-14 gm_over_id_per_v 26.8299 region weak}
-                MQ4 {id_a 1.7147e-12 vgs_v 0.0915015 vds_v 0.0915015 vsb_v 0 vdsat_v 0.0413132 gm_s 4.16991e-11 gds_s 1.22805e-12 gm_over_id_per_v 24.3186 region weak}
-                MQ5 {id_a 9.12404e-13 vgs_v 0.092 vds_v 0.529 vsb_v 0 vdsat_v 0.0413133 gm_s 2.21811e-11 gds_s 5.24114e-14 gm_over_id_per_v 24.3106 region weak}
-                MQ6 {id_a 9.12404e-13 vgs_v 0.092 vds_v 0.529 vsb_v 0 vdsat_v 0.0413133 gm_s 2.21811e-11 gds_s 5.24114e-14 gm_over_id_per_v 24.3106 region weak}
+                MB1 {id_a 4.707e-08 vgs_v 0.425028 vds_v 0.425028 vsb_v 0 vdsat_v 0.0469168 gm_s 1.04813e-06 gds_s 4.56992e-09 gm_over_id_per_v 22.2676 region weak}
+                MB2 {id_a 1.01478e-07 vgs_v 0.42503 vds_v 1.253 vsb_v 0 vdsat_v 0.046917 gm_s 2.24243e-06 gds_s 8.79346e-09 gm_over_id_per_v 22.0977 region weak}
+                MB3 {id_a 1.0148e-07 vgs_v 0.546937 vds_v 0.546937 vsb_v 0 vdsat_v 0.241935 gm_s 7.13855e-07 gds_s 2.46206e-09 gm_over_id_per_v 7.03444 region strong}
+                MB4 {id_a 2.03043e-07 vgs_v 0.54694 vds_v 0.559 vsb_v 0 vdsat_v 0.241936 gm_s 1.42865e-06 gds_s 4.51942e-09 gm_over_id_per_v 7.0362 region strong}
+                M0 {id_a 4.5155e-06 vgs_v 0.42503 vds_v 0.417 vsb_v 0 vdsat_v 0.0469171 gm_s 0.000100557 gds_s 4.39283e-07 gm_over_id_per_v 22.2693 region weak}
+                M1 {id_a 2.1562e-06 vgs_v 0.532364 vds_v 0.159 vsb_v 0.418 vdsat_v 0.0501011 gm_s 5.0423e-05 gds_s 5.40941e-07 gm_over_id_per_v 23.3851 region weak}
+                MB5 {id_a 2.03045e-07 vgs_v 0.824241 vds_v 0.824241 vsb_v 0.418 vdsat_v 0.225987 gm_s 1.63937e-06 gds_s 2.60837e-09 gm_over_id_per_v 8.07394 region strong}
+                M3 {id_a 2.1562e-06 vgs_v 0.665029 vds_v 0.373 vsb_v 0.577 vdsat_v 0.068689 gm_s 4.59175e-05 gds_s 3.53626e-07 gm_over_id_per_v 21.2955 region weak}
+                M2 {id_a 2.1562e-06 vgs_v 0.532364 vds_v 0.159 vsb_v 0.418 vdsat_v 0.0501011 gm_s 5.0423e-05 gds_s 5.40941e-07 gm_over_id_per_v 23.3851 region weak}
+                M7 {id_a 2.15622e-06 vgs_v 0.340591 vds_v 0.166 vsb_v 0 vdsat_v 0.0786968 gm_s 3.3176e-05 gds_s 1.14078e-06 gm_over_id_per_v 15.3862 region moderate}
+                M5 {id_a 2.15622e-06 vgs_v 0.376386 vds_v 0.683 vsb_v 0.167 vdsat_v 0.0791168 gm_s 3.50422e-05 gds_s 2.9568e-07 gm_over_id_per_v 16.2517 region moderate}
+                M6 {id_a 2.15622e-06 vgs_v 0.382516 vds_v 0.173 vsb_v 0.167 vdsat_v 0.0815538 gm_s 3.4945e-05 gds_s 1.28979e-06 gm_over_id_per_v 16.2066 region moderate}
+                M8 {id_a 2.15622e-06 vgs_v 0.340591 vds_v 0.166 vsb_v 0 vdsat_v 0.0786968 gm_s 3.3176e-05 gds_s 1.14078e-06 gm_over_id_per_v 15.3862 region moderate}
+                M4 {id_a 2.1562e-06 vgs_v 0.661788 vds_v 0.882 vsb_v 0.577 vdsat_v 0.0676307 gm_s 4.57274e-05 gds_s 2.5954e-07 gm_over_id_per_v 21.2074 region weak}
+                MQ1 {id_a 2.38921e-09 vgs_v 0.42503 vds_v 1.293 vsb_v 0 vdsat_v 0.04773 gm_s 5.13262e-08 gds_s 1.11904e-10 gm_over_id_per_v 21.4825 region weak}
+                MQ2 {id_a 2.3892e-09 vgs_v 0.507103 vds_v 0.507103 vsb_v 0 vdsat_v 0.047145 gm_s 6.39716e-08 gds_s 4.50727e-10 gm_over_id_per_v 26.7753 region weak}
+                MQ3 {id_a 1.70633e-12 vgs_v 0.507103 vds_v 1.70902 vsb_v 0 vdsat_v 0.111388 gm_s 4.58082e-11 gds_s 1.71396e-14 gm_over_id_per_v 26.8461 region weak}
+                MQ4 {id_a 1.6923e-12 vgs_v 0.0909799 vds_v 0.0909799 vsb_v 0 vdsat_v 0.0413132 gm_s 4.11508e-11 gds_s 1.23634e-12 gm_over_id_per_v 24.3165 region weak}
+                MQ5 {id_a 8.95169e-13 vgs_v 0.09098 vds_v 0.63 vsb_v 0 vdsat_v 0.0413132 gm_s 2.17592e-11 gds_s 5.00962e-14 gm_over_id_per_v 24.3074 region weak}
+                MQ6 {id_a 8.95169e-13 vgs_v 0.09098 vds_v 0.63 vsb_v 0 vdsat_v 0.0413132 gm_s 2.17592e-11 gds_s 5.00962e-14 gm_over_id_per_v 24.3074 region weak}
             }
             pseudo {
-                RN {devices {MPA MPB} resistance_ohm 3.80255e+12}
-                RP {devices {MPC MPD} resistance_ohm 3.80255e+12}
+                RN {devices {MPA MPB} resistance_ohm 3.89177e+12}
+                RP {devices {MPC MPD} resistance_ohm 3.89177e+12}
             }
         }
         ss_1v62 {
-            figures {gain_db 39.4672 f_high_khz 7.34051 f_low_hz 0.0807876 noise_uv 5.21688 current_ua 4.67847 phase_margin_deg 89.8069 open_loop_db 72.586 swing_up_v 0.511388 swing_down_v 0.334819 swing_up_low_supply_v 0.511388 vref_low_v 0.655907 vref_high_v 1.11587 headroom_v 0.0464498 resistance_ohm 3.18707e+12 switch_ms 0.0010986 offset_gain 1.59591 offset_sigma_mv 0.495878 baseline_forecast_mv 2.37413 rectified_fa 42.7377 rectified_limit_fa 1.67719 current_sigma_ua 0.0375981 current_spread_ua 4.79126 noise_ota_uv 5.21614 noise_pseudo_uv 0.0875642 beta 0.00967344 cp_pf 3.73508 cin_pf 59.547 cf_pf 0.618135 replica_current_a 8.46937e-13 replica_vsg_v 0.384663}
+            figures {gain_db 39.4375 f_high_khz 7.35724 f_low_hz 0.0808008 noise_uv 5.24922 current_ua 4.62801 phase_margin_deg 89.8012 open_loop_db 72.5569 swing_up_v 0.427702 swing_down_v 0.326276 swing_up_low_supply_v 0.427702 vref_low_v 0.673907 vref_high_v 1.0932 headroom_v 0.0503265 resistance_ohm 3.18655e+12 switch_ms 0.00101034 offset_gain 1.59582 offset_sigma_mv 0.497569 baseline_forecast_mv 2.38208 rectified_fa 42.7377 rectified_limit_fa 1.67746 current_sigma_ua 0.0372175 current_spread_ua 4.73966 noise_ota_uv 5.24848 noise_pseudo_uv 0.0878753 beta 0.0097263 cp_pf 3.59383 cin_pf 59.341 cf_pf 0.618135 replica_current_a 8.4707e-13 replica_vsg_v 0.384669}
             devices {
-                MB1 {id_a 4.7917e-08 vgs_v 0.467934 vds_v 0.467934 vsb_v 0 vdsat_v 0.0451769 gm_s 1.10587e-06 gds_s 4.76378e-09 gm_over_id_per_v 23.0789 region weak}
-                MB2 {id_a 9.93865e-08 vgs_v 0.468 vds_v 0.832 vsb_v 0 vdsat_v 0.0451844 gm_s 2.28525e-06 gds_s 9.29443e-09 gm_over_id_per_v 22.9936 region weak}
-                MB3 {id_a 9.9385e-08 vgs_v 0.78826 vds_v 0.78826 vsb_v 0 vdsat_v 0.247508 gm_s 6.85606e-07 gds_s 1.13681e-09 gm_over_id_per_v 6.89849 region strong}
-                MB4 {id_a 1.97275e-07 vgs_v 0.788 vds_v 0.513 vsb_v 0 vdsat_v 0.247325 gm_s 1.35787e-06 gds_s 7.27189e-09 gm_over_id_per_v 6.88313 region strong}
-                M0 {id_a 4.52953e-06 vgs_v 0.468 vds_v 0.301 vsb_v 0 vdsat_v 0.0451844 gm_s 0.000104711 gds_s 4.91151e-07 gm_over_id_per_v 23.1174 region weak}
-                M1 {id_a 2.1661e-06 vgs_v 0.548561 vds_v 0.157 vsb_v 0.301 vdsat_v 0.0479553 gm_s 5.20278e-05 gds_s 5.47972e-07 gm_over_id_per_v 24.0191 region weak}
-                MB5 {id_a 1.97275e-07 vgs_v 0.805367 vds_v 0.805367 vsb_v 0.301 vdsat_v 0.182578 gm_s 1.96641e-06 gds_s 4.26759e-09 gm_over_id_per_v 9.96787 region strong}
-                M3 {id_a 2.16613e-06 vgs_v 0.64849 vds_v 0.391 vsb_v 0.459 vdsat_v 0.0566649 gm_s 4.99212e-05 gds_s 3.74299e-07 gm_over_id_per_v 23.0462 region weak}
-                M2 {id_a 2.1661e-06 vgs_v 0.548561 vds_v 0.157 vsb_v 0.301 vdsat_v 0.0479553 gm_s 5.20278e-05 gds_s 5.47972e-07 gm_over_id_per_v 24.0191 region weak}
-                M7 {id_a 2.16609e-06 vgs_v 0.528273 vds_v 0.166 vsb_v 0 vdsat_v 0.0695502 gm_s 3.54876e-05 gds_s 1.0216e-06 gm_over_id_per_v 16.3833 region moderate}
-                M5 {id_a 2.16611e-06 vgs_v 0.619157 vds_v 0.603 vsb_v 0.167 vdsat_v 0.0920685 gm_s 3.31955e-05 gds_s 2.63445e-07 gm_over_id_per_v 15.3249 region moderate}
-                M6 {id_a 2.16611e-06 vgs_v 0.621288 vds_v 0.362 vsb_v 0.167 vdsat_v 0.0931187 gm_s 3.32757e-05 gds_s 3.50261e-07 gm_over_id_per_v 15.3619 region moderate}
-                M8 {id_a 2.16609e-06 vgs_v 0.528273 vds_v 0.166 vsb_v 0 vdsat_v 0.0695502 gm_s 3.54876e-05 gds_s 1.0216e-06 gm_over_id_per_v 16.3833 region moderate}
-                M4 {id_a 2.16613e-06 vgs_v 0.646853 vds_v 0.633 vsb_v 0.459 vdsat_v 0.056346 gm_s 4.98313e-05 gds_s 3.1761e-07 gm_over_id_per_v 23.0047 region weak}
-                MQ1 {id_a 1.63327e-09 vgs_v 0.468 vds_v 1.062 vsb_v 0 vdsat_v 0.0448896 gm_s 3.60821e-08 gds_s 9.73217e-11 gm_over_id_per_v 22.0919 region weak}
-                MQ2 {id_a 1.63328e-09 vgs_v 0.558162 vds_v 0.558162 vsb_v 0 vdsat_v 0.0451617 gm_s 4.56016e-08 gds_s 2.77195e-10 gm_over_id_per_v 27.9202 region weak}
-                MQ3 {id_a 1.65312e-12 vgs_v 0.558162 vds_v 1.46487 vsb_v 0 vdsat_v 0.106907 gm_s 4.58008e-11 gds_s 3.6033e-14 gm_over_id_per_v 27.7056 region weak}
-                MQ4 {id_a 1.6531e-12 vgs_v 0.155126 vds_v 0.155126 vsb_v 0 vdsat_v 0.0395362 gm_s 4.13104e-11 gds_s 2.74423e-13 gm_over_id_per_v 24.9897 region weak}
-                MQ5 {id_a 8.46937e-13 vgs_v 0.155 vds_v 0.465 vsb_v 0 vdsat_v 0.0395362 gm_s 2.11656e-11 gds_s 6.1525e-14 gm_over_id_per_v 24.9907 region weak}
-                MQ6 {id_a 8.46937e-13 vgs_v 0.155 vds_v 0.465 vsb_v 0 vdsat_v 0.0395362 gm_s 2.11656e-11 gds_s 6.1525e-14 gm_over_id_per_v 24.9907 region weak}
+                MB1 {id_a 4.707e-08 vgs_v 0.467166 vds_v 0.467166 vsb_v 0 vdsat_v 0.0450905 gm_s 1.08697e-06 gds_s 4.68867e-09 gm_over_id_per_v 23.0927 region weak}
+                MB2 {id_a 9.79096e-08 vgs_v 0.46717 vds_v 0.876 vsb_v 0 vdsat_v 0.045091 gm_s 2.25186e-06 gds_s 9.12429e-09 gm_over_id_per_v 22.9993 region weak}
+                MB3 {id_a 9.791e-08 vgs_v 0.744237 vds_v 0.744237 vsb_v 0 vdsat_v 0.217795 gm_s 7.60275e-07 gds_s 2.222e-09 gm_over_id_per_v 7.76504 region strong}
+                MB4 {id_a 1.92204e-07 vgs_v 0.74424 vds_v 0.361 vsb_v 0 vdsat_v 0.217799 gm_s 1.47903e-06 gds_s 2.66452e-08 gm_over_id_per_v 7.69512 region strong}
+                M0 {id_a 4.48142e-06 vgs_v 0.46717 vds_v 0.383 vsb_v 0 vdsat_v 0.045091 gm_s 0.000103576 gds_s 4.59331e-07 gm_over_id_per_v 23.1124 region weak}
+                M1 {id_a 2.1446e-06 vgs_v 0.566985 vds_v 0.174 vsb_v 0.383 vdsat_v 0.0480838 gm_s 5.18629e-05 gds_s 4.59142e-07 gm_over_id_per_v 24.183 region weak}
+                MB5 {id_a 1.92205e-07 vgs_v 0.875991 vds_v 0.875991 vsb_v 0.383 vdsat_v 0.232793 gm_s 1.4916e-06 gds_s 2.16711e-09 gm_over_id_per_v 7.76045 region strong}
+                M3 {id_a 2.1446e-06 vgs_v 0.701742 vds_v 0.393 vsb_v 0.557 vdsat_v 0.0664596 gm_s 4.68398e-05 gds_s 3.40088e-07 gm_over_id_per_v 21.8408 region weak}
+                M2 {id_a 2.1446e-06 vgs_v 0.566985 vds_v 0.174 vsb_v 0.383 vdsat_v 0.0480838 gm_s 5.18629e-05 gds_s 4.59142e-07 gm_over_id_per_v 24.183 region weak}
+                M7 {id_a 2.14456e-06 vgs_v 0.528616 vds_v 0.17 vsb_v 0 vdsat_v 0.0696735 gm_s 3.51275e-05 gds_s 9.42312e-07 gm_over_id_per_v 16.3798 region moderate}
+                M5 {id_a 2.14464e-06 vgs_v 0.571896 vds_v 0.499 vsb_v 0.171 vdsat_v 0.0717369 gm_s 3.65957e-05 gds_s 3.45044e-07 gm_over_id_per_v 17.0638 region moderate}
+                M6 {id_a 2.14464e-06 vgs_v 0.573284 vds_v 0.358 vsb_v 0.171 vdsat_v 0.0722371 gm_s 3.66851e-05 gds_s 4.01122e-07 gm_over_id_per_v 17.1055 region moderate}
+                M8 {id_a 2.14456e-06 vgs_v 0.528616 vds_v 0.17 vsb_v 0 vdsat_v 0.0696735 gm_s 3.51275e-05 gds_s 9.42312e-07 gm_over_id_per_v 16.3798 region moderate}
+                M4 {id_a 2.1446e-06 vgs_v 0.700799 vds_v 0.534 vsb_v 0.557 vdsat_v 0.0661357 gm_s 4.67971e-05 gds_s 3.02477e-07 gm_over_id_per_v 21.8209 region weak}
+                MQ1 {id_a 1.60353e-09 vgs_v 0.46717 vds_v 1.062 vsb_v 0 vdsat_v 0.0448059 gm_s 3.54461e-08 gds_s 9.5716e-11 gm_over_id_per_v 22.105 region weak}
+                MQ2 {id_a 1.60352e-09 vgs_v 0.557509 vds_v 0.557509 vsb_v 0 vdsat_v 0.0451615 gm_s 4.47903e-08 gds_s 2.72333e-10 gm_over_id_per_v 27.9325 region weak}
+                MQ3 {id_a 1.64687e-12 vgs_v 0.557509 vds_v 1.46528 vsb_v 0 vdsat_v 0.106907 gm_s 4.56553e-11 gds_s 1.80775e-14 gm_over_id_per_v 27.7225 region weak}
+                MQ4 {id_a 1.6365e-12 vgs_v 0.154724 vds_v 0.154724 vsb_v 0 vdsat_v 0.0395362 gm_s 4.08955e-11 gds_s 2.72894e-13 gm_over_id_per_v 24.9896 region weak}
+                MQ5 {id_a 8.4707e-13 vgs_v 0.15472 vds_v 0.565 vsb_v 0 vdsat_v 0.0395362 gm_s 2.11693e-11 gds_s 5.98473e-14 gm_over_id_per_v 24.9912 region weak}
+                MQ6 {id_a 8.4707e-13 vgs_v 0.15472 vds_v 0.565 vsb_v 0 vdsat_v 0.0395362 gm_s 2.11693e-11 gds_s 5.98473e-14 gm_over_id_per_v 24.9912 region weak}
             }
             pseudo {
-                RN {devices {MPA MPB} resistance_ohm 3.18707e+12}
-                RP {devices {MPC MPD} resistance_ohm 3.18707e+12}
+                RN {devices {MPA MPB} resistance_ohm 3.18655e+12}
+                RP {devices {MPC MPD} resistance_ohm 3.18655e+12}
             }
         }
     }

@@ -19,6 +19,9 @@ namespace eval sisamp::amplifier {
     variable resistance_low 1e12
     variable resistance_high 1e13
     variable input_offset_v 0.005
+
+    # drain voltage of a replica copy, where it is saturated
+    variable replica_vsd_v 0.3
 }
 
 # Area capacitance and edge growth of cap_mim_m3_1 at a passive corner, read
@@ -113,8 +116,8 @@ proc sisamp::amplifier::noise {spec ota loop cin resistance temp_c} {
 # Pseudo-resistors and their replica bias at one corner. The replica is a
 # set of diode-connected copies of a pfet_01v8 of the pseudo-resistor's width
 # and a shorter L, at the current of the bias chain. Its source-gate voltage
-# is read from the pseudo-resistor table at the table's largest VSD, 0.3 V,
-# where the copies are saturated. The shorter L gives each copy several times
+# is read from the pseudo-resistor table at a VSD of 0.3 V, where the
+# copies are saturated. The shorter L gives each copy several times
 # the channel current of a pseudo-resistor device for the same drain
 # junction, which at 50 C would otherwise take a fair part of the current.
 proc sisamp::amplifier::pseudo {tables network replica_current} {
@@ -125,7 +128,7 @@ proc sisamp::amplifier::pseudo {tables network replica_current} {
     set replica_length [dict get $network replica_l_um]
     set units [dict get $network replica_units]
     set per_unit [expr {$replica_current / $units}]
-    set vsd [lindex [dict get [sisamp::lookup::section $table pseudo] vsd_v] end]
+    set vsd $sisamp::amplifier::replica_vsd_v
     set low 0.0
     set high [lindex [dict get [sisamp::lookup::section $table pseudo] vsg_v] end]
     if {[replica_current $table $width $replica_length $high $vsd] < $per_unit} {
@@ -151,9 +154,9 @@ proc sisamp::amplifier::replica_current {table width length vsg vsd} {
 # to VREF with its gate pulled to VSS, so its source-gate voltage is VREF.
 # R_on is read at the table's least VDS, which overstates it a little.
 proc sisamp::amplifier::switch_on {tables network vref} {
-    set table [dict get $tables pfet_01v8_lvt]
+    set table [sisamp::device::table_for $tables pfet_01v8_lvt [dict get $network switch_w_um]]
     set vds [lindex [dict get [sisamp::lookup::section $table dc] vds_v] 0]
-    set width [expr {[dict get $network switch_w_um] * [dict get $network switch_fingers]}]
+    set width [expr {[dict get $network switch_w_um] * [dict get $network switch_fingers] * [dict get $network switch_copies]}]
     set point [sisamp::device::at $table [dict get $network switch_l_um] $width $vref $vds 0]
     return [expr {$vds / [dict get $point id_a]}]
 }
@@ -165,7 +168,7 @@ proc sisamp::amplifier::switch_on {tables network vref} {
 # is left out, because its gate sits at VDD, above the tables' VSG range; the
 # input_dc row covers it in simulation.
 proc sisamp::amplifier::leakage {network pseudo} {
-    set width [expr {[dict get $network switch_w_um] * [dict get $network switch_fingers]}]
+    set width [expr {[dict get $network switch_w_um] * [dict get $network switch_fingers] * [dict get $network switch_copies]}]
     set diffusion [expr {[dict get $pseudo junction_a] * $width / [dict get $network pseudo_w_um]}]
     return [expr {$diffusion + [dict get $pseudo junction_a]}]
 }
@@ -191,20 +194,19 @@ proc sisamp::amplifier::rectified {tables network vsg amplitude {steps 64}} {
 # A pfet_01v8 of the pseudo-resistor's width read from the pseudo-resistor
 # table. The device tables are drawn at W = 10 um, and the kit's narrow bins
 # carry several times more current per um in weak inversion, so the chain's
-# narrow mirror is read here. A VSD beyond the table's 0.3 V is read at 0.3 V,
-# where a long device is saturated, and VDSsat is taken as 4 UT.
+# narrow mirror is read here, and VDSsat is taken as 4 UT.
 proc sisamp::amplifier::narrow {tables network device vsg vsd ut} {
     set table [dict get $tables pseudo]
     set width [dict get $device finger_width_um]
     set length [dict get $device length_um]
-    set edge [lindex [dict get [sisamp::lookup::section $table pseudo] vsd_v] end]
-    set drain [expr {min($vsd, $edge)}]
+    set drain $vsd
     set point [sisamp::lookup::pseudo $table $width $length $vsg $drain]
     set step 0.005
     set above [sisamp::lookup::pseudo $table $width $length [expr {$vsg + $step}] $drain]
     set below [sisamp::lookup::pseudo $table $width $length [expr {$vsg - $step}] $drain]
-    set id [dict get $point i_source_a]
-    set gm [expr {([dict get $above i_source_a] - [dict get $below i_source_a]) / (2 * $step)}]
+    set copies [expr {[dict get $device fingers] * [dict get $device m]}]
+    set id [expr {$copies * [dict get $point i_source_a]}]
+    set gm [expr {$copies * ([dict get $above i_source_a] - [dict get $below i_source_a]) / (2 * $step)}]
     return [dict create id_a $id vgs_v $vsg vds_v $vsd vsb_v 0 vdsat_v [expr {4 * $ut}] \
-        gm_s $gm gds_s [dict get $point gds_s] gm_over_id_per_v [expr {$gm / $id}] cgg_f 0.0]
+        gm_s $gm gds_s [expr {$copies * [dict get $point gds_s]}] gm_over_id_per_v [expr {$gm / $id}] cgg_f 0.0]
 }

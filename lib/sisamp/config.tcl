@@ -21,14 +21,18 @@ def load(path):
 config = load(name)
 found = {"config": name, "limits": config.get("include", ""),
          "options": config.get("spice", {}).get("options", "")}
-found["corners"] = load(found["limits"]).get("corner", []) if found["limits"] else []
+limits = load(found["limits"]) if found["limits"] else {}
+found["corners"] = limits.get("corner", [])
+found["rows"] = {row["name"]: {key: row[key] for key in ("min", "max") if key in row}
+                 for row in limits.get("spec", []) if "name" in row}
 print(json.dumps(found))
 }
 }
 
 # Reads a sign-off configuration and the limits file that it includes.
-# Returns a dict with config, limits, options (the [spice] options line) and
-# corners, a dict from corner name to {process vdd temp res cap}.
+# Returns a dict with config, limits, options (the [spice] options line),
+# corners, a dict from corner name to {process vdd temp res cap}, and rows,
+# a dict from each row name of the limits file to its min and max.
 proc sisamp::config::read {root config} {
     variable reader
     variable corner_keys

@@ -40,7 +40,8 @@ proc sisamp::device::round_mv {volts} {
 proc sisamp::device::density {handle length vgs vds vsb} {
     set dc [sisamp::lookup::section $handle dc]
     set corners [sisamp::lookup::dc_corners $handle $length $vsb $vds $vgs]
-    return [sisamp::lookup::blend $handle $corners [dict get $dc id_per_w] 1 ID]
+    lassign [sisamp::lookup::gather [dict get $dc id_per_w] $corners] values local
+    return [sisamp::lookup::blend $handle $local $values 1 ID]
 }
 
 # Gate voltage for a current density at a fixed VDS. The corners in L, VSB
@@ -94,7 +95,7 @@ proc sisamp::device::level {handle ids corners index} {
     set sum 0.0
     foreach corner $corners {
         lassign $corner offset weight
-        set value [lindex $ids [expr {$offset + $index}]]
+        set value [sisamp::lookup::value $ids [expr {$offset + $index}]]
         if {$value <= 0} {
             error "table [sisamp::lookup::path $handle]: ID is zero or negative inside the grid cell, so it cannot be interpolated on a logarithm"
         }
@@ -202,9 +203,12 @@ proc sisamp::device::biased {handle length width current vds vsb} {
     return [point $handle $length $width $vgs $drain $vsb]
 }
 
-# A device at a given gate and drain bias.
+# A device at a given gate and drain bias. The gate is rounded to 10 uV
+# only, because a mirror copies its current through it and 1 mV is 3 % of
+# the current in weak inversion.
 proc sisamp::device::at {handle length width vgs vds vsb} {
-    return [point $handle $length $width [round_mv $vgs] [round_mv $vds] [round_mv $vsb]]
+    set gate [expr {round($vgs * 1e5) / 1e5}]
+    return [point $handle $length $width $gate [round_mv $vds] [round_mv $vsb]]
 }
 
 # Region by gm/ID against the weak-inversion limit 1/(n UT), with n = 1.3,

@@ -9,53 +9,87 @@ package require sisamp::ota
 namespace eval sisamp::folded {
     namespace import ::sisamp::ota::*
 
-    # The cascode current is given in bias units, like the tail, so that the
-    # folding sinks are a whole number of copies of their diode.
-    variable choices {
-        pair_gm_over_id     {18 19 20}
-        pair_length_um      {1 2}
-        sink_gm_over_id     {16 20 24}
-        sink_length_um      {10}
-        cascode_units       {16 24}
-        load_gm_over_id     {10}
-        load_length_um      {4}
-        ncascode_gm_over_id {24}
-        ncascode_length_um  {1}
-        pcascode_gm_over_id {20}
-        pcascode_length_um  {2}
-        tail_ua             {4.4 4.6 4.8 5.0 5.2 5.4 5.6 5.8 6.0}
-        cf_units            {2 3}
-        vref_v              {0.75 0.85 0.95}
-        replica_units       {8}
+    # Shapes of the candidates, as in the telescopic OTA. The cascode
+    # current is given in bias units, like the tail, so that the folding
+    # sinks are a whole number of copies of their diode.
+    variable shapes {
+        pair_levels          {0.6 0.7}
+        pair_flicker_share   0.5
+        pair_lengths         2
+        sink_levels          {0.55 0.67 0.8}
+        sink_length_um       10
+        cascode_units        {16 24}
+        load_levels          {0.35}
+        load_flicker_share   0.1
+        load_lengths         1
+        ncascode_level       0.8
+        ncascode_length_um   1
+        pcascode_level       0.67
+        pcascode_length_um   2
+        cf_units             {2 3}
+        most_cin_units       400
+        vref_fractions       {0.42 0.47 0.53}
+        replica_units        {8}
     }
 
     # Choices that the search does not vary. The tail is tail_units copies of
     # the pfet bias unit, and each folding sink is a number of copies of the
     # sink diode, which is fed sink_feed_units bias units. Every ratio is a
-    # count of identical instances, as in the telescopic OTA.
+    # count of identical instances, as in the telescopic OTA, and every
+    # finger is at one of the tables' widths.
     variable fixed {
         sizing_corner       tt
         bias_length_um      4
-        bias_finger_um      10
-        diode_finger_um     0.5
         diode_copies        16
         tail_units          96
         sink_feed_units     8
-        cascode_bias_units  2
+        cascode_bias_units  {2 4 8 16}
         feed_ratios         {1 2 3 4 6 8}
         pair_vsd_v          0.3
         headroom_guard_v    0.03
-        finger_max_um       10
-        pair_finger_max_um  12
         pair_rows           2
         signal_path         {M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10}
         offset_pairs        {M1 M9 M7}
     }
 }
 
-# Sized devices of one candidate at one feed ratio, the multiple of the bias
-# unit that feeds the nfet cascode's gate diode.
-proc sisamp::folded::build {tables choice ratio network} {
+# The candidate lists of a specification, from the tables of the sizing
+# corner. A list given in CHOICE replaces its own.
+proc sisamp::folded::lists {spec tables {choice {}}} {
+    variable shapes
+    variable fixed
+    set corner [dict get $fixed sizing_corner]
+    set n [dict get $tables $corner nfet_01v8]
+    set p [dict get $tables $corner pfet_01v8_lvt]
+    set cf [cf_list $spec [dict get $shapes cf_units] [dict get $shapes most_cin_units]]
+    set pair [inversion $p [dict get $shapes pair_levels]]
+    set loads [inversion $p [dict get $shapes load_levels]]
+    set gm1 [gm_needed $spec [lindex $cf 0]]
+    set top [lindex $pair end]
+    set lists [dict create \
+        pair_gm_over_id $pair \
+        pair_length_um [flicker_lengths $spec $p $gm1 $top $top \
+            [dict get $shapes pair_flicker_share] [dict get $shapes pair_lengths] 0.3 0] \
+        sink_gm_over_id [inversion $n [dict get $shapes sink_levels]] \
+        sink_length_um [list [dict get $shapes sink_length_um]] \
+        cascode_units [dict get $shapes cascode_units] \
+        load_gm_over_id $loads \
+        load_length_um [flicker_lengths $spec $p $gm1 $top [lindex $loads 0] \
+            [dict get $shapes load_flicker_share] [dict get $shapes load_lengths] 0.15 0] \
+        ncascode_gm_over_id [inversion $n [list [dict get $shapes ncascode_level]]] \
+        ncascode_length_um [list [dict get $shapes ncascode_length_um]] \
+        pcascode_gm_over_id [inversion $p [list [dict get $shapes pcascode_level]]] \
+        pcascode_length_um [list [dict get $shapes pcascode_length_um]] \
+        cf_units $cf \
+        vref_v [vref_list $spec [dict get $shapes vref_fractions]] \
+        replica_units [dict get $shapes replica_units]]
+    return [dict merge $lists $choice]
+}
+
+# Sized devices of one candidate at a cascode bias branch, in bias units,
+# and a feed ratio, the multiple of the bias unit that feeds the nfet
+# cascode's gate diode.
+proc sisamp::folded::build {tables choice branch ratio network} {
     variable fixed
     set n [dict get $tables nfet_01v8]
     set p [dict get $tables pfet_01v8_lvt]
@@ -72,7 +106,7 @@ proc sisamp::folded::build {tables choice ratio network} {
     }
     set copies [expr {$sink_units / $feed_units}]
     set bias_length [dict get $fixed bias_length_um]
-    set most [dict get $fixed finger_max_um]
+    set wide [wide]
     set guard [dict get $fixed headroom_guard_v]
     set sink_vds [drain_target $n [dict get $choice sink_length_um] [dict get $choice sink_gm_over_id] 0 $guard]
     set load_vsd [drain_target $p [dict get $choice load_length_um] [dict get $choice load_gm_over_id] 0 $guard]
@@ -81,8 +115,7 @@ proc sisamp::folded::build {tables choice ratio network} {
     # input pair, each in a well on its own source
     set pair_length [dict get $choice pair_length_um]
     set density [density_at $p $pair_length [dict get $choice pair_gm_over_id] [dict get $fixed pair_vsd_v] 0]
-    lassign [fingers [expr {$half / $density}] [dict get $fixed pair_finger_max_um] {4 8 12 16 24 32 48 64} 1.6] \
-        count finger
+    lassign [fingers [expr {$half / $density}] $wide [expr {2 * [dict get $fixed pair_rows]}]] count finger
     dict set devices M1 [device biopot_ota "input pair" pfet_01v8_lvt $finger $pair_length $count {d FN g INN s TAIL b TAIL}]
     dict set devices M2 [device biopot_ota "input pair" pfet_01v8_lvt $finger $pair_length $count {d FP g INP s TAIL b TAIL}]
     dict set devices M1 rows [dict get $fixed pair_rows]
@@ -91,7 +124,7 @@ proc sisamp::folded::build {tables choice ratio network} {
     # folding sinks, copies of the sink diode
     set length [dict get $choice sink_length_um]
     set density [density_at $n $length [dict get $choice sink_gm_over_id] $sink_vds 0]
-    lassign [fingers [expr {$feed_units * $ibias / $density}] $most] count finger
+    lassign [fingers [expr {$feed_units * $ibias / $density}] $wide] count finger
     dict set devices M9 [device biopot_ota "folding sink" nfet_01v8 $finger $length $count {d FN g VBS s VSS b VSS} $copies]
     dict set devices M10 [device biopot_ota "folding sink" nfet_01v8 $finger $length $count {d FP g VBS s VSS b VSS} $copies]
     dict set devices MB5 [device biopot_ota "sink bias diode" nfet_01v8 $finger $length $count {d VBS g VBS s VSS b VSS}]
@@ -99,27 +132,26 @@ proc sisamp::folded::build {tables choice ratio network} {
     # nfet cascodes
     set length [dict get $choice ncascode_length_um]
     set density [density_at $n $length [dict get $choice ncascode_gm_over_id] 0.3 $sink_vds]
-    lassign [fingers [expr {$cascode / $density}] $most] count finger
+    lassign [fingers [expr {$cascode / $density}] $wide] count finger
     dict set devices M3 [device biopot_ota "nfet cascode" nfet_01v8 $finger $length $count {d OUT g VCN s FN b VSS}]
     dict set devices M4 [device biopot_ota "nfet cascode" nfet_01v8 $finger $length $count {d MIR g VCN s FP b VSS}]
 
     # pfet cascodes
     set length [dict get $choice pcascode_length_um]
     set density [density_at $p $length [dict get $choice pcascode_gm_over_id] 0.3 $load_vsd]
-    lassign [fingers [expr {$cascode / $density}] $most] count finger
+    lassign [fingers [expr {$cascode / $density}] $wide] count finger
     dict set devices M5 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d OUT g VCP s SP5 b VDD}]
     dict set devices M6 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d MIR g VCP s SP6 b VDD}]
 
     # mirror loads
     set length [dict get $choice load_length_um]
     set density [density_at $p $length [dict get $choice load_gm_over_id] $load_vsd 0]
-    lassign [fingers [expr {$cascode / $density}] $most] count finger
+    lassign [fingers [expr {$cascode / $density}] $wide] count finger
     dict set devices M7 [device biopot_ota "mirror load" pfet_01v8_lvt $finger $length $count {d SP5 g MIR s VDD b VDD}]
     dict set devices M8 [device biopot_ota "mirror load" pfet_01v8_lvt $finger $length $count {d SP6 g MIR s VDD b VDD}]
 
     # tail and the bias units of both polarities
-    set unit [round_finger [dict get $fixed bias_finger_um]]
-    set branch [dict get $fixed cascode_bias_units]
+    set unit $wide
     dict set devices M0 [device biopot_ota tail pfet_01v8_lvt $unit $bias_length 1 {d TAIL g VBP s VDD b VDD} $units]
     dict set devices MB1 [device biopot_ota "bias diode" nfet_01v8 $unit $bias_length 1 {d IBIAS g IBIAS s VSS b VSS}]
     dict set devices MB2 [device biopot_ota "pfet bias sink" nfet_01v8 $unit $bias_length 1 {d VBP g IBIAS s VSS b VSS} $branch]
@@ -131,7 +163,7 @@ proc sisamp::folded::build {tables choice ratio network} {
     # Cascode gate diodes, copies of a narrow unit read from the table at its
     # own width: MB7 stands a load VSD above the pfet cascode's VSG, and MB9
     # a sink VDS above the nfet cascode's VGS.
-    set narrow [dict get $fixed diode_finger_um]
+    set narrow [narrow]
     set most [dict get $fixed diode_copies]
     set m5 [dict get $devices M5]
     set point [sisamp::device::biased $p [dict get $m5 length_um] [width $m5] $cascode 0.3 $load_vsd]
@@ -163,7 +195,9 @@ proc sisamp::folded::evaluate {spec tables corner geometry vref cf_units mim} {
     set temp [dict get $corner temp]
     set ut [sisamp::device::thermal_voltage $temp]
     foreach name [dict keys $devices] {
-        set $name [parts $tables $devices $name]
+        if {[dict get $devices $name cell] eq "biopot_ota"} {
+            set $name [parts $tables $devices $name]
+        }
     }
     set op [dict create]
 
@@ -287,30 +321,8 @@ proc sisamp::folded::evaluate {spec tables corner geometry vref cf_units mim} {
             RP [dict create devices {MPC MPD} resistance_ohm $resistance]]]
 }
 
-# The search: every combination of the lists, a choice given in CHOICE
-# replacing its list, ranked as the shared ranking does.
+# The search: every candidate of the lists, a list given in CHOICE
+# replacing its own, ranked as the shared ranking does.
 proc sisamp::folded::size {spec tables choice {progress ""}} {
-    variable choices
-    set all [combinations [dict merge $choices $choice]]
-    set best ""
-    set count 0
-    foreach trial $all {
-        incr count
-        if {$progress ne "" && ($count % 100 == 0 || $count == [llength $all])} {
-            {*}$progress "folded $count/[llength $all]"
-        }
-        set result [sisamp::ota::candidate sisamp::folded $spec $tables $trial]
-        if {[dict exists $result error]} {
-            continue
-        }
-        if {$best eq "" || [better $result $best]} {
-            set best $result
-        }
-    }
-    if {$best eq ""} {
-        error "folded: no candidate could be evaluated"
-    }
-    dict set best evaluated $count
-    dict set best status [expr {[dict get $best binding] > 0 ? "infeasible" : ([dict get $best own] > 0 ? "own rows short" : "feasible")}]
-    return $best
+    return [sisamp::ota::search sisamp::folded $spec $tables [lists $spec $tables $choice] $progress]
 }

@@ -220,10 +220,32 @@ proc sisamp::lookup::dc_section {stateName} {
         }
     }
     expect state "end dc"
+
+    # Each column is kept as packed doubles, eight bytes a value, because a
+    # list of a million numbers takes several times that and a sweep worker
+    # holds the tables of every corner.
     foreach name {id_per_w gm_over_id gm_over_gds ft cgg_per_w vdsat} {
-        dict set section $name [set $name]
+        dict set section $name [binary format d* [set $name]]
     }
     return $section
+}
+
+# One value of a packed dc column.
+proc sisamp::lookup::value {column offset} {
+    binary scan $column @[expr {$offset * 8}]d found
+    return $found
+}
+
+# The values of a packed column at the corners of a grid cell, and the
+# corners renumbered to index them.
+proc sisamp::lookup::gather {column corners} {
+    set values {}
+    set local {}
+    foreach corner $corners {
+        lappend local [list [llength $values] [lindex $corner 1]]
+        lappend values [value $column [lindex $corner 0]]
+    }
+    return [list $values $local]
 }
 
 proc sisamp::lookup::noise_section {stateName} {
@@ -415,24 +437,21 @@ proc sisamp::lookup::dc_corners {handle length vsb vds vgs} {
 proc sisamp::lookup::point {handle length vgs vds vsb} {
     set dc [section $handle dc]
     set corners [dc_corners $handle $length $vsb $vds $vgs]
-    set ids [dict get $dc id_per_w]
-    set ratios [dict get $dc gm_over_id]
-    set gains [dict get $dc gm_over_gds]
+    lassign [gather [dict get $dc id_per_w] $corners] ids local
+    set ratios [lindex [gather [dict get $dc gm_over_id] $corners] 0]
+    set gains [lindex [gather [dict get $dc gm_over_gds] $corners] 0]
     set gm {}
     set gds {}
-    set local {}
-    foreach corner $corners {
-        set offset [lindex $corner 0]
-        set g [expr {[lindex $ratios $offset] * [lindex $ids $offset]}]
+    foreach id $ids ratio $ratios gain $gains {
+        set g [expr {$ratio * $id}]
         lappend gm $g
-        lappend gds [expr {$g / [lindex $gains $offset]}]
-        lappend local [list [expr {[llength $local]}] [lindex $corner 1]]
+        lappend gds [expr {$g / $gain}]
     }
-    set id_per_w [blend $handle $corners $ids 1 ID]
+    set id_per_w [blend $handle $local $ids 1 ID]
     set gm_per_w [blend $handle $local $gm 1 gm]
     set gds_per_w [blend $handle $local $gds 1 gds]
-    set cgg_per_w [blend $handle $corners [dict get $dc cgg_per_w] 0 Cgg]
-    set vdsat [blend $handle $corners [dict get $dc vdsat] 0 VDSsat]
+    set cgg_per_w [blend $handle $local [lindex [gather [dict get $dc cgg_per_w] $corners] 0] 0 Cgg]
+    set vdsat [blend $handle $local [lindex [gather [dict get $dc vdsat] $corners] 0] 0 VDSsat]
     return [dict create vgs_v $vgs vds_v $vds vsb_v $vsb l_um $length \
         id_per_w_a_per_um $id_per_w gm_per_w_s_per_um $gm_per_w gds_per_w_s_per_um $gds_per_w \
         gm_over_id_per_v [expr {$gm_per_w / $id_per_w}] gm_over_gds [expr {$gm_per_w / $gds_per_w}] \

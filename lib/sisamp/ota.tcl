@@ -4,12 +4,13 @@ package require sisamp::lookup
 package require sisamp::device
 package require sisamp::amplifier
 package require sisamp::grid
+package require sisamp::highpass
 
 # Parts that both OTA topologies share: the feedback network of biopot_amp,
 # the rows, the ranking and the candidate around a topology's own geometry
 # and operating point.
 namespace eval sisamp::ota {
-    namespace export round_finger fingers device width density_at drain_target unit_diode parts rows worst shortfall chain \
+    namespace export round_finger wide narrow inversion gm_needed flicker_lengths vref_list cf_list fingers device width density_at drain_target unit_diode parts rows worst shortfall chain \
         drain_part figures area better combinations structure network_devices mirror_side \
         headroom mismatch offset_sigma mirror_sigma
 
@@ -25,15 +26,17 @@ namespace eval sisamp::ota {
         chain_sink_w_um  0.5
         chain_length_um  10
         chain_mirror_length_um 20
+        chain_mirror_copies 1
         chain_divide     2
         chain_w_um       0.5
         mirror_length_um 0.5
         mirror_fingers   4
         mirror_w_um      10
-        switch_w_um      1
+        switch_w_um      0.5
         switch_l_um      0.35
         switch_fingers   1
-        small_w_um       0.42
+        switch_copies    2
+        small_w_um       0.5
         small_l_um       0.35
         time_constant_ms 0.2
         rectified_share  0.1
@@ -41,6 +44,18 @@ namespace eval sisamp::ota {
     }
 
     variable phase_margin_deg 60
+
+    # most fingers of one device
+    variable most_fingers 256
+
+    # The tail search: passes that size the devices again, then passes that
+    # trim the bias alone, and the band over the f_H and noise rows that ends
+    # it.
+    variable tail_passes {5 3}
+    variable tail_band 0.004
+
+    # most candidates of one topology in a sweep
+    variable most_candidates 600
 
     # The Cin count is set for the gain row's margin plus this band, because
     # the region check holds the predicted gain to ngspice only within it.
@@ -64,20 +79,27 @@ proc sisamp::ota::round_finger {width} {
     return [format %.3f [expr {max($finger, 0.42)}]]
 }
 
-# Splits a width into fingers: the count first, from a fixed list, then the
-# finger width rounded to the 5 nm grid and held at 0.42 um or more.
-proc sisamp::ota::fingers {width most {counts {1 2 4 6 8 12 16 24 32 48 64}} {least 0.42}} {
-    set width [expr {double($width)}]
-    foreach count $counts {
-        if {$width / $count <= $most} {
-            set finger [round_finger [expr {$width / $count}]]
-            if {$finger < $least} {
-                set finger [round_finger $least]
-            }
-            return [list $count $finger]
-        }
+# The finger widths of the tables. Every device is drawn at one of them,
+# because the kit's parameters are binned by width and a table holds for its
+# own width only: the widest serves the signal path and the bias units, the
+# narrowest the diodes, the chain and the switches.
+proc sisamp::ota::wide {} {
+    return [format %g [tcl::mathfunc::max {*}$sisamp::tables::widths_um]]
+}
+
+proc sisamp::ota::narrow {} {
+    return [format %g [tcl::mathfunc::min {*}$sisamp::tables::widths_um]]
+}
+
+# A width as a whole number of fingers of one table width, the count a
+# multiple of step and at least one step. Returns {count finger}.
+proc sisamp::ota::fingers {width finger {step 1}} {
+    variable most_fingers
+    set count [expr {$step * max(1, round(double($width) / $finger / $step))}]
+    if {$count > $most_fingers} {
+        error [format "ota: a width of %.4g um needs %d fingers of %s um, more than %d" $width $count $finger $most_fingers]
     }
-    error "ota: a width of $width um needs more than [lindex $counts end] fingers"
+    return [list $count $finger]
 }
 
 proc sisamp::ota::device {cell role model finger length fingers nets {copies 1}} {
@@ -157,12 +179,14 @@ proc sisamp::ota::network_devices {network} {
     set sw [dict get $network switch_w_um]
     set sl [dict get $network switch_l_um]
     set sf [dict get $network switch_fingers]
+    set sc [dict get $network switch_copies]
     set devices [dict create]
     foreach {name role model finger length count nets copies} [list \
         MQ1 "chain sink" nfet_01v8 [dict get $network chain_sink_w_um] $chain 1 {d Q1 g IBIAS s VSS b VSS} 1 \
         MQ2 "chain mirror diode" pfet_01v8 [dict get $network mirror_w_um] [dict get $network mirror_length_um] \
             [dict get $network mirror_fingers] {d Q1 g Q1 s VDD b VDD} 1 \
-        MQ3 "chain mirror" pfet_01v8 $pw [dict get $network chain_mirror_length_um] 1 {d Q2 g Q1 s VDD b VDD} 1 \
+        MQ3 "chain mirror" pfet_01v8 $pw [dict get $network chain_mirror_length_um] 1 {d Q2 g Q1 s VDD b VDD} \
+            [dict get $network chain_mirror_copies] \
         MQ4 "chain diode" nfet_01v8 $chain_w $chain 1 {d Q2 g Q2 s VSS b VSS} [dict get $network chain_divide] \
         MQ5 "replica sink" nfet_01v8 $chain_w $chain 1 {d GREF g Q2 s VSS b VSS} 1 \
         MQ6 "replica sink" nfet_01v8 $chain_w $chain 1 {d GOUT g Q2 s VSS b VSS} 1 \
@@ -172,27 +196,25 @@ proc sisamp::ota::network_devices {network} {
         MPB "pseudo-resistor" pfet_01v8 $pw $pl 1 {d NMN g GOUT s OUT b OUT} 1 \
         MPC "pseudo-resistor" pfet_01v8 $pw $pl 1 {d NMP g GREF s XP b VREF} 1 \
         MPD "pseudo-resistor" pfet_01v8 $pw $pl 1 {d NMP g GREF s VREF b VREF} 1 \
-        MI1 "reset inverter" pfet_01v8 $sw $sl 1 {d RSTB g RST s VDD b VDD} 1 \
+        MI1 "reset inverter" pfet_01v8 $sw $sl 1 {d RSTB g RST s VDD b VDD} $sc \
         MI2 "reset inverter" nfet_01v8 $small_w $small_l 1 {d RSTB g RST s VSS b VSS} 1 \
-        MSA "reset switch" pfet_01v8_lvt $sw $sl $sf {d NSN g RSTB s XN b VREF} 1 \
-        MSB "reset switch" nfet_01v8 $sw $sl $sf {d OUT g RST s NSN b VSS} 1 \
+        MSA "reset switch" pfet_01v8_lvt $sw $sl $sf {d NSN g RSTB s XN b VREF} $sc \
+        MSB "reset switch" nfet_01v8 $sw $sl $sf {d OUT g RST s NSN b VSS} $sc \
         MSC "reset hold" nfet_01v8 $small_w $small_l 1 {d VREF g RSTB s NSN b VSS} 1 \
-        MSD "reset switch" pfet_01v8_lvt $sw $sl $sf {d VREF g RSTB s XP b VREF} 1 \
+        MSD "reset switch" pfet_01v8_lvt $sw $sl $sf {d VREF g RSTB s XP b VREF} $sc \
     ] {
         dict set devices $name [device biopot_pres $role $model $finger $length $count $nets $copies]
     }
     return $devices
 }
 
-# A device's table, length and width. A device whose finger width has a
-# table of its own reads that table; every other one reads the model's 10 um
-# table.
+# A device's table, length and width. The table is the one at the device's
+# own finger width; a device at any other width is refused.
 proc sisamp::ota::parts {tables devices name} {
     set device [dict get $devices $name]
     set model [dict get $device model]
-    set handle [sisamp::device::table_at $tables $model [dict get $device finger_width_um]]
-    if {$handle eq ""} {
-        set handle [dict get $tables $model]
+    if {[catch {sisamp::device::table_for $tables $model [dict get $device finger_width_um]} handle]} {
+        error "$name: $handle"
     }
     return [list $handle [dict get $device length_um] [width $device]]
 }
@@ -228,12 +250,22 @@ proc sisamp::ota::rows {spec figures vref} {
         network rectified_fa rectified_fa max rectified_limit_fa {} \
         own current_spread_ua current_spread_ua max [dict get $spec current_max_ua] {} \
     ]
+
+    # A designed high-pass corner sets the resistance window of each corner
+    # from its Cf, and adds the THD row at three times f_L.
+    if {[dict exists $spec high_pass_hz]} {
+        lappend limits binding thd_pct thd_pct max [dict get $spec row_limits thd max] {}
+    }
     set rows {}
     dict for {corner values} $figures {
         foreach {rank name figure sense limit scale} $limits {
             set value [dict get $values $figure]
             if {$limit eq "rectified_limit_fa"} {
                 set limit [dict get $values rectified_limit_fa]
+            }
+            if {$name in {resistance_low_ohm resistance_high_ohm} && [dict exists $spec high_pass_hz]} {
+                lassign [resistance_window $spec [expr {[dict get $values cf_pf] * 1e-12}]] low high
+                set limit [expr {$name eq "resistance_low_ohm" ? $low : $high}]
             }
             if {$scale eq ""} {
                 set scale [expr {abs($limit)}]
@@ -244,6 +276,16 @@ proc sisamp::ota::rows {spec figures vref} {
         }
     }
     return $rows
+}
+
+# The pseudo-resistor window {low high} in ohm that puts f_L = 1/(2 pi R Cf)
+# within the specification's tolerance of its designed high-pass corner.
+proc sisamp::ota::resistance_window {spec cf} {
+    set corner [dict get $spec high_pass_hz]
+    set tolerance [expr {[dict get $spec high_pass_tol_pct] / 100.0}]
+    set pi [expr {acos(-1)}]
+    return [list [expr {1 / (2 * $pi * $corner * (1 + $tolerance) * $cf)}] \
+        [expr {1 / (2 * $pi * $corner * (1 - $tolerance) * $cf)}]]
 }
 
 # Worst value of a figure over the corners, in the sense that a row reads it.
@@ -320,13 +362,18 @@ proc sisamp::ota::combinations {lists} {
 }
 
 # Sized devices of one candidate, from the tables of the topology's sizing
-# corner, at the least feed ratio of its list at which its build succeeds.
+# corner, at the least cascode bias branch and then the least feed ratio of
+# its lists at which its build succeeds. A small tail leaves the cascode
+# gate diodes too little current to reach their gate voltages, so the
+# branch grows by bias units until they do.
 proc sisamp::ota::geometry {topology tables choice network} {
     set fixed [set ${topology}::fixed]
     set tables [dict get $tables [dict get $fixed sizing_corner]]
-    foreach ratio [dict get $fixed feed_ratios] {
-        if {![catch {${topology}::build $tables $choice $ratio $network} geometry]} {
-            return $geometry
+    foreach branch [dict get $fixed cascode_bias_units] {
+        foreach ratio [dict get $fixed feed_ratios] {
+            if {![catch {${topology}::build $tables $choice $branch $ratio $network} geometry]} {
+                return $geometry
+            }
         }
     }
     error $geometry
@@ -370,8 +417,184 @@ proc sisamp::ota::cin_units {spec figures mim} {
     return $least
 }
 
-# One candidate of a topology at every corner. Returns its rows and
-# figures, or its error.
+# The f_H row's limit in kHz, with the specification's margin.
+proc sisamp::ota::f_high_limit {spec} {
+    return [expr {[lindex [dict get $spec band_hz] 1] / 1e3 * (1 + [dict get $spec margins f_high_pct] / 100.0)}]
+}
+
+# A first tail current in uA from the f_H row by hand: gm1 = 2 pi f_H C_L /
+# beta, with beta near Cf/(Cin + Cf) and C_L the load, Cf and the wiring,
+# carried by two halves at the pair's gm/ID.
+proc sisamp::ota::first_tail {spec choice mim} {
+    variable network
+    set cf [expr {[dict get $mim cf_units] * [sisamp::amplifier::unit_capacitance $mim typ]}]
+    set gain [expr {pow(10, [dict get $spec gain_db] / 20.0)}]
+    set load [expr {[dict get $spec load_pf] * 1e-12 + $cf + $sisamp::amplifier::output_wiring_f}]
+    set gm [expr {2 * acos(-1) * [f_high_limit $spec] * 1e3 * $load * (1 + $gain)}]
+    return [expr {2 * $gm / [dict get $choice pair_gm_over_id] * 1e6}]
+}
+
+# Geometry, results and figures of one choice at a tail current, with the
+# Cin count set from the figures.
+proc sisamp::ota::assess {topology spec tables choice network mim vref} {
+    set geometry [geometry $topology $tables $choice $network]
+    lassign [corners $topology $spec $tables $geometry $vref $mim] results figures
+    set least [cin_units $spec $figures $mim]
+    if {$least != [dict get $mim cin_units]} {
+        dict set mim cin_units $least
+        lassign [corners $topology $spec $tables $geometry $vref $mim] results figures
+    }
+    return [list $geometry $mim $results $figures]
+}
+
+# The noise row's limit in uV, with the specification's margin.
+proc sisamp::ota::noise_limit {spec} {
+    return [expr {[dict get $spec noise_max_uv] * (1 - [dict get $spec margins noise_pct] / 100.0)}]
+}
+
+# The factor by which the tail must grow for the f_H and noise rows at their
+# worst corners: gm1 follows the tail, and so does the pair's width at its
+# gm/ID, so f_H rises with the tail and the noise power falls with it.
+proc sisamp::ota::tail_scale {spec figures} {
+    variable tail_band
+    set f_high [lindex [worst $figures f_high_khz min] 0]
+    set noise [lindex [worst $figures noise_uv max] 0]
+    set f_aim [expr {[f_high_limit $spec] * (1 + $tail_band / 2)}]
+    set noise_aim [expr {[noise_limit $spec] * (1 - $tail_band / 4)}]
+    set scale [expr {max($f_aim / $f_high, pow($noise / $noise_aim, 2))}]
+    set met [expr {$f_high >= [f_high_limit $spec] && $noise <= [noise_limit $spec]}]
+    return [list $scale $met [expr {$met && $scale >= 1 - $tail_band}]]
+}
+
+# The least tail current that meets the f_H and noise rows at their worst
+# corners. The first passes size the devices again at each tail; the later
+# ones keep them and trim the bias, because a finger count that is rounded
+# again can step f_H by more than the band that the search aims for. The
+# current row then judges the tail. A tail is held at twice the current
+# budget, where the candidate is evaluated once and left to its rows.
+proc sisamp::ota::solve_tail {topology spec tables choice network mim vref} {
+    variable tail_passes
+    set tail [first_tail $spec $choice $mim]
+    set budget [dict get $spec current_max_ua]
+    lassign $tail_passes rebuilt trimmed
+    set kept ""
+    for {set pass 0} {$pass < $rebuilt} {incr pass} {
+        set capped [expr {$tail > 2 * $budget}]
+        if {$capped} {
+            set tail [expr {2 * $budget}]
+        }
+        dict set choice tail_ua [format %.6g $tail]
+        set found [assess $topology $spec $tables $choice $network $mim $vref]
+        lassign [tail_scale $spec [lindex $found 3]] scale met done
+        if {$done || ($capped && $scale > 1)} {
+            return $found
+        }
+        if {$met} {
+            set kept [list $found $scale]
+        }
+        set tail [expr {$tail * $scale}]
+    }
+
+    # A finger count that steps between passes can leave the tail swinging
+    # about a row, so the trim starts from the last sizing that met both
+    # rows, where there is one.
+    if {$kept ne ""} {
+        lassign $kept found scale
+    }
+    lassign $found geometry mim results figures
+    for {set pass 0} {$pass < $trimmed} {incr pass} {
+        dict set geometry ibias_a [expr {[dict get $geometry ibias_a] * $scale}]
+        lassign [corners $topology $spec $tables $geometry $vref $mim] next_results next_figures
+        lassign [tail_scale $spec $next_figures] next_scale met done
+        if {$kept ne "" && !$met} {
+            break
+        }
+        set results $next_results
+        set figures $next_figures
+        set scale $next_scale
+        if {$done} {
+            break
+        }
+    }
+    if {$kept ne "" && !$met} {
+        dict set geometry ibias_a [expr {[dict get $geometry ibias_a] / $scale}]
+    }
+    return [list $geometry $mim $results $figures]
+}
+
+# Geometry, results and figures of a choice, at its own tail_ua or at the
+# tail that the rows ask for.
+proc sisamp::ota::sized {topology spec tables choice network mim vref} {
+    if {[dict exists $choice tail_ua]} {
+        return [assess $topology $spec $tables $choice $network $mim $vref]
+    }
+    return [solve_tail $topology $spec $tables $choice $network $mim $vref]
+}
+
+# The specification's designed high-pass corner, or else the middle of the
+# plan's resistance window at the typical Cf with a tolerance that spans it,
+# as the keys that sisamp::highpass::tune reads.
+proc sisamp::ota::corner_target {spec mim} {
+    if {[dict exists $spec high_pass_hz]} {
+        return $spec
+    }
+    set pi [expr {acos(-1)}]
+    set cf [expr {[dict get $mim cf_units] * [sisamp::amplifier::unit_capacitance $mim typ]}]
+    set low [expr {1 / (2 * $pi * $sisamp::amplifier::resistance_high * $cf)}]
+    set high [expr {1 / (2 * $pi * $sisamp::amplifier::resistance_low * $cf)}]
+    dict set spec high_pass_hz [expr {($low + $high) / 2}]
+    dict set spec high_pass_tol_pct [expr {90.0 * ($high - $low) / ($high + $low)}]
+    return $spec
+}
+
+# A geometry whose bias chain is tuned to the corner target at its IBIAS.
+# The chain's sink is tried at each table width, narrowest first, and the
+# first setting whose replicas keep their least gate area is taken; a
+# setting that does not stands in only when no width gives one that does.
+proc sisamp::ota::tuned {spec tables geometry vref mim} {
+    set target [corner_target $spec $mim]
+    set network [dict get $geometry network]
+    set ota [dict filter [dict get $geometry devices] script {name device} {
+        expr {[dict get $device cell] eq "biopot_ota"}
+    }]
+    set fallback ""
+    set failure ""
+    foreach width [lsort -real $sisamp::tables::widths_um] {
+        dict set network chain_sink_w_um [format %g $width]
+        if {[catch {sisamp::highpass::tune $tables $target $network $ota [dict get $geometry ibias_a] $vref $mim} found]} {
+            set failure $found
+            continue
+        }
+        set area [expr {[dict get $found replica_units] * [dict get $found pseudo_w_um] * [dict get $found replica_l_um]}]
+        if {$area >= $sisamp::highpass::replica_area_um2} {
+            set fallback $found
+            break
+        }
+        if {$fallback eq ""} {
+            set fallback $found
+        }
+    }
+    if {$fallback eq ""} {
+        error $failure
+    }
+    dict set geometry network $fallback
+    dict set geometry devices [dict merge $ota [network_devices $fallback]]
+    return $geometry
+}
+
+# The network of a choice with its chain tuned at the tail that the f_H row
+# asks for by hand, so that the tail search starts from a working chain.
+proc sisamp::ota::chain_for {topology spec tables choice network mim vref} {
+    if {![dict exists $choice tail_ua]} {
+        dict set choice tail_ua [format %.6g [first_tail $spec $choice $mim]]
+    }
+    set geometry [geometry $topology $tables $choice $network]
+    return [dict get [tuned $spec $tables $geometry $vref $mim] network]
+}
+
+# One candidate of a topology at every corner. A choice without tail_ua
+# takes its tail current from the f_H and noise rows. Returns its rows and figures, or
+# its error.
 proc sisamp::ota::candidate {topology spec tables choice} {
     variable network
     set mim [dict create unit_w_um [dict get $network unit_w_um] unit_l_um [dict get $network unit_l_um]]
@@ -385,34 +608,49 @@ proc sisamp::ota::candidate {topology spec tables choice} {
         dict set local replica_units [dict get $choice replica_units]
     }
     if {[catch {
-        set geometry [geometry $topology $tables $choice $local]
-        lassign [corners $topology $spec $tables $geometry $vref $mim] results figures
-        set least [cin_units $spec $figures $mim]
-        if {$least != [dict get $mim cin_units]} {
-            dict set mim cin_units $least
+        if {[dict exists $spec high_pass_hz]} {
+            set local [chain_for $topology $spec $tables $choice $local $mim $vref]
+        }
+        set tune [dict exists $spec high_pass_hz]
+        if {[catch {sized $topology $spec $tables $choice $local $mim $vref} found]} {
+            if {$tune} {
+                error $found
+            }
+            # A small IBIAS can leave the plan's chain under the leakage of
+            # its devices, so it is tuned into the plan's window instead.
+            set local [chain_for $topology $spec $tables $choice $local $mim $vref]
+            set found [sized $topology $spec $tables $choice $local $mim $vref]
+            set tune 1
+        }
+        lassign $found geometry mim results figures
+        if {$tune} {
+            set geometry [tuned $spec $tables $geometry $vref $mim]
             lassign [corners $topology $spec $tables $geometry $vref $mim] results figures
         }
     } message]} {
         return [dict create choice $choice error $message]
     }
+    set units [dict get [set ${topology}::fixed] tail_units]
     set rows [rows $spec $figures $vref]
     return [dict create choice $choice geometry $geometry mim $mim results $results figures $figures \
+        tail_ua [expr {[dict get $geometry ibias_a] * $units * 1e6}] \
         rows $rows binding [shortfall $rows binding] own [shortfall $rows own] \
         current_ua [lindex [worst $figures current_ua max] 0] \
         area_um2 [area [dict get $geometry devices] $mim $cf_units]]
 }
 
 # Figures that the chosen point would have under each planted fault: the
-# input pair's finger width halved at its finger count, and the Cf count
-# doubled with the Cin count kept.
+# input pair's width halved, and the Cf count doubled with the Cin count
+# kept. The planted fault halves the pair's finger width, which no table
+# holds, so the forecast halves its finger count instead.
 proc sisamp::ota::forecast {topology spec tables best} {
     set vref [dict get $best choice vref_v]
     set geometry [dict get $best geometry]
     set mim [dict get $best mim]
     set halved $geometry
     foreach name {M1 M2} {
-        set finger [round_finger [expr {[dict get $geometry devices $name finger_width_um] / 2}]]
-        dict set halved devices $name finger_width_um $finger
+        set count [expr {max(1, round([dict get $geometry devices $name fingers] / 2.0))}]
+        dict set halved devices $name fingers $count
     }
     set doubled $mim
     dict set doubled cf_units [expr {2 * [dict get $mim cf_units]}]
@@ -508,7 +746,7 @@ proc sisamp::ota::figures {spec tables corner network mim cf_units vref ota chai
     set offset_gain [expr {1 + $resistance * $conductance}]
     set rectified [sisamp::amplifier::rectified $tables $network [dict get $pseudo vsg_v] \
         [expr {[dict get $spec swing_pk_v] / 2}]]
-    return [dict create \
+    set found [dict create \
         gain_db [dict get $loop gain_db] \
         f_high_khz [expr {[dict get $loop f_high_hz] / 1e3}] \
         f_low_hz [expr {1 / (2 * $pi * $resistance * $cf)}] \
@@ -539,6 +777,10 @@ proc sisamp::ota::figures {spec tables corner network mim cf_units vref ota chai
         cf_pf [expr {$cf * 1e12}] \
         replica_current_a [dict get $chain replica_current_a] \
         replica_vsg_v [dict get $pseudo vsg_v]]
+    if {[dict exists $spec high_pass_hz]} {
+        dict set found thd_pct [sisamp::highpass::row_thd $tables $network $pseudo $cf $spec]
+    }
+    return $found
 }
 
 # The pfet_01v8_lvt cascode mirror M5 to M8 on a branch current, with OUT at
@@ -612,4 +854,125 @@ proc sisamp::ota::mirror_sigma {devices op reference copies current} {
     set copy [mismatch [dict get $devices $copies]]
     set difference [expr {sqrt($sigma * $sigma + $copy * $copy)}]
     return [expr {$current * [dict get $op $reference gm_over_id_per_v] * $difference}]
+}
+
+# gm/ID of a table's device at levels of inversion, gm/ID n UT with n = 1.3
+# as in sisamp::device::region, at the table's temperature, to 1/V.
+proc sisamp::ota::inversion {table levels} {
+    set temp [dict get [sisamp::lookup::section $table conditions] temp_c]
+    set ut [sisamp::device::thermal_voltage $temp]
+    return [lmap level $levels {expr {round($level / (1.3 * $ut))}}]
+}
+
+# The input pair's gm that puts f_H on its row, by the hand estimate of
+# first_tail.
+proc sisamp::ota::gm_needed {spec cf_units} {
+    variable network
+    set mim [dict create unit_w_um [dict get $network unit_w_um] unit_l_um [dict get $network unit_l_um] \
+        cf_units $cf_units]
+    return [expr {[first_tail $spec {pair_gm_over_id 1} $mim] / 2 * 1e-6}]
+}
+
+# Lengths of a table at which a matched pair of devices, at a gm/ID and
+# carrying the current that gm1 asks of the pair at its own gm/ID, adds no
+# more flicker noise at the input than a share of the noise row: count L of
+# the table from one step under the least such L. The step under is kept
+# because the hand gm1 leaves out Cp and so overstates the flicker. The
+# pair's gm over gm1 refers its noise to the input.
+proc sisamp::ota::flicker_lengths {spec table gm1 pair_ratio ratio share count vds vsb} {
+    lassign [dict get $spec band_hz] low high
+    set budget [expr {[dict get $spec noise_max_uv] * (1 - [dict get $spec margins noise_pct] / 100.0) * 1e-6}]
+    set gain [expr {pow(10, [dict get $spec gain_db] / 20.0)}]
+    set noise_gain [expr {1 + 1 / $gain}]
+    set current [expr {$gm1 / $pair_ratio}]
+    set grid [lsort -real [dict get [sisamp::lookup::section $table dc] l_um]]
+    set found {}
+    foreach length $grid {
+        if {[catch {
+            set point [sisamp::device::cached sisamp::lookup::at_gm_over_id $table $length $ratio $vds $vsb]
+            set density [dict get $point id_per_w_a_per_um]
+            set width [expr {$current / $density}]
+            set noise [sisamp::device::cached sisamp::lookup::noise $table $length [format %.4g $density]]
+            set part [sisamp::amplifier::drain_noise $noise [dict create id_a $current gm_s [expr {$ratio * $current}]] \
+                $width $length $low $high]
+        }]} {
+            continue
+        }
+        set input [expr {2 * [dict get $part flicker_a2] / ($gm1 * $gm1) * $noise_gain * $noise_gain}]
+        if {$input <= $share * $budget * $budget} {
+            lappend found $length
+        }
+    }
+    if {![llength $found]} {
+        return [lrange $grid end-[expr {$count - 1}] end]
+    }
+    set first [expr {max(0, [lsearch -exact -real $grid [lindex $found 0]] - 1)}]
+    return [lrange $grid $first [expr {$first + $count - 1}]]
+}
+
+# VREF candidates as fractions of the supply, to 50 mV.
+proc sisamp::ota::vref_list {spec fractions} {
+    return [lmap fraction $fractions {
+        format %.2f [expr {round([dict get $spec vdd_v] * $fraction / 0.05) * 0.05}]
+    }]
+}
+
+# Cf counts whose Cin count at the specification's gain stays within most.
+proc sisamp::ota::cf_list {spec counts most} {
+    set ratio [expr {round(pow(10, [dict get $spec gain_db] / 20.0))}]
+    set kept [lmap count $counts {expr {$ratio * $count <= $most ? $count : [continue]}}]
+    if {![llength $kept]} {
+        error [format "ota: a gain of %s dB asks for %d Cin units to one Cf unit, more than the %d of the array" \
+            [dict get $spec gain_db] $ratio $most]
+    }
+    return $kept
+}
+
+# Every choice of a set of lists, refused when their product passes the
+# sweep's fixed bound.
+proc sisamp::ota::bounded {lists} {
+    variable most_candidates
+    set count 1
+    dict for {name values} $lists {
+        set count [expr {$count * [llength $values]}]
+    }
+    if {$count > $most_candidates} {
+        error "ota: the lists give $count candidates, more than the bound of $most_candidates"
+    }
+    return [combinations $lists]
+}
+
+# Every candidate of a topology's lists evaluated in order, the best by the
+# shared ranking. Returns the best, or an error that gives the reason of
+# each candidate that could not be evaluated.
+proc sisamp::ota::search {topology spec tables lists {progress ""}} {
+    set all [bounded $lists]
+    set best ""
+    set count 0
+    set reasons [dict create]
+    set name [namespace tail $topology]
+    foreach trial $all {
+        incr count
+        if {$progress ne "" && ($count % 50 == 0 || $count == [llength $all])} {
+            {*}$progress "$name $count/[llength $all]"
+        }
+        set result [candidate $topology $spec $tables $trial]
+        if {[dict exists $result error]} {
+            dict lappend reasons [dict get $result error] $count
+            continue
+        }
+        if {$best eq "" || [better $result $best]} {
+            set best $result
+        }
+    }
+    if {$best eq ""} {
+        set lines [lmap {reason numbers} $reasons {
+            format "  %d candidates (first %d): %s" [llength $numbers] [lindex $numbers 0] $reason
+        }]
+        error "$name: no candidate could be evaluated\n[join $lines \n]"
+    }
+    dict set best evaluated $count
+    dict set best unevaluated [tcl::mathop::+ 0 {*}[lmap numbers [dict values $reasons] {llength $numbers}]]
+    dict set best status [expr {[dict get $best binding] > 0 ? "infeasible" : ([dict get $best own] > 0 ? "own rows short" : "feasible")}]
+    return $best
 }

@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require sisamp::spec 0.1
+package require sisamp::values 0.1
 package provide sisamp::plot 0.1
 
 namespace eval sisamp::plot {
@@ -274,6 +275,26 @@ proc sisamp::plot::check_spec {spec} {
             || [lindex $band 0] <= 0 || [lindex $band 0] >= [lindex $band 1]} {
         error "plot: band_hz '$band' is not a lower and a higher edge above 0"
     }
+}
+
+# The summary of a sweep, which must name the specification that is drawn.
+# PATH is relative to ROOT, and SPEC is the path of the specification as
+# given. Both specification paths are compared as files, so that a relative
+# and an absolute path of one file agree.
+proc sisamp::plot::summary {root path spec} {
+    set file [file join $root $path]
+    if {![file readable $file]} {
+        error "plot: no $path; run 'sisamp sweep' first"
+    }
+    set summary [sisamp::values::source $file summary]
+    if {[catch {dict exists $summary spec} named] || !$named} {
+        error "plot: $path names no spec, as the summary of an older sweep does; run 'sisamp sweep $spec' again"
+    }
+    set swept [dict get $summary spec]
+    if {[file normalize [file join $root $swept]] ne [file normalize [file join $root $spec]]} {
+        error "plot: $path is the sweep of $swept, not of $spec; run 'sisamp sweep $spec' or plot $swept"
+    }
+    return $summary
 }
 
 proc sisamp::plot::shade {colour part} {

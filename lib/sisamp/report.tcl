@@ -54,6 +54,7 @@ proc sisamp::report::sizing {best topology spec_path cells instances capacitors 
     lappend lines "    choice [list [pairs [dict get $best choice]]]"
     lappend lines "    vref_v [number [dict get $best choice vref_v]]"
     lappend lines "    ibias_ua [number [expr {[dict get $geometry ibias_a] * 1e6}]]"
+    lappend lines "    tail_ua [number [dict get $best tail_ua]]"
     lappend lines "    mim [list [pairs $mim]]"
     lappend lines {*}[block cells $cells]
     lappend lines {*}[block instances $instances]
@@ -108,6 +109,7 @@ proc sisamp::report::biasing {best topology spec forecasts {generator ""}} {
     dict for {key value} [dict get $best choice] {
         lappend lines "| $key | $value |"
     }
+    lappend lines "| tail current | [si [expr {[dict get $best tail_ua] * 1e-6}] A] |"
     lappend lines "| IBIAS | [si [dict get $geometry ibias_a] A] |"
     lappend lines "| Cf units | [dict get $best mim cf_units] |"
     lappend lines "| Cin units | [dict get $best mim cin_units] |" ""

@@ -13,13 +13,19 @@ namespace eval sisamp::spec {
         cmrr_hz psrr_hz
     }
     variable positive {
-        vdd_v vdd_min_v current_max_ua gain_tol_db noise_max_uv load_pf swing_pk_v cmrr_hz psrr_hz
+        vdd_v vdd_min_v current_max_ua gain_db gain_tol_db noise_max_uv load_pf swing_pk_v cmrr_hz psrr_hz
     }
     variable margin_keys {f_high_pct current_pct noise_pct gain_db}
 
-    # Only plain decimal notation is taken. string is double also passes Inf,
-    # NaN, hex and integers with a leading zero, which expr reads as octal
-    # (010 is 8).
+    # Keys that a dict may leave out, by the name of the dict. check_keys
+    # looks them up by that name, so that every reader of a spec takes them.
+    variable optional {spec {high_pass_hz high_pass_tol_pct}}
+
+    variable default_config signoff/biopot_amp.toml
+
+    # Decimal digits with an optional sign, fraction and exponent. string is
+    # double also passes Inf, NaN, hex and integers with a leading zero, which
+    # expr reads as octal (010 is 8).
     variable decimal {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
@@ -62,9 +68,14 @@ proc sisamp::spec::check_dict {path name value} {
 }
 
 proc sisamp::spec::check_keys {path name value known} {
+    variable optional
+    set allowed $known
+    if {[dict exists $optional $name]} {
+        lappend allowed {*}[dict get $optional $name]
+    }
     foreach key [dict keys $value] {
-        if {$key ni $known} {
-            error "$path: $name key $key is not known (known: [join $known])"
+        if {$key ni $allowed} {
+            error "$path: $name key $key is not known (known: [join $allowed])"
         }
     }
     foreach key $known {
@@ -112,6 +123,46 @@ proc sisamp::spec::check_band {path band} {
     }
 }
 
+# The designed high-pass corner and its tolerance come together or not at
+# all. The corner may lie anywhere above 0 up to the band's lower edge.
+proc sisamp::spec::check_high_pass {path spec} {
+    set given [lmap key {high_pass_hz high_pass_tol_pct} {dict exists $spec $key}]
+    switch -- $given {
+        {0 0} {
+            return
+        }
+        {1 0} {
+            error "$path: high_pass_hz is given without high_pass_tol_pct"
+        }
+        {0 1} {
+            error "$path: high_pass_tol_pct is given without high_pass_hz"
+        }
+    }
+
+    set corner [dict get $spec high_pass_hz]
+    if {![number $corner]} {
+        error "$path: high_pass_hz '$corner' is not a number"
+    }
+    if {$corner <= 0} {
+        error "$path: high_pass_hz $corner is not above 0"
+    }
+    set lower [lindex [dict get $spec band_hz] 0]
+    if {$corner > $lower} {
+        error "$path: high_pass_hz $corner is above the lower band edge $lower"
+    }
+
+    set tolerance [dict get $spec high_pass_tol_pct]
+    if {![number $tolerance]} {
+        error "$path: high_pass_tol_pct '$tolerance' is not a number"
+    }
+    if {$tolerance <= 0} {
+        error "$path: high_pass_tol_pct $tolerance is not above 0"
+    }
+    if {$tolerance >= 100} {
+        error "$path: high_pass_tol_pct $tolerance is not below 100"
+    }
+}
+
 proc sisamp::spec::check_corners {path corners} {
     if {[catch {llength $corners} count]} {
         error "$path: corners '$corners' is not a list"
@@ -142,17 +193,21 @@ proc sisamp::spec::check_margins {path margins} {
 }
 
 # Reads a spec file and checks it. CONFIG is the sign-off configuration,
-# signoff/NAME.toml for a spec file NAME.spec unless given. Returns the spec
-# with corner_defs, a dict from each corner of corners to its definition in
-# the limits file.
+# unless given signoff/NAME.toml for a spec file NAME.spec where that file
+# exists and the project's configuration where it does not. Returns the spec
+# with config_path, the configuration read, corner_defs, a dict from each
+# corner of corners to its definition in the limits file, and row_limits,
+# the min and max of each row of the limits file.
 proc sisamp::spec::read {root path {config ""}} {
     variable keys
+    variable default_config
     set spec [script $root $path]
 
     check_dict $path spec $spec
     check_keys $path spec $spec $keys
     check_scalars $path $spec
     check_band $path [dict get $spec band_hz]
+    check_high_pass $path $spec
     check_corners $path [dict get $spec corners]
     check_margins $path [dict get $spec margins]
 
@@ -162,6 +217,9 @@ proc sisamp::spec::read {root path {config ""}} {
             set name [file rootname $name]
         }
         set config [file join signoff $name.toml]
+        if {![file exists [file join $root $config]]} {
+            set config $default_config
+        }
     }
     set signoff [sisamp::config::read $root $config]
     set defined [dict get $signoff corners]
@@ -180,7 +238,9 @@ proc sisamp::spec::read {root path {config ""}} {
         dict set spec $key [list {*}[dict get $spec $key]]
     }
     dict set spec margins [dict create {*}[dict get $spec margins]]
+    dict set spec config_path $config
     dict set spec corner_defs $definitions
+    dict set spec row_limits [dict get $signoff rows]
     return $spec
 }
 

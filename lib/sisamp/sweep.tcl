@@ -6,23 +6,23 @@ package require sisamp::folded
 
 namespace eval sisamp::sweep {
     variable topologies {telescopic folded}
-    variable figures {status noise_uv current_ua f_high_khz f_high_corner gain_db swing_v worst_corner \
+    variable figures {tail_ua status noise_uv current_ua f_high_khz f_high_corner gain_db swing_v worst_corner \
         binding_shortfall own_shortfall area_um2 binding_misses own_misses note}
 }
 
-# The full candidate lists of a topology, a list given in CHOICE replacing
-# its own.
-proc sisamp::sweep::lists {topology choice} {
-    return [dict merge [set sisamp::${topology}::choices] $choice]
+# The candidate lists of a topology for a specification, a list given in
+# CHOICE replacing its own.
+proc sisamp::sweep::lists {topology spec tables choice} {
+    return [sisamp::${topology}::lists $spec $tables $choice]
 }
 
-proc sisamp::sweep::candidates {topology choice} {
-    return [sisamp::ota::combinations [lists $topology $choice]]
+proc sisamp::sweep::candidates {topology spec tables choice} {
+    return [sisamp::ota::bounded [lists $topology $spec $tables $choice]]
 }
 
-proc sisamp::sweep::header {topology choice} {
+proc sisamp::sweep::header {topology spec tables choice} {
     variable figures
-    return [concat topology candidate [dict keys [lists $topology $choice]] $figures]
+    return [concat topology candidate [dict keys [lists $topology $spec $tables $choice]] $figures]
 }
 
 proc sisamp::sweep::status {result} {
@@ -38,7 +38,7 @@ proc sisamp::sweep::line {topology index result} {
     set fields [list $topology $index {*}[dict values [dict get $result choice]]]
     if {[dict exists $result error]} {
         set note [string map {, ; \n " "} [dict get $result error]]
-        return [join [concat $fields error [lrepeat 12 ""] [list $note]] ,]
+        return [join [concat $fields [list "" error] [lrepeat 12 ""] [list $note]] ,]
     }
     set all [dict get $result figures]
     lassign [sisamp::ota::worst $all noise_uv max] noise
@@ -69,7 +69,7 @@ proc sisamp::sweep::line {topology index result} {
             set worst $corner
         }
     }
-    lappend fields [status $result] [format %.6g $noise] [format %.6g $current] [format %.6g $f_high] $binding_corner \
+    lappend fields [format %.6g [dict get $result tail_ua]] [status $result] [format %.6g $noise] [format %.6g $current] [format %.6g $f_high] $binding_corner \
         [format %.6g $gain] [format %.6g $swing] $worst [format %.6g [dict get $result binding]] \
         [format %.6g [dict get $result own]] [format %.6g [dict get $result area_um2]] \
         [join [lsort -unique [dict get $misses binding]]] [join [lsort -unique [dict get $misses own]]] ""
@@ -83,7 +83,7 @@ proc sisamp::sweep::work {spec tables choices part parts channel {progress ""}} 
     variable topologies
     foreach topology $topologies {
         set choice [expr {[dict exists $choices $topology] ? [dict get $choices $topology] : {}}]
-        set all [candidates $topology $choice]
+        set all [candidates $topology $spec $tables $choice]
         set done 0
         for {set index $part} {$index < [llength $all]} {incr index $parts} {
             set result [sisamp::ota::candidate sisamp::$topology $spec $tables [lindex $all $index]]
@@ -103,7 +103,7 @@ proc sisamp::sweep::work {spec tables choices part parts channel {progress ""}} 
 
 # The workers' parts put back in candidate order, one CSV a topology.
 # Returns a dict from topology to its CSV path.
-proc sisamp::sweep::merge {parts choices out} {
+proc sisamp::sweep::merge {spec tables parts choices out} {
     variable topologies
     set lines [dict create]
     set counted [dict create]
@@ -134,7 +134,7 @@ proc sisamp::sweep::merge {parts choices out} {
     set written [dict create]
     foreach topology $topologies {
         set choice [expr {[dict exists $choices $topology] ? [dict get $choices $topology] : {}}]
-        set total [llength [candidates $topology $choice]]
+        set total [llength [candidates $topology $spec $tables $choice]]
         set found [expr {[dict exists $lines $topology] ? [dict size [dict get $lines $topology]] : 0}]
         set count [expr {[dict exists $counted $topology] ? [dict get $counted $topology] : 0}]
         if {$found != $total || $count != $total} {
@@ -143,7 +143,7 @@ proc sisamp::sweep::merge {parts choices out} {
         set path [file join $out $topology.csv]
         set channel [open $path w]
         fconfigure $channel -translation lf
-        puts $channel [join [header $topology $choice] ,]
+        puts $channel [join [header $topology $spec $tables $choice] ,]
         for {set index 1} {$index <= $total} {incr index} {
             puts $channel [dict get $lines $topology $index]
         }
@@ -217,10 +217,10 @@ proc sisamp::sweep::winner {bests} {
 }
 
 # The choice dict of a CSV row.
-proc sisamp::sweep::choice_of {topology row choices} {
+proc sisamp::sweep::choice_of {topology spec tables row choices} {
     set choice [expr {[dict exists $choices $topology] ? [dict get $choices $topology] : {}}]
     set found [dict create]
-    foreach key [dict keys [lists $topology $choice]] {
+    foreach key [dict keys [lists $topology $spec $tables $choice]] {
         dict set found $key [dict get $row $key]
     }
     return $found

@@ -8,7 +8,7 @@ namespace eval sisamp::tables {
     # The first finger width keeps the plain file name, which the rest of the
     # tool reads; each other width gets a file of its own.
     variable widths_um {10 0.5}
-    variable lengths_um {0.35 0.5 0.7 1 1.5 2 3 4 6 8 10}
+    variable lengths_um {0.35 0.5 0.7 1 1.5 2 3 4 6 8 10 14 20}
     variable vsb_v {0 0.2 0.4 0.6 0.8}
     variable vds_fine_v {0.025 0.05 0.075 0.1 0.125 0.15 0.175 0.2 0.225 0.25 0.275 0.3}
     variable vds_coarse_v {0.4 0.6 0.9 1.2 1.5 1.8}
@@ -25,7 +25,8 @@ namespace eval sisamp::tables {
     variable pseudo_lengths_um {2 3 4 6 8 10 14 20}
     variable vsg_max_v 0.8
     variable vsd_v {-0.3 -0.25 -0.2 -0.15 -0.1 -0.05 -0.025 -0.01 -0.005 0
-        0.005 0.01 0.025 0.05 0.1 0.15 0.2 0.25 0.3}
+        0.005 0.01 0.025 0.05 0.1 0.15 0.2 0.25 0.3 0.6 0.9 1.2 1.5 1.8}
+    variable vsd_step_v 0.005
 }
 
 proc sisamp::tables::vds_grid {} {
@@ -218,7 +219,7 @@ proc sisamp::tables::deck {corner options} {
     set vsd_min [lindex [lsort -real [set sisamp::tables::vsd_v]] 0]
     set vsd_max [lindex [lsort -real [set sisamp::tables::vsd_v]] end]
     lappend lines "alter vg dc=0" "save $pseudo_saved" \
-        "dc vsg 0 $vsg_max_v $vgs_step_v vsd $vsd_min $vsd_max 0.005" \
+        "dc vsg 0 $vsg_max_v $vgs_step_v vsd $vsd_min $vsd_max $sisamp::tables::vsd_step_v" \
         "wrdata pseudo.txt $pseudo_saved" "destroy all" \
         "echo sisamp-progress [incr step]/$steps pseudo-resistor" ".endc" ".end"
     return [join $lines \n]\n
@@ -353,7 +354,9 @@ proc sisamp::tables::collect {folder corner out} {
     set path [file join $folder pseudo.txt]
     set data [read_columns $path]
     set vsg [vsg_grid]
-    set sweep_vsd [steps 121 0.005]
+    set lowest [lindex $vsd_v 0]
+    set step $sisamp::tables::vsd_step_v
+    set sweep_vsd [steps [expr {round(([lindex $vsd_v end] - $lowest) / $step) + 1}] $step]
     set scale [column $data scale $path]
     check_scale $scale [concat {*}[lrepeat [llength $sweep_vsd] $vsg]] $path
     set file [file join $out pfet_01v8_pseudo.tbl]
@@ -374,7 +377,7 @@ proc sisamp::tables::collect {folder corner out} {
             set well [column $data i(vw$name) $path]
             set gds [column $data "@m.$name.msky130_fd_pr__pfet_01v8\[gds\]" $path]
             foreach vsd $vsd_v {
-                set first [expr {round(($vsd + 0.3) / 0.005) * [llength $vsg]}]
+                set first [expr {round(($vsd - $lowest) / $step) * [llength $vsg]}]
                 puts $channel "block $width $length $vsd"
                 foreach gate $vsg \
                         is [lrange $source $first [expr {$first + [llength $vsg] - 1}]] \

@@ -9,70 +9,104 @@ package require sisamp::ota
 namespace eval sisamp::telescopic {
     namespace import ::sisamp::ota::*
 
-    # The lists are those of the sweep, whose full product must stay within
-    # the CI budget together with the folded cascode's; see doc/topology.md.
-    variable choices {
-        pair_gm_over_id    {22 23 24}
-        pair_length_um     {2 4 6}
-        load_gm_over_id    {14 16 18}
-        load_length_um     {4}
-        ncascode_gm_over_id {23}
-        ncascode_length_um {1}
-        pcascode_gm_over_id {15}
-        pcascode_length_um {2}
-        tail_ua            {4.0 4.1 4.2 4.3 4.4 4.5 4.6 4.7 4.8}
-        cf_units           {2 3}
-        vref_v             {0.85 0.9 0.95}
-        replica_units      {8}
+    # Shapes of the candidates. Each gm/ID list is a set of levels of
+    # inversion, from moderate towards weak; the pair's L list starts at the
+    # least L whose flicker noise at the pair's highest gm/ID, the widest
+    # pair for its current, takes no more than a share of the noise row, and
+    # the loads' takes its least L the same way. See sisamp::telescopic::lists.
+    variable shapes {
+        pair_levels          {0.55 0.65 0.75 0.85}
+        pair_flicker_share   0.5
+        pair_lengths         3
+        load_levels          {0.45 0.55}
+        load_flicker_share   0.1
+        load_lengths         2
+        ncascode_level       0.75
+        ncascode_length_um   1
+        pcascode_levels      {0.5 0.6}
+        pcascode_length_um   2
+        cf_units             {2 3}
+        most_cin_units       400
+        vref_fractions       {0.47 0.5 0.53}
+        replica_units        {8}
     }
 
     # Choices that the search does not vary. The bias unit is one instance of
-    # the tail, so IBIAS is the tail current over tail_units, and its width is
-    # the tables' 10 um, because the kit's continuous model gives a narrow
-    # device several times the current per um in weak inversion. Every mirror
-    # ratio is a count of identical instances, because ngspice selects a
-    # model bin by a device's total width, so that a device of many fingers
-    # does not carry the current of as many single fingers.
+    # the tail, so IBIAS is the tail current over tail_units, and the bias
+    # units and the signal path are drawn at the tables' widest finger, the
+    # cascode gate diodes at the narrowest. Every mirror ratio is a count of
+    # identical instances, because ngspice selects a model bin by a device's
+    # total width, so that a device of many fingers does not carry the
+    # current of as many single fingers.
     variable fixed {
         sizing_corner       tt
         bias_length_um      10
-        bias_finger_um      10
-        diode_finger_um     0.5
         diode_copies        16
         tail_units          96
-        cascode_bias_units  2
+        cascode_bias_units  {2 4 8 16}
         feed_ratios         {1 2 3 4}
         headroom_guard_v    0.03
-        finger_max_um       10
-        pair_finger_max_um  12
         pair_rows           2
         signal_path         {M0 M1 M2 M3 M4 M5 M6 M7 M8}
         offset_pairs        {M1 M7}
     }
 }
 
-# Sized devices of one candidate at one feed ratio, the multiple of the pfet
-# cascode bias branch that feeds the nfet cascode's gate diode.
-proc sisamp::telescopic::build {tables choice ratio network} {
+# The candidate lists of a specification, from the tables of the sizing
+# corner. A list given in CHOICE replaces its own.
+proc sisamp::telescopic::lists {spec tables {choice {}}} {
+    variable shapes
+    variable fixed
+    set corner [dict get $fixed sizing_corner]
+    set n [dict get $tables $corner nfet_01v8]
+    set p [dict get $tables $corner pfet_01v8_lvt]
+    set cf [cf_list $spec [dict get $shapes cf_units] [dict get $shapes most_cin_units]]
+    set pair [inversion $n [dict get $shapes pair_levels]]
+    set loads [inversion $p [dict get $shapes load_levels]]
+    set gm1 [gm_needed $spec [lindex $cf 0]]
+    set top [lindex $pair end]
+    set lists [dict create \
+        pair_gm_over_id $pair \
+        pair_length_um [flicker_lengths $spec $n $gm1 $top $top \
+            [dict get $shapes pair_flicker_share] [dict get $shapes pair_lengths] 0.15 0.3] \
+        load_gm_over_id $loads \
+        load_length_um [flicker_lengths $spec $p $gm1 $top [lindex $loads 0] \
+            [dict get $shapes load_flicker_share] [dict get $shapes load_lengths] 0.15 0] \
+        ncascode_gm_over_id [inversion $n [list [dict get $shapes ncascode_level]]] \
+        ncascode_length_um [list [dict get $shapes ncascode_length_um]] \
+        pcascode_gm_over_id [inversion $p [dict get $shapes pcascode_levels]] \
+        pcascode_length_um [list [dict get $shapes pcascode_length_um]] \
+        cf_units $cf \
+        vref_v [vref_list $spec [dict get $shapes vref_fractions]] \
+        replica_units [dict get $shapes replica_units]]
+    return [dict merge $lists $choice]
+}
+
+# Sized devices of one candidate at a cascode bias branch, in bias units,
+# and a feed ratio, the multiple of that branch that feeds the nfet
+# cascode's gate diode.
+proc sisamp::telescopic::build {tables choice branch ratio network} {
     variable fixed
     set n [dict get $tables nfet_01v8]
     set p [dict get $tables pfet_01v8_lvt]
     set tail [expr {[dict get $choice tail_ua] * 1e-6}]
     set ibias [expr {$tail / [dict get $fixed tail_units]}]
-    set feed [expr {[dict get $fixed cascode_bias_units] * $ratio * $ibias}]
+    set feed [expr {$branch * $ratio * $ibias}]
     set half [expr {($tail - $feed) / 2}]
     set vref [dict get $choice vref_v]
     set bias_length [dict get $fixed bias_length_um]
-    set most [dict get $fixed finger_max_um]
+    set wide [wide]
 
     # input pair, at the source voltage of a typical VGS and a drain voltage
     # that keeps the saturation rule with the guard
     set pair_length [dict get $choice pair_length_um]
     set vds [drain_target $n $pair_length [dict get $choice pair_gm_over_id] 0.3 [dict get $fixed headroom_guard_v]]
     set density [density_at $n $pair_length [dict get $choice pair_gm_over_id] $vds 0.3]
-    lassign [fingers [expr {$half / $density}] [dict get $fixed pair_finger_max_um] {4 8 12 16 24 32 48 64} 1.6] \
-        count finger
+    # An even count of fingers in each row puts a source stripe at both
+    # outer ends of each device, so that in the pair's layout only TAIL
+    # faces the other device and the drains lie inside.
     set rows [dict get $fixed pair_rows]
+    lassign [fingers [expr {$half / $density}] $wide [expr {2 * $rows}]] count finger
     set devices [dict create]
     dict set devices M1 [device biopot_ota "input pair" nfet_01v8 $finger $pair_length $count {d DN g INN s TAIL b VSS}]
     dict set devices M2 [device biopot_ota "input pair" nfet_01v8 $finger $pair_length $count {d DP g INP s TAIL b VSS}]
@@ -82,7 +116,7 @@ proc sisamp::telescopic::build {tables choice ratio network} {
     # nfet cascodes
     set length [dict get $choice ncascode_length_um]
     set density [density_at $n $length [dict get $choice ncascode_gm_over_id] 0.3 0.4]
-    lassign [fingers [expr {$half / $density}] $most] count finger
+    lassign [fingers [expr {$half / $density}] $wide] count finger
     dict set devices M3 [device biopot_ota "nfet cascode" nfet_01v8 $finger $length $count {d OUT g VCN s DN b VSS}]
     dict set devices M4 [device biopot_ota "nfet cascode" nfet_01v8 $finger $length $count {d MIR g VCN s DP b VSS}]
 
@@ -90,29 +124,28 @@ proc sisamp::telescopic::build {tables choice ratio network} {
     set length [dict get $choice load_length_um]
     set load_vsd [drain_target $p $length [dict get $choice load_gm_over_id] 0 [dict get $fixed headroom_guard_v]]
     set density [density_at $p $length [dict get $choice load_gm_over_id] $load_vsd 0]
-    lassign [fingers [expr {$half / $density}] $most] count finger
+    lassign [fingers [expr {$half / $density}] $wide] count finger
     dict set devices M7 [device biopot_ota "mirror load" pfet_01v8_lvt $finger $length $count {d SP5 g MIR s VDD b VDD}]
     dict set devices M8 [device biopot_ota "mirror load" pfet_01v8_lvt $finger $length $count {d SP6 g MIR s VDD b VDD}]
 
     # pfet cascodes
     set length [dict get $choice pcascode_length_um]
     set density [density_at $p $length [dict get $choice pcascode_gm_over_id] 0.3 $load_vsd]
-    lassign [fingers [expr {$half / $density}] $most] count finger
+    lassign [fingers [expr {$half / $density}] $wide] count finger
     dict set devices M5 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d OUT g VCP s SP5 b VDD}]
     dict set devices M6 [device biopot_ota "pfet cascode" pfet_01v8_lvt $finger $length $count {d MIR g VCP s SP6 b VDD}]
 
     # tail and bias unit
-    set unit [round_finger [dict get $fixed bias_finger_um]]
+    set unit $wide
     dict set devices M0 [device biopot_ota tail nfet_01v8 $unit $bias_length 1 {d TAIL g IBIAS s VSS b VSS} \
         [dict get $fixed tail_units]]
     dict set devices MB1 [device biopot_ota "bias diode" nfet_01v8 $unit $bias_length 1 {d IBIAS g IBIAS s VSS b VSS}]
-    set branch [dict get $fixed cascode_bias_units]
     dict set devices MB2 [device biopot_ota "cascode bias sink" nfet_01v8 $unit $bias_length 1 {d VCP g IBIAS s VSS b VSS} $branch]
 
     # Cascode gate diodes, copies of a narrow unit read from the table at its
     # own width: MB3 stands a load VSD above the pfet cascode's VSG, and MB5,
     # whose source is the tail node, a pair VDS above the nfet cascode's VGS.
-    set narrow [dict get $fixed diode_finger_um]
+    set narrow [narrow]
     set copies [dict get $fixed diode_copies]
     set m5 [dict get $devices M5]
     set cascode [sisamp::device::biased $p [dict get $m5 length_um] [width $m5] $half 0.3 $load_vsd]
@@ -149,7 +182,9 @@ proc sisamp::telescopic::evaluate {spec tables corner geometry vref cf_units mim
     set temp [dict get $corner temp]
     set ut [sisamp::device::thermal_voltage $temp]
     foreach name [dict keys $devices] {
-        set $name [parts $tables $devices $name]
+        if {[dict get $devices $name cell] eq "biopot_ota"} {
+            set $name [parts $tables $devices $name]
+        }
     }
     set op [dict create]
 
@@ -247,142 +282,8 @@ proc sisamp::telescopic::evaluate {spec tables corner geometry vref cf_units mim
             RP [dict create devices {MPC MPD} resistance_ohm $resistance]]]
 }
 
-# The search. A choice given in CHOICE replaces its list. The pair, tail and
-# Cf come first and are kept where f_H and current come within 3 % of their
-# rows with the other choices at their first values. Kept cores are taken in
-# rising tail current. For each, the loads are kept where the noise row holds,
-# then the cascodes are tried, and for each VREF rises until every row is
-# met. The search ends with the tail current at which a candidate first meets
-# every binding row.
+# The search: every candidate of the lists, a list given in CHOICE
+# replacing its own, ranked as the shared ranking does.
 proc sisamp::telescopic::size {spec tables choice {progress ""}} {
-    variable choices
-    set lists [dict merge $choices $choice]
-    set core {pair_gm_over_id pair_length_um tail_ua cf_units}
-    set loads {load_gm_over_id load_length_um}
-    set cascodes {ncascode_gm_over_id ncascode_length_um pcascode_gm_over_id pcascode_length_um}
-    set first [dict create]
-    foreach name [concat $loads $cascodes] {
-        dict set first $name [lindex [dict get $lists $name] 0]
-    }
-    set units [dict get $lists replica_units]
-    dict set first replica_units [lindex $units [expr {[llength $units] / 2}]]
-    set middle [lindex [dict get $lists vref_v] [expr {[llength [dict get $lists vref_v]] / 2}]]
-    dict set first vref_v $middle
-
-    set cores [combinations [dict filter $lists script {name values} {expr {$name in $core}}]]
-    set kept {}
-    set nearest ""
-    set count 0
-    set evaluated 0
-    foreach partial $cores {
-        incr count
-        if {$progress ne "" && ($count % 25 == 0 || $count == [llength $cores])} {
-            {*}$progress "telescopic core $count/[llength $cores]"
-        }
-        set trial [sisamp::ota::candidate sisamp::telescopic $spec $tables [dict merge $first $partial]]
-        incr evaluated
-        if {[dict exists $trial error]} {
-            continue
-        }
-        if {$nearest eq "" || [better $trial $nearest]} {
-            set nearest $trial
-        }
-        set near 1
-        foreach row [dict get $trial rows] {
-            if {[dict get $row row] in {f_high_khz current_ua} && [dict get $row shortfall] > 0.03} {
-                set near 0
-            }
-        }
-        if {$near} {
-            lappend kept $partial
-        }
-    }
-    set kept [lsort -command [list apply {{a b} {
-        expr {[dict get $a tail_ua] < [dict get $b tail_ua] ? -1 : [dict get $a tail_ua] > [dict get $b tail_ua]}
-    }}] $kept]
-
-    # The replica count sets R alone. It is chosen on the nearest core for
-    # the widest margin in the R window at every corner, in decades.
-    if {$nearest ne ""} {
-        set widest ""
-        foreach count [dict get $lists replica_units] {
-            set trial [sisamp::ota::candidate sisamp::telescopic $spec $tables [dict merge [dict get $nearest choice] [dict create replica_units $count]]]
-            incr evaluated
-            if {[dict exists $trial error]} {
-                continue
-            }
-            set margin inf
-            dict for {corner figures} [dict get $trial figures] {
-                set r [dict get $figures resistance_ohm]
-                set margin [expr {min($margin, log10($r / $sisamp::amplifier::resistance_low), \
-                    log10($sisamp::amplifier::resistance_high / $r))}]
-            }
-            if {$widest eq "" || $margin > $widest} {
-                set widest $margin
-                dict set first replica_units $count
-            }
-        }
-    }
-
-    set best ""
-    set load_choices [combinations [dict filter $lists script {name values} {expr {$name in $loads}}]]
-    set cascode_choices [combinations [dict filter $lists script {name values} {expr {$name in $cascodes}}]]
-    set count 0
-    set level ""
-    foreach partial $kept {
-        incr count
-        if {$level ne "" && [dict get $partial tail_ua] != $level} {
-            break
-        }
-        if {$progress ne ""} {
-            {*}$progress "telescopic search $count/[llength $kept]"
-        }
-        foreach load $load_choices {
-            set trial [sisamp::ota::candidate sisamp::telescopic $spec $tables [dict merge $first $partial $load]]
-            incr evaluated
-            if {[dict exists $trial error]} {
-                continue
-            }
-            set quiet 1
-            foreach row [dict get $trial rows] {
-                if {[dict get $row row] eq "noise_uv" && [dict get $row shortfall] > 0} {
-                    set quiet 0
-                }
-            }
-            if {!$quiet} {
-                if {$best eq "" || [better $trial $best]} {
-                    set best $trial
-                }
-                continue
-            }
-            foreach cascode $cascode_choices {
-                foreach vref [dict get $lists vref_v] {
-                    set trial [sisamp::ota::candidate sisamp::telescopic $spec $tables [dict merge $first $partial $load $cascode [dict create vref_v $vref]]]
-                    incr evaluated
-                    if {[dict exists $trial error]} {
-                        continue
-                    }
-                    if {$best eq "" || [better $trial $best]} {
-                        set best $trial
-                    }
-                    if {[dict get $trial binding] == 0 && [dict get $trial own] == 0} {
-                        break
-                    }
-                }
-            }
-        }
-        if {$best ne "" && [dict get $best binding] == 0} {
-            set level [dict get $partial tail_ua]
-        }
-    }
-    if {$best eq "" || ($nearest ne "" && [better $nearest $best])} {
-        set best $nearest
-    }
-
-    if {$best eq ""} {
-        error "telescopic: no candidate could be evaluated"
-    }
-    dict set best evaluated $evaluated
-    dict set best status [expr {[dict get $best binding] > 0 ? "infeasible" : ([dict get $best own] > 0 ? "own rows short" : "feasible")}]
-    return $best
+    return [sisamp::ota::search sisamp::telescopic $spec $tables [lists $spec $tables $choice] $progress]
 }

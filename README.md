@@ -11,40 +11,40 @@ sisamp-sizer turns a biopotential amplifier specification into sized SKY130 1.8 
 
 `.ci/run` installs the Debian packages that the build uses (tcl, tcllib, make, patch, python3, gnuplot-nox) and calls `make test`. Both commands work with an empty HOME and no standard input.
 
-Other targets: `make tables` (the device tables alone), `make sweep` (the sweep, its region check and the winner's sizing and biasing report), `make figures` (the feasible-region plots in `doc/figures/` from the last sweep), `make size` (the telescopic OTA's staged search alone, in `build/size/`), `make design` (copies the sweep's sizing and report into `design/biopot_amp/` and runs `make views`), `make check-op` (the prediction check), `make check-guard` (the guard-ring check on every guarded cell), `make picture` (the layout picture and the schematic picture in `doc/figures/`), `make benches` (the testbenches alone), `make views` (copies the schematics, symbols, netlists and testbenches just drawn over the committed ones in `design/biopot_amp/` and `benches/`), `make signoff`, `make check-schematic` (the sizer's figures against the last whole sign-off run) and `make clean`.
+Other targets: `make tables` (the device tables alone), `make sweep` (the sweep, its region check and the winner's sizing and biasing report), `make figures` (the feasible-region plots in `doc/figures/` from the last sweep), `make size` (the telescopic OTA's search alone, in one process, in `build/size/`), `make design` (copies the sweep's sizing and report into `design/biopot_amp/` and runs `make views`), `make check-op` (the prediction check), `make check-guard` (the guard-ring check on every guarded cell), `make picture` (the layout picture and the schematic picture in `doc/figures/`), `make benches` (the testbenches alone), `make views` (copies the schematics, symbols, netlists and testbenches just drawn over the committed ones in `design/biopot_amp/` and `benches/`), `make signoff`, `make check-schematic` (the sizer's figures against the last whole sign-off run) and `make clean`.
 
 The tool itself is `bin/sisamp` (`sisamp help` lists its commands). Its reference is `doc/sisamp.md`, and the table format and lookup are described in `doc/tables.md`.
 
 ## Topology and hot-corner margins
 
-`bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`, which `make sweep` runs, evaluates 1458 telescopic and 1944 folded-cascode candidates at every corner and picks the telescopic OTA, candidate 1228. Ten telescopic candidates and no folded one meet every binding row, since the folded cascode draws 7.838 uA or more. The study, with the feasible-region plots, is the reference Topology study of the biopot_amp OTA (`doc/topology.md`).
+`bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`, which `make sweep` runs, evaluates 576 telescopic and 144 folded-cascode candidates at every corner. Its run on the working tree of the issue 16 change picks the telescopic OTA, candidate 480. Eleven telescopic candidates and no folded one meet every binding row, since the folded cascode draws 7.510 uA or more (candidate 133). The study, with the feasible-region plots, is the reference Topology study of the biopot_amp OTA (`doc/topology.md`).
 
-The winner's sizing predicts at ff_hot an f_H of 7.146 kHz, 2.1 % above the 7 kHz of the f_high row, and a supply current of 4.731 uA, 5.4 % under the 5 uA of the supply_current row. The biasing report `design/biopot_amp/biasing.md` gives them with every other row.
+The winner's sizing predicts at ff_hot an f_H of 7.147 kHz, 2.1 % above the 7 kHz of the f_high row, and a supply current of 4.666 uA, 6.7 % under the 5 uA of the supply_current row. The biasing report `design/biopot_amp/biasing.md` gives them with every other row.
 
-The sweep's region check runs the winner in ngspice at every corner, with 10 pF on OUT, and prints each figure predicted against simulated. The simulated figures of the command above are given here. The midband gain holds the gain row with the sizer's 0.3 dB margin (39.3 dB) at every corner.
+The sweep's region check runs the winner in ngspice at every corner, with 10 pF on OUT, and prints each figure predicted against simulated. The simulated figures of the run above are given here. The midband gain holds the gain row with the sizer's 0.3 dB margin (39.3 dB) at every corner.
 
 | corner | gain (dB) | f_H (kHz) | noise (uVrms) | supply current (uA) |
 | --- | --- | --- | --- | --- |
-| tt | 39.42 | 7.699 | 5.069 | 4.687 |
-| ss_cold | 39.46 | 8.434 | 4.693 | 4.631 |
-| ff_hot | 39.39 | 7.468 | 5.222 | 4.712 |
-| ss_1v62 | 39.43 | 7.580 | 5.097 | 4.671 |
+| tt | 39.41 | 7.717 | 5.112 | 4.643 |
+| ss_cold | 39.46 | 8.441 | 4.733 | 4.593 |
+| ff_hot | 39.39 | 7.486 | 5.265 | 4.666 |
+| ss_1v62 | 39.42 | 7.693 | 5.130 | 4.627 |
 
 ## Headroom
 
-Every device in the OTA's signal path holds VDS at or above the larger of VDSsat + 50 mV and 4 UT at every corner, with VDSsat as ngspice reports it. `make check-op` (`bin/sisamp check-op --sizing design/biopot_amp/sizing.tcl --netlist design/biopot_amp/biopot_amp.spice`) puts all 36 signal-path rows in saturation, and its predicted VDS lies within 5.0 mV of ngspice. The least margins over the rule are all at ff_hot.
+Every device in the OTA's signal path holds VDS at or above the larger of VDSsat + 50 mV and 4 UT at every corner, with VDSsat as ngspice reports it. `make check-op` (`bin/sisamp check-op --sizing design/biopot_amp/sizing.tcl --netlist design/biopot_amp/biopot_amp.spice`), run on the working tree of the issue 16 change, puts all 36 signal-path rows in saturation, and its predicted VDS lies within 4.3 mV of ngspice. The least margins over the rule are all at ff_hot.
 
 | device | role | VDS in ngspice (V) | needed (V) | margin (mV) |
 | --- | --- | --- | --- | --- |
-| M6 | PMOS cascode | 0.1783 | 0.1553 | +23.0 |
-| M1 | input pair | 0.1381 | 0.1114 | +26.7 |
-| M8 | mirror load | 0.1622 | 0.1284 | +33.7 |
+| M8 | mirror load | 0.1647 | 0.1286 | +36.1 |
+| M7 | mirror load | 0.1694 | 0.1286 | +40.7 |
+| M6 | PMOS cascode | 0.1762 | 0.1307 | +45.6 |
 
 ## Run times
 
-`sisamp tables` starts 4 ngspice processes, one for each corner of the specification, and runs them in parallel. On this machine, with 8 cores, `/usr/bin/time -f "elapsed %e s" bin/sisamp tables --out build/timing/eight` took 46.9 s. Pinned to two cores with `taskset -c 0,1` in front of the same command (out folder `build/timing/two`), it took 113.6 s.
+`sisamp tables` starts 4 ngspice processes, one for each corner of the specification, and runs them in parallel. On this machine, with 8 cores and nothing else running, `time tclsh bin/sisamp tables` took 81.7 s on the working tree of the issue 16 change. The tables reach L 20 um and carry the 0.5 um finger width, which makes them slower to build than before.
 
-The sweep above evaluated its candidates in 121 s, and the whole command took 2 min 51 s with 8 workers. A whole `.ci/run` on a clean clone of commit 8266070, with an empty HOME, took 10 min 38 s on 8 cores and 15 min 1 s pinned to two with `taskset -c 0,1` (clone of commit 68a3246, which changes only documents and the pending list), each including the Debian package step. In the two-core run the sign-off spent 92 s on the benches and 21 s on the four faults.
+The sweep above evaluated its candidates in 170 s, and the whole command took 264 s with 8 workers (`/usr/bin/time`).
 
 ## Tools
 

@@ -9,8 +9,8 @@ biopot_amp is a capacitively coupled amplifier for ECG and neural field potentia
 | VDD, VSS | supply | 1.62 V to 1.98 V; ground and substrate |
 | INP, INN | input | electrode inputs, through Cin |
 | OUT | output | output, DC level VREF, load 10 pF |
-| VREF | input | reference, 0.85 V in the sizing |
-| IBIAS | input | bias current sunk from a source at VDD, 47.9 nA in the sizing |
+| VREF | input | reference, 0.95 V in the sizing |
+| IBIAS | input | bias current sunk from a source at VDD, 47.1 nA in the sizing |
 | RST | input | reset, active high |
 
 ## Cells
@@ -31,20 +31,24 @@ The input pair M1 and M2 sits on the tail M0. The nfet cascodes M3 and M4 and th
 
 | device | role | model | finger width x fingers x copies | L |
 | --- | --- | --- | --- | --- |
-| M1, M2 | input pair | nfet_01v8 | 8.585 um x 24 | 4 um |
-| M3, M4 | nfet cascode | nfet_01v8 | 5.525 um x 4 | 1 um |
-| M5, M6 | pfet cascode | pfet_01v8_lvt | 6.82 um x 4 | 2 um |
-| M7, M8 | mirror load | pfet_01v8_lvt | 9.33 um x 12 | 4 um |
+| M1, M2 | input pair | nfet_01v8 | 10 um x 20 | 4 um |
+| M3, M4 | nfet cascode | nfet_01v8 | 10 um x 1 | 1 um |
+| M5, M6 | pfet cascode | pfet_01v8_lvt | 10 um x 6 | 2 um |
+| M7, M8 | mirror load | pfet_01v8_lvt | 10 um x 11 | 4 um |
 | M0 | tail | nfet_01v8 | 10 um x 1 x 96 | 10 um |
 | MB1 | bias diode on IBIAS | nfet_01v8 | 10 um x 1 | 10 um |
 | MB2 | sink of the pfet cascode bias | nfet_01v8 | 10 um x 1 x 2 | 10 um |
-| MB3 | pfet cascode gate diode | pfet_01v8_lvt | 0.5 um x 1 | 8 um |
-| MB4 | feed of the nfet cascode gate diode | pfet_01v8_lvt | 0.5 um x 1 x 2 | 8 um |
-| MB5 | nfet cascode gate diode, source on the tail | nfet_01v8 | 0.5 um x 1 | 8 um |
+| MB3 | pfet cascode gate diode | pfet_01v8_lvt | 0.5 um x 1 | 6 um |
+| MB4 | feed of the nfet cascode gate diode | pfet_01v8_lvt | 0.5 um x 1 x 2 | 6 um |
+| MB5 | nfet cascode gate diode, source on the tail | nfet_01v8 | 0.5 um x 1 | 14 um |
 
-The bias unit is one instance of 10 um by 10 um. MB1 is one unit, M0 is 96 and MB2 is 2, so the tail carries 96 times IBIAS. Every mirror ratio is a count of identical instances, because ngspice selects a model bin by an instance's total width, so that one device of many fingers does not carry the current of as many separate fingers. The cascode gate diodes MB3 and MB5 are copies of a unit of 0.5 um, which the sizer reads from the device table at that width. Of every L of that table and every count up to 16 copies, it takes the diode whose VGS is the least at or above its target. MB4 is two copies of the MB3 unit.
+Every finger is drawn at one of the finger widths of the device tables, because the kit's parameters are binned by width and a table holds for its own width only. The signal path and the bias units take the 10 um finger, and the cascode gate diodes the 0.5 um finger. Each pair device has 20 fingers, 10 in each of the layout's two rows. The sizer keeps the pair's count a multiple of four, so that each row holds an even count and a source stripe ends each device.
 
-The nfet cascode gate VCN comes from the diode MB5, whose source is the tail node. The pair's VDS is then the difference between the VGS of MB5 and of M3, 0.147 V at tt, whatever VREF is. MB5's current flows into the tail and is counted against the pair. The pfet cascode gate VCP comes from the diode MB3, whose VSG stands a load VSD of about 0.16 V above the VSG of M5.
+The bias unit is one instance of 10 um by 10 um. MB1 is one unit, M0 is 96 and MB2 is 2, so the tail carries 96 times IBIAS. Every mirror ratio is a count of identical instances, because ngspice selects a model bin by an instance's total width, so that one device of many fingers does not carry the current of as many separate fingers. The sweep solves the tail current of each candidate from its f_H and noise rows. It is 4.52 uA in this sizing, so IBIAS is 47.1 nA.
+
+The cascode gate diodes MB3 and MB5 are copies of a unit of 0.5 um, which the sizer reads from the device table at that width. Of every L of that table and every count up to 16 copies, it takes the diode whose VGS is the least at or above its target. That gives one copy at L 6 um for MB3 and one copy at L 14 um for MB5. MB4 is two copies of the MB3 unit.
+
+The nfet cascode gate VCN comes from the diode MB5, whose source is the tail node. The pair's VDS is then the difference between the VGS of MB5 and of M3, 0.166 V at tt, whatever VREF is. MB5's current flows into the tail and is counted against the pair. The pfet cascode gate VCP comes from the diode MB3, whose VSG stands a load VSD of about 0.17 V above the VSG of M5.
 
 ### Headroom
 
@@ -54,45 +58,49 @@ Every device of the signal path, M0 to M8, keeps VDS at or above the larger of V
 
 | device | role | model | size |
 | --- | --- | --- | --- |
-| CINN, CINP | input capacitors | cap_mim_m3_1 | 289 units of 10 um by 10 um |
+| CINN, CINP | input capacitors | cap_mim_m3_1 | 288 units of 10 um by 10 um |
 | CFN, CFP | feedback capacitors | cap_mim_m3_1 | 3 units of 10 um by 10 um |
 | MPA, MPB | pseudo-resistor from the inverting OTA input to OUT | pfet_01v8 | W 2 um, L 14 um each |
 | MPC, MPD | pseudo-resistor from the non-inverting OTA input to VREF | pfet_01v8 | W 2 um, L 14 um each |
 | MRA | replica referred to VREF, source and well on VREF | pfet_01v8 | 8 copies of W 2 um, L 2 um |
 | MRB | replica referred to OUT, source and well on OUT | pfet_01v8 | 8 copies of W 2 um, L 2 um |
 | MQ1 to MQ6 | bias chain from IBIAS to the two replica sinks | nfet_01v8, pfet_01v8 | see the sizing |
-| MSA, MSB, MSC | T-switch across CFN, with its middle node held at VREF while open | pfet_01v8_lvt, nfet_01v8 | W 1 um, L 0.35 um |
-| MSD | switch from the non-inverting OTA input to VREF | pfet_01v8_lvt | W 1 um, L 0.35 um |
-| MI1, MI2 | inverter making RSTB from RST | pfet_01v8, nfet_01v8 | minimum |
+| MSA, MSB | T-switch across CFN | pfet_01v8_lvt, nfet_01v8 | 2 copies of W 0.5 um, L 0.35 um each |
+| MSC | hold of the T-switch's middle node NSN at VREF while open | nfet_01v8 | W 0.5 um, L 0.35 um |
+| MSD | switch from the non-inverting OTA input to VREF | pfet_01v8_lvt | 2 copies of W 0.5 um, L 0.35 um |
+| MI1 | inverter making RSTB from RST, pull-up | pfet_01v8 | 2 copies of W 0.5 um, L 0.35 um |
+| MI2 | inverter making RSTB from RST, pull-down | nfet_01v8 | W 0.5 um, L 0.35 um |
 
 The OTA inputs are the nets XN and XP. Each unit capacitor has its top plate on the OTA input. The pseudo-resistor devices at the OTA inputs (MPA, MPC) and the input-side switches (MSA, MSD) sit in n-wells tied to VREF, so that every junction on an OTA input is at VREF. MPA, MPC and MPD take their gate from MRA, and MPB from MRB, so each gate stands the replica's VSG below its outer terminal.
 
-The replica current comes from IBIAS in two steps. MQ1 (W 0.5 um, L 10 um) draws 2.0 nA at tt from the diode MQ2, whose mirror MQ3 (W 2 um, L 20 um) sends 1.7 pA to the diode MQ4 of two copies. The sinks MQ5 and MQ6 each take half of that from a replica. MQ1 and MQ4 to MQ6 are read from the device tables at 0.5 um. MQ3 is read from the pseudo-resistor table, because a narrow device carries several times the current per um that the 10 um tables give. The replica copies are short (L 2 um) so that each carries several times the channel current of a pseudo-resistor device for the same drain junction. At 50 C that junction would otherwise take a fair part of the replica current.
+The reset switches, the hold device and the inverter take the 0.5 um finger of the device tables. The switches MSA, MSB and MSD and the inverter's pull-up MI1 are two copies each, 1 um in all.
+
+The replica current comes from IBIAS in two steps. MQ1 (W 0.5 um, L 10 um) draws 1.97 nA at tt from the diode MQ2, whose mirror MQ3 (W 2 um, L 20 um) sends 1.72 pA to the diode MQ4 of two copies. The sinks MQ5 and MQ6 each take about half of that, 884 fA at tt, from a replica. MQ1 and MQ4 to MQ6 are read from the device tables at 0.5 um. MQ3 is read from the pseudo-resistor table, because a narrow device carries several times the current per um that the 10 um tables give. The replica copies are short (L 2 um) so that each carries several times the channel current of a pseudo-resistor device for the same drain junction. At 50 C that junction would otherwise take a fair part of the replica current.
 
 ## Predicted figures
 
-The sizer's figures for the committed sizing, candidate 1228 of the sweep `tclsh bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`, whose report is `design/biopot_amp/biasing.md`. The Cin count of the feedback network is the least count whose predicted gain holds the gain row's 39.3 dB plus 0.1 dB at every corner. ff_hot comes nearest to that, at 39.42 dB. Every binding row holds with the specification's margins, and every own row holds. The rectified-current row is short (see Input junctions below).
+The sizer's figures for the committed sizing come from the sweep `tclsh bin/sisamp sweep specs/biopot_amp.spec --pending signoff/pending`, run on the working tree of the issue 16 change, which picked candidate 480. Its biasing report is `design/biopot_amp/biasing.md`. The Cin count of the feedback network is the least count whose predicted gain holds the gain row's 39.3 dB plus 0.1 dB at every corner. ff_hot comes nearest to that, at 39.40 dB. Every binding row holds with the specification's margins, and every own row holds. The rectified-current row is short (see Input junctions below).
 
 | figure | tt | ss_cold | ff_hot | ss_1v62 |
 | --- | --- | --- | --- | --- |
-| gain (dB) | 39.45 | 39.47 | 39.42 | 39.47 |
-| f_H (kHz) | 7.362 | 8.150 | 7.146 | 7.341 |
-| noise (uVrms, 10 Hz to 7 kHz) | 5.202 | 4.800 | 5.367 | 5.217 |
-| supply current (uA) | 4.697 | 4.678 | 4.731 | 4.678 |
-| supply current plus three sigma of its mismatch (uA) | 4.810 | 4.804 | 4.841 | 4.791 |
-| phase margin (degrees) | 89.8 | 89.8 | 89.8 | 89.81 |
-| f_L (Hz) | 0.083 | 0.093 | 0.078 | 0.081 |
-| pseudo-resistor pair (ohm) | 3.10e12 | 2.43e12 | 3.80e12 | 3.19e12 |
-| swing above VREF (V) | 0.691 | 0.713 | 0.683 | 0.511 |
-| swing below VREF (V) | 0.333 | 0.379 | 0.315 | 0.335 |
-| least VDS margin over the headroom rule (mV) | 40.1 | 41.3 | 19.3 | 46.4 |
-| R_on (Cin + Cf + Cp) of the INP-side switch (ms) | 0.0009 | 0.0013 | 0.0007 | 0.0011 |
-| offset gain 1 + R Gj | 1.58 | 1.00 | 4.01 | 1.60 |
-| baseline forecast (mV) | 2.31 | 1.45 | 5.81 | 2.37 |
+| gain (dB) | 39.43 | 39.44 | 39.40 | 39.44 |
+| f_H (kHz) | 7.375 | 8.096 | 7.147 | 7.357 |
+| noise (uVrms, 10 Hz to 7 kHz) | 5.234 | 4.841 | 5.399 | 5.249 |
+| supply current (uA) | 4.643 | 4.592 | 4.666 | 4.628 |
+| supply current plus three sigma of its mismatch (uA) | 4.755 | 4.716 | 4.775 | 4.740 |
+| phase margin (degrees) | 89.80 | 89.80 | 89.79 | 89.80 |
+| f_L (Hz) | 0.082 | 0.091 | 0.076 | 0.081 |
+| pseudo-resistor pair (ohm) | 3.14e12 | 2.48e12 | 3.89e12 | 3.19e12 |
+| swing above VREF (V) | 0.609 | 0.628 | 0.604 | 0.428 |
+| swing below VREF (V) | 0.322 | 0.373 | 0.304 | 0.326 |
+| least VDS margin over the headroom rule (mV) | 43.2 | 44.3 | 37.3 | 50.3 |
+| R_on (Cin + Cf + Cp) of the INP-side switch (ms) | 0.0008 | 0.0012 | 0.0006 | 0.0010 |
+| offset gain 1 + R Gj | 1.59 | 1.00 | 4.08 | 1.60 |
+| baseline forecast (mV) | 2.33 | 1.45 | 5.93 | 2.38 |
 | rectified current (fA) | 42.74 | 0.51 | 161.8 | 42.74 |
-| a tenth of 2 UT/R (fA) | 1.723 | 1.937 | 1.465 | 1.677 |
+| a tenth of 2 UT/R (fA) | 1.704 | 1.895 | 1.431 | 1.677 |
 
-The least VDS margin at ff_hot is that of M6. The supply current's spread comes from the mismatch between the reference MB1 and its copies. It stands beside the project's supply_current_mismatch row, which the ac bench measures over 30 mismatch samples (see Figures on the schematic below).
+The least VDS margin at every corner is that of the loads M7 and M8. The supply current's spread comes from the mismatch between the reference MB1 and its copies. It stands beside the project's supply_current_mismatch row, which the ac bench measures over 30 mismatch samples (see Figures on the schematic below).
 
 ### Input junctions
 
@@ -100,11 +108,11 @@ The junctions on an OTA input have VREF on their far side, so they carry no curr
 
 The rectified-current row is short at tt, ff_hot and ss_1v62. The middle node NMN of the series pseudo-resistor MPA and MPB sits halfway between the OTA input and OUT, so it swings with half the output signal. On the half-cycle above VREF it forward-biases the drain diffusion of MPA in its well at VREF, so the mean current into the input does not cancel. With the ECG swing of 0.28 V at OUT, that current exceeds a tenth of 2 UT/R at every corner but ss_cold. The plan fixes MPA and MPB, so no choice of the sweep moves the row. It adds to neither shortfall of the ranking, and its three short rows stand in `signoff/pending`.
 
-For the planted faults the sizer forecasts that halving the pair's finger width raises the noise to 6.520 uV at ff_hot, past the specification's 6 uV, and that doubling the Cf count lowers the gain to 33.53 dB, past its 39 dB. Both are caught on the schematic (see Figures on the schematic).
+For the planted faults the sizer forecasts that halving the pair's finger width raises the noise to 6.575 uV at ff_hot, past the specification's 6 uV, and lowers f_H there to 7.122 kHz, under the sizer's f_high_khz row of 7.14 kHz. Doubling the Cf count lowers the gain to 33.50 dB, past the specification's 39 dB, and also fails the sizer's noise row at ff_hot. Both faults are caught on the schematic (see Figures on the schematic).
 
 ## Benches
 
-Each bench is an xschem testbench in `benches/`, drawn by `sisamp emit --benches` and netlisted into a plain ngspice deck beside it. Every deck feeds the block from `{vdd}`, takes VREF (0.85 V), IBIAS (47.9 nA, drawn from VDD) and RST (low) from ideal sources, loads OUT with 10 pF and sets gmin to 1e-18. The sign-off supplies the models, the corner, the seed and the cells.
+Each bench is an xschem testbench in `benches/`, drawn by `sisamp emit --benches` and netlisted into a plain ngspice deck beside it. Every deck feeds the block from `{vdd}`, takes VREF (0.95 V), IBIAS (47.1 nA, drawn from VDD) and RST (low) from ideal sources, loads OUT with 10 pF and sets gmin to 1e-18. The sign-off supplies the models, the corner, the seed and the cells.
 
 | bench | analysis | figures |
 | --- | --- | --- |
@@ -119,52 +127,52 @@ The loop bench places biopot_ota, biopot_mim and biopot_pres apart, with the pro
 
 ## Figures on the schematic
 
-The sign-off run of `.ci/run` on a clean clone of commit 8266070 judged every small-signal row on the schematic. Every binding row and every project row that a bench measures is met at every corner that it names. Each row still fails in the sign-off, because biopot_amp has no layout yet, and stands in `signoff/pending`.
+The sign-off run `signoff run signoff/biopot_amp.toml` on the working tree of the issue 16 change judged every small-signal row on the schematic. Every binding row and every project row that a bench measures is met at every corner that it names. Each row still fails in the sign-off, because biopot_amp has no layout yet, and stands in `signoff/pending`. The verdict is SIGNOFF OPEN.
 
-`make check-schematic` holds the sizer's figures against those of the schematic. The difference is the prediction over the schematic's figure, less one. No row lies more than 15 % off, so none stands in `signoff/pending` as a `sisamp:predict` miss.
+`sisamp check-schematic --markdown`, run after that sign-off, holds the sizer's figures against those of the schematic. `make check-schematic` runs the same check and prints its rows as plain text. The difference is the prediction over the schematic's figure, less one. No row lies more than 15 % off, so none stands in `signoff/pending` as a `sisamp:predict` miss.
 
 | row | corner | unit | predicted | schematic | difference |
 | --- | --- | --- | --- | --- | --- |
-| gain | tt | dB | 39.45 | 39.42 | +0.08 % |
-| gain | ss_cold | dB | 39.47 | 39.46 | +0.05 % |
-| gain | ff_hot | dB | 39.42 | 39.39 | +0.09 % |
-| noise | tt | uV | 5.202 | 5.069 | +2.62 % |
-| noise | ss_cold | uV | 4.800 | 4.694 | +2.26 % |
-| noise | ff_hot | uV | 5.367 | 5.222 | +2.79 % |
-| supply_current | tt | uA | 4.697 | 4.687 | +0.21 % |
-| supply_current | ss_cold | uA | 4.678 | 4.631 | +1.02 % |
-| supply_current | ff_hot | uA | 4.731 | 4.712 | +0.39 % |
-| f_high | tt | kHz | 7.362 | 7.717 | -4.61 % |
-| f_high | ss_cold | kHz | 8.150 | 8.450 | -3.55 % |
-| f_high | ff_hot | kHz | 7.146 | 7.486 | -4.55 % |
-| f_low | tt | Hz | 0.08301 | 0.08138 | +2.01 % |
-| f_low | ss_cold | Hz | 0.09327 | 0.08929 | +4.45 % |
-| f_low | ff_hot | Hz | 0.07752 | 0.07686 | +0.86 % |
-| phase_margin | tt | deg | 89.80 | 91.13 | -1.45 % |
-| phase_margin | ss_cold | deg | 89.80 | 90.99 | -1.30 % |
-| phase_margin | ff_hot | deg | 89.80 | 91.35 | -1.70 % |
+| gain | tt | dB | 39.43 | 39.41 | +0.06 % |
+| gain | ss_cold | dB | 39.44 | 39.46 | -0.04 % |
+| gain | ff_hot | dB | 39.40 | 39.38 | +0.04 % |
+| noise | tt | uV | 5.234 | 5.112 | +2.40 % |
+| noise | ss_cold | uV | 4.841 | 4.733 | +2.29 % |
+| noise | ff_hot | uV | 5.399 | 5.265 | +2.56 % |
+| supply_current | tt | uA | 4.643 | 4.643 | 0.00 % |
+| supply_current | ss_cold | uA | 4.592 | 4.593 | -0.01 % |
+| supply_current | ff_hot | uA | 4.666 | 4.666 | 0.00 % |
+| f_high | tt | kHz | 7.375 | 7.736 | -4.67 % |
+| f_high | ss_cold | kHz | 8.096 | 8.459 | -4.29 % |
+| f_high | ff_hot | kHz | 7.147 | 7.504 | -4.76 % |
+| f_low | tt | Hz | 0.08208 | 0.08066 | +1.76 % |
+| f_low | ss_cold | Hz | 0.09123 | 0.0889 | +2.63 % |
+| f_low | ff_hot | Hz | 0.07575 | 0.07599 | -0.32 % |
+| phase_margin | tt | deg | 89.80 | 91.01 | -1.33 % |
+| phase_margin | ss_cold | deg | 89.80 | 90.92 | -1.23 % |
+| phase_margin | ff_hot | deg | 89.79 | 91.18 | -1.53 % |
 
-The rows that the sizer does not predict came out as follows in the same run.
+The rows that the sizer does not predict came out as follows in the same sign-off run.
 
 | row | samples | limit | least | greatest | status |
 | --- | --- | --- | --- | --- | --- |
-| cmrr (dB) | 30 at tt | at least 60 | 76.50 | 100.6 | met |
+| cmrr (dB) | 30 at tt | at least 60 | 76.745 | 97.966 | met |
 | yield | 40 at ss_1v62 | at least 0.95 | 1 | 1 | met, 40 of 40 pass |
-| supply_current_mismatch (uA) | 30 at tt | at most 5 | 4.630 | 4.717 | met |
-| input_dc (mV) | tt, ss_cold, ff_hot, ss_1v62 | at most 5 | 0.045 | 0.177 | met |
-| psrr (dB), stretch | tt, ss_cold, ff_hot | at least 40 | 51.96 | 52.70 | met |
-| f_low_ecg (Hz), stretch | tt, ss_cold, ff_hot | at most 0.5 | 0.0769 | 0.0893 | met |
-| nef, stretch | tt, ss_cold, ff_hot | at most 3 | 4.853 | 5.115 | missed |
+| supply_current_mismatch (uA) | 30 at tt | at most 5 | 4.587 | 4.6729 | met |
+| input_dc (mV) | tt, ss_cold, ff_hot, ss_1v62 | at most 5 | 0.027107 | 0.13205 | met |
+| psrr (dB), stretch | tt, ss_cold, ff_hot | at least 40 | 51.593 | 52.127 | met |
+| f_low_ecg (Hz), stretch | tt, ss_cold, ff_hot | at most 0.5 | 0.075989 | 0.088897 | met |
+| nef, stretch | tt, ss_cold, ff_hot | at most 3 | 4.8685 | 5.137 | missed |
 
 The NEF stretch row is missed, as the first design review expected (R12), though further off than its estimate of about 3.3. It stands in `signoff/pending` as sisamp:stretch:nef.
 
-In the same run the faults pair_w_halved and cf_doubled were caught on the schematic. Halving the pair's finger width raised the noise to 6.362 uV at ff_hot, and doubling both Cf lowered the gain to 33.51 dB.
+In the same run the sign-off caught all four planted faults. The schematic faults pair_w_halved and cf_doubled failed spec:noise/schematic and spec:gain/schematic, the checks that `signoff/biopot_amp.toml` names for them.
 
 ## Prediction check
 
-`make check-op` runs `sisamp check-op`, which simulates `.op` and `.noise` of the netlist at every corner with 10 pF on OUT, integrates the noise from exactly 10 Hz to 7 kHz, and compares the results with the predictions. Its run on the committed sizing compared 268 rows, of which 3 miss the 15 % band. They are the gds of MB4 at tt, ff_hot and ss_1v62, at +15.30, +18.80 and +18.66 %. MB4 feeds the diode MB5, whose predicted gm is 460 to 620 times its gds, so the error does not move the cascode bias. The three rows stand in `signoff/pending`. Every other gm and gds, both pseudo-resistor pairs and the noise agree within 15 %. VDS is predicted within about 5 mV of ngspice, inside the 20 mV band of the VDS and headroom rows. The replica chain's MQ3 to MQ6 carry a few pA and are left out.
+`make check-op` runs `sisamp check-op`, which simulates `.op` and `.noise` of the netlist at every corner with 10 pF on OUT, integrates the noise from exactly 10 Hz to 7 kHz, and compares the results with the predictions. Its run on the sizing and netlist of the working tree of the issue 16 change compared 268 rows, of which one misses the 15 % band. It is the gds of the pfet cascode gate diode MB3 at ff_hot, 15.20 % over ngspice. MB3 is a diode whose gm is 290 times its gds there, so the error does not move VCP. The row stands in `signoff/pending`. Every other gm and gds, both pseudo-resistor pairs and the noise agree within 15 %. VDS is predicted within 4.3 mV of ngspice, inside the 20 mV band of the VDS and headroom rows. The replica chain's MQ3 to MQ6 carry a few pA and are left out.
 
-The 36 signal-path rows, M0 to M8 at four corners, all hold the headroom rule in simulation. The least margins of VDS over the larger of VDSsat + 50 mV and 4 UT are those of M6 (+23.0 mV), M1 (+26.7 mV) and M8 (+33.7 mV), all at ff_hot.
+The 36 signal-path rows, M0 to M8 at four corners, all hold the headroom rule in simulation. The least margins of VDS over the larger of VDSsat + 50 mV and 4 UT are those of M8 (+36.1 mV), M7 (+40.7 mV) and M6 (+45.6 mV), all at ff_hot.
 
 ## Rules of the reviews
 

@@ -20,7 +20,7 @@ sisamp is the Tcl tool that sizes biopot_amp from a specification file and carri
 | `sisamp check-schematic` | holds the sizer's predicted figures against the sign-off's figures of the schematic (see check-schematic below) |
 | `sisamp help` | lists the commands; `sisamp COMMAND --help` lists a command's options |
 
-`sisamp tables` takes `--config` (the sign-off configuration, `signoff/biopot_amp.toml` by default), `--corners`, `--out` (`build/tables`) and `--jobs`. It starts one process for each corner, which runs one ngspice process and then writes that corner's tables. A failure of any command stops it with a non-zero exit status and a message on standard error that names the file and the key, bound or corner at fault.
+`sisamp tables` takes `--config` (the sign-off configuration, `signoff/biopot_amp.toml` by default), `--corners`, `--out` (`build/tables`) and `--jobs`. It starts one process for each corner, which runs one ngspice process and then writes that corner's tables. Where PATH holds no ngspice, the command stops with `tables: ngspice was not found on PATH` before any run starts. A failure of any command stops it with a non-zero exit status and a message on standard error that names the file and the key, bound or corner at fault.
 
 Every ngspice run of the tool has a folder of its own under `build/runs/`, which holds the deck, the ngspice start-up file and the run's output in `output.txt`. The start-up file sets one thread, as the sign-off's does, so that the tool's own pool shares the cores. The pool starts no more runs at once than it is given and waits for each to end; no run is stopped on a time limit.
 
@@ -42,11 +42,11 @@ set spec {
 }
 ```
 
-The script is read in a safe Tcl interpreter that holds no command but `set`, so a spec carries values and no code. It can neither reach files, programs or the network nor loop. Numbers are written in plain decimal notation.
+The script is read in a safe Tcl interpreter that holds no command but `set`, so a spec carries values and no code. It can neither reach files, programs or the network nor loop. A number is written in decimal digits, with an optional sign, fraction and exponent, such as `40`, `0.28` or `700e3` (see Checks).
 
 ### Keys
 
-Each key carries its unit in its name. Every key must be present and no other key is taken.
+Each key carries its unit in its name. Every key of the first table must be present, the keys of the second table are optional, and no other key is taken.
 
 | key | unit | default | meaning |
 | --- | --- | --- | --- |
@@ -64,6 +64,13 @@ Each key carries its unit in its name. Every key must be present and no other ke
 | `corners` | | {tt ss_cold ff_hot ss_1v62} | corners at which the sizing holds, named as in the limits file |
 | `margins` | | see below | margin kept on each predicted figure |
 
+The optional keys give a designed lower band edge. They are given together or not at all, and the default spec gives neither. A spec without them is returned without them.
+
+| key | unit | meaning |
+| --- | --- | --- |
+| `high_pass_hz` | Hz | designed high-pass corner f_L |
+| `high_pass_tol_pct` | % | allowed error of f_L at every corner |
+
 `margins` is a dict of four margins, each in the unit of its name.
 
 | margin | unit | default | kept on |
@@ -77,10 +84,10 @@ Each key carries its unit in its name. Every key must be present and no other ke
 
 | proc | returns |
 | --- | --- |
-| `sisamp::spec::read ROOT PATH ?CONFIG?` | the checked spec, with the key `corner_defs` added |
+| `sisamp::spec::read ROOT PATH ?CONFIG?` | the checked spec, with the keys `config_path` and `corner_defs` added |
 | `sisamp::spec::margin SPEC NAME` | the margin NAME of a spec that `read` returned |
 
-ROOT is the project root. PATH names the spec file, relative to ROOT or absolute. CONFIG names the sign-off configuration relative to ROOT. It is `signoff/NAME.toml` by default, where NAME is the file name of the spec without `.spec`, so `specs/biopot_amp.spec` is read with `signoff/biopot_amp.toml`. The package is `sisamp::spec` 0.1 in `lib/sisamp/spec.tcl`.
+ROOT is the project root. PATH names the spec file, relative to ROOT or absolute. CONFIG names the sign-off configuration relative to ROOT. It is `signoff/NAME.toml` by default, where NAME is the file name of the spec without `.spec`, so `specs/biopot_amp.spec` is read with `signoff/biopot_amp.toml`. Where `signoff/NAME.toml` does not exist, the project's configuration `signoff/biopot_amp.toml` is read in its place. A CONFIG that is given is read as given, and a missing one fails. `config_path` holds the configuration that was read, and every command that reads a spec prints it once on standard output, as in `spec: corners from signoff/biopot_amp.toml`. The package is `sisamp::spec` 0.1 in `lib/sisamp/spec.tcl`.
 
 The returned dict holds `band_hz` and `corners` as plain lists and `margins` as a plain dict, whatever their spacing in the file.
 
@@ -110,15 +117,18 @@ A change to a corner is therefore made in the limits file, and every spec that n
 | `spec` is not a dict, or sets a key twice | `PATH: spec is not a dict`, `PATH: spec sets KEY twice` |
 | an unknown key, then a missing key | `PATH: spec key KEY is not known (known: ...)`, `PATH: spec has no KEY` |
 | a scalar that is not a number | `PATH: KEY 'VALUE' is not a number` |
-| a supply, the current, the gain tolerance, the noise, the load, the swing or a bench frequency at 0 or below | `PATH: KEY VALUE is not above 0` |
+| a supply, the current, the gain, the gain tolerance, the noise, the load, the swing or a bench frequency at 0 or below | `PATH: KEY VALUE is not above 0` |
 | `vdd_min_v` above `vdd_v` | `PATH: vdd_min_v VALUE is above vdd_v VALUE` |
 | `band_hz` with no edge, not two numbers, a lower edge at 0 or below, or a lower edge not below the upper one | `PATH: band_hz is empty`, `... is not two numbers`, `... lower edge VALUE is not above 0`, `... its lower edge VALUE is not below its upper edge VALUE` |
+| `high_pass_hz` or `high_pass_tol_pct` given alone | `PATH: high_pass_hz is given without high_pass_tol_pct`, `PATH: high_pass_tol_pct is given without high_pass_hz` |
+| `high_pass_hz` not a number, at 0 or below, or above the lower edge of `band_hz` | `PATH: high_pass_hz 'VALUE' is not a number`, `... VALUE is not above 0`, `... VALUE is above the lower band edge VALUE` |
+| `high_pass_tol_pct` not a number, at 0 or below, or at 100 or above | `PATH: high_pass_tol_pct 'VALUE' is not a number`, `... VALUE is not above 0`, `... VALUE is not below 100` |
 | `corners` empty or naming a corner twice | `PATH: corners is empty`, `PATH: corners names CORNER twice` |
 | `margins` not a dict, a margin set twice, unknown or missing | `PATH: margins is not a dict`, `... sets KEY twice`, `... key KEY is not known`, `... has no KEY` |
 | a margin that is not a number or is below 0 | `PATH: margins KEY 'VALUE' is not a number`, `PATH: margins KEY VALUE is below 0` |
 | a corner that the limits file does not define | `PATH: corners names CORNER, which LIMITS does not define` |
 
-A number passes when `string is double -strict` takes it and it is written in plain decimal notation. Inf, NaN, hex and integers with a leading zero are refused, because `expr` reads `010` as octal 8. `gain_db` may take any sign. The margins may be 0.
+A number passes when it is written in decimal digits with an optional sign, an optional fraction after a point and an optional exponent after `e` or `E`. So `6`, `6.`, `.5`, `6e0` and `700e3` pass. Inf, NaN, hex such as `0x6` and an integer part with a leading zero such as `06` are refused, because `expr` reads `010` as octal 8. The margins may be 0, and the high-pass corner may equal the lower band edge.
 
 The sign-off configuration is read after the spec's own checks. A missing configuration or limits file, or a corner in the limits file that lacks a field, stops `read` with the message of `sisamp::config::read`, which names that file.
 
@@ -126,7 +136,7 @@ The reader does not compare the figures of the spec with the rows of the limits 
 
 ### Tests
 
-`tests/spec.test` reads the default spec and one file for each fault in `tests/cases/spec_*.spec`, and matches each message. It runs with the other suites under `tclsh tests/all.tcl`. The case of an unreadable file is not tested, because the suite runs as root in CI and root reads every file.
+`tests/spec.test` reads the default spec and one file for each fault in `tests/cases/spec_*.spec`, and matches each message. Each bound is held just past and just inside, as `gain_db` at 0, -0.1 and 0.1 and the high-pass keys at either edge. The configuration default is held on `tests/cases/spec_no_config.spec`, once in the project and once in a scratch root that holds a configuration of the spec's own name, and `sisamp spec` must print its configuration line once. It runs with the other suites under `tclsh tests/all.tcl`. The case of an unreadable file is not tested, because the suite runs as root in CI and root reads every file.
 
 ## size
 
@@ -135,10 +145,10 @@ The reader does not compare the figures of the spec with the rows of the limits 
 | option | default | meaning |
 | --- | --- | --- |
 | `--topology` | `telescopic` | OTA topology, `telescopic` or `folded` |
-| `--config` | `signoff/NAME.toml` for `NAME.spec` | sign-off configuration that names the limits file and its corners |
+| `--config` | `signoff/NAME.toml` for `NAME.spec`, or `signoff/biopot_amp.toml` where that file does not exist | sign-off configuration that names the limits file and its corners |
 | `--tables` | `build/tables` | folder of the device tables |
 | `--out` | `build/size` | folder of the sizing and the report |
-| `--choice` | | a dict of search lists that replace the sizer's own, for instance `{tail_ua {4.5} cf_units {3}}` |
+| `--choice` | | a dict of search lists that replace the sizer's own, for instance `{pair_length_um {4} cf_units {3}}`; a `tail_ua` entry fixes the tail current instead of solving it |
 | `--pending` | | open items; when given, every row that the sizing does not meet must stand there as `sisamp:size:TOPOLOGY:CORNER.ROW`, and no listed row may be met |
 
 ### Topologies
@@ -150,21 +160,40 @@ Each topology is a module with the entry `size SPEC TABLES CHOICE`, its own list
 | `sisamp::telescopic` | nfet_01v8 on an nfet_01v8 tail | nfet_01v8 and pfet_01v8_lvt cascodes, pfet_01v8_lvt cascode mirror | IBIAS diode, 96 tail copies of it, cascode gate diodes of narrow copies |
 | `sisamp::folded` | pfet_01v8_lvt, each in a well on its source, on a pfet_01v8_lvt tail | nfet_01v8 folding sinks and cascodes, pfet_01v8_lvt cascodes and cascode mirror | IBIAS diode, a pfet_01v8_lvt bias diode with 96 tail copies, a sink diode with whole copies in each sink, cascode gate diodes of narrow copies |
 
-The bias unit is one finger of the tables' 10 um width, at L 10 um in the telescopic OTA and 4 um in the folded cascode, and every mirror ratio is a count of its copies. The cascode gate diodes are copies of a unit of 0.5 um (`diode_finger_um`), read from the 0.5 um table. Of every L of that table and every count up to 16 copies (`diode_copies`), the sizer takes the diode whose VGS is the least at or above its target. Every device is read from the table at its own finger width where there is one, and from the model's 10 um table otherwise.
+Every finger is drawn at one of the tables' finger widths, because the kit's parameters are binned by width and a table holds for its own width only. The signal path and the bias units take the widest, 10 um, and the cascode gate diodes, the replica bias chain and the reset switches the narrowest, 0.5 um. A device's width is a whole count of fingers, and a mirror ratio is a count of copies. The pair's count is a multiple of four, an even count in each of its two rows, so that a source stripe ends each device and only TAIL faces the other device in the layout. gm/ID therefore follows from the rounded width and not from the choice. A device at any other finger width is refused with the widths that the tables hold.
+
+The bias unit is one 10 um finger at L 10 um in the telescopic OTA and 4 um in the folded cascode. The cascode gate diodes are copies of a 0.5 um unit read from the 0.5 um table. Of every L of that table and every count up to 16 copies (`diode_copies`), the sizer takes the diode whose VGS is the least at or above its target. The cascode bias branch that feeds them is 2 bias units, and grows to 4, 8 and then 16 units when a small tail leaves the diodes too little current to reach their targets.
 
 The folding sinks carry the pair's current and the cascode current, which is chosen in bias units (`cascode_units`), so each sink is a whole number of copies of its diode. Their thermal and flicker noise is counted with the pair's and the loads', and the cascode branches count in the supply current. The folded cascode's VREF window keeps the pair to the headroom rule from below, and the tail from above at the corner's supply and at vdd_min_v.
 
 ### Search
 
-The telescopic module searches its lists in stages, each bounded by the lists.
+Both modules evaluate every candidate of their lists, and no list holds a current. The tail current of a candidate follows from its rows.
 
-1. Every combination of the pair, the tail current and the Cf count is evaluated with the loads and cascodes at their first values, and the replica count and VREF at the middle of their lists. Those whose f_H and supply current come within 3 % of their rows are kept.
-2. The replica copy count is chosen on the nearest candidate of stage 1 for the widest margin of the pseudo-resistor pair in its window of 1e12 to 1e13 ohm at every corner.
-3. The kept candidates are taken in rising tail current. For each, the loads are kept where the noise row holds, then each cascode choice is tried, and for each VREF rises through its list until every row is met. The search ends after the tail current at which a candidate first meets every binding row.
+1. A first tail is worked out by hand from the f_H row, gm1 = 2 pi f_H C_L (1 + G) with C_L the load, Cf and 0.3 pF of wiring, carried by two halves at the pair's gm/ID.
+2. Three passes size the devices at the tail and evaluate every corner. Each scales the tail by the larger of the f_H row over the least f_H and the square of the worst noise over the noise row, because gm1 and the pair's width follow the tail. The search ends when both rows hold and the factor lies within 0.4 % of 1.
+3. Three further passes keep the devices and trim IBIAS alone, because a finger count rounded again can step f_H by more than that band.
+4. The current row then judges the tail. A tail is held at twice the current budget, where the candidate is evaluated once and left to its rows.
 
-The folded module evaluates every combination of its lists. Each candidate is sized at tt and evaluated at every corner of the specification.
+The lists are worked out from the specification and the tables of the sizing corner (tt), and a list given in `--choice` replaces its own.
 
-Each row has a rank, `binding`, `own` or `network`, and the ranking reads two shortfalls, the sums of the relative shortfalls of the binding rows and of the own rows. Candidates that meet every binding and own row rank first. Those that meet every binding row follow, the nearest to the own rows first, and then the rest, the nearest to the binding rows first. Among equals the lower supply current (to 0.01 uA) ranks first, and then the smaller area. A row of rank `network` is listed, reported and held against `--pending`, but it adds to neither shortfall, because it bounds a part of the feedback network that no choice moves. When no candidate meets the binding rows the command prints the nearest one with its shortfall on each row, writes no sizing and exits with status 1.
+| list | telescopic | folded |
+| --- | --- | --- |
+| pair gm/ID | levels 0.55, 0.65, 0.75 and 0.85 of 1/(n UT), n = 1.3 | levels 0.6 and 0.7 |
+| pair L | 3 lengths of the table from one step under the least L whose flicker noise takes no more than half the noise row | 2 lengths by the same rule |
+| load gm/ID | levels 0.45 and 0.55 | level 0.35 |
+| load L | 2 lengths from one step under the least L whose flicker noise takes no more than a tenth of the noise row | 1 length by the same rule |
+| folding sink gm/ID, L | | levels 0.55, 0.67 and 0.8, 10 um |
+| cascode current | | 16 and 24 bias units |
+| cascodes gm/ID, L | nfet level 0.75 at 1 um, pfet levels 0.5 and 0.6 at 2 um | nfet level 0.8 at 1 um, pfet level 0.67 at 2 um |
+| Cf count | 2 and 3, less those whose Cin count at the gain passes 400 units | the same |
+| VREF | 0.47, 0.5 and 0.53 of vdd_v, to 50 mV | 0.42, 0.47 and 0.53 of vdd_v |
+
+The flicker rule sizes a pair of devices at the highest pair gm/ID, which gives the widest pair for its current, at the gm1 of step 1, and refers its flicker noise to the input through its gm over gm1 and the noise gain. The step under the least L is kept because the hand gm1 leaves out Cp and so overstates the flicker. A sweep of more than 600 candidates of one topology is refused, so that the count stays bounded whatever the specification.
+
+A candidate that cannot be evaluated is kept with its reason. When none of a size run can be, the command prints each reason with the count of candidates that it stopped.
+
+Each row has a rank, `binding`, `own` or `network`, and the ranking reads two shortfalls, the sums of the relative shortfalls of the binding rows and of the own rows. Candidates that meet every binding and own row rank first. Those that meet every binding row follow, the nearest to the own rows first, and then the rest, the nearest to the binding rows first. Among equals the lower supply current (to 0.01 uA) ranks first, and then the smaller area. A row of rank `network` is listed, reported and held against `--pending`, but it adds to neither shortfall, because it bounds a part of the feedback network that no choice moves. When no candidate meets the binding rows the command prints the nearest one with its shortfall on each row and two hand bounds of `sisamp::bounds` (`lib/sisamp/bounds.tcl`), writes no sizing and exits with status 1. The first bound is the NEF that the noise and current rows ask for together, Vn sqrt(2 Itot / (pi UT 4kT BW)) at the hottest corner, against the 1.467 of a lone weak-inversion pair and the 4.853 that the telescopic OTA reached in the noise bench of the sign-off run on commit 8266070. The second is the gm1 that the f_H row asks for and the least tail that buys it at the weak-inversion limit, against the current budget.
 
 ### Rows
 
@@ -179,7 +208,8 @@ Every row holds at every corner of the specification. The binding rows come from
 | current_ua | binding | supply current at current_max_ua less the current margin or less |
 | phase_margin_deg | binding | 60 degrees or more, the limits file's row |
 | headroom_v | binding | every device but the diodes at or above the VDS it needs, the larger of VDSsat + 50 mV and 4 UT in the signal path and VDSsat in the bias branches |
-| resistance_low_ohm, resistance_high_ohm | binding | each pseudo-resistor pair between 1e12 and 1e13 ohm |
+| resistance_low_ohm, resistance_high_ohm | binding | each pseudo-resistor pair between 1e12 and 1e13 ohm, or, with a designed high-pass corner, within the window that puts f_L within high_pass_tol_pct of high_pass_hz at the corner's Cf |
+| thd_pct | binding | with a designed high-pass corner only, THD of OUT at three times f_L and swing_pk_v at the limits file's thd row (1 %) or less |
 | vref_low_v, vref_high_v | binding | VREF inside the window of the corner |
 | swing_up_v, swing_up_low_supply_v, swing_down_v | own | the output swing of swing_pk_v each way from VREF, upward also at vdd_min_v |
 | switch_ms | own | R_on (Cin + Cf + Cp) of the non-inverting reset switch at 0.2 ms or less |
@@ -203,6 +233,14 @@ The junction conductance Gj of an OTA input is the current of the pseudo-resisto
 
 The rectified current is the mean well current of the input-side pseudo-resistor device over a sine of half swing_pk_v on the middle node, taken in 64 steps from the pseudo-resistor table at the replica's VSG. The node sits halfway between the OTA input and OUT, and its drain junction conducts forward on the half-cycle above VREF, so the mean does not cancel. Its limit is a tenth of 2 UT/R.
 
+### Bias chain and the designed high-pass corner
+
+The replica bias chain (MQ1 to MQ6) sets the pseudo-resistors' VSG and so R. Without `high_pass_hz` the chain is the plan's, with MQ3 a single W 2 um L 20 um device, and R lies near 1e12 to 1e13 ohm. Where the plan's chain falls under the leakage of its devices at a small IBIAS, it is tuned into that window as below.
+
+With `high_pass_hz` and `high_pass_tol_pct` the chain is tuned by `sisamp::highpass::tune` (`lib/sisamp/highpass.tcl`), once at the hand tail of the f_H row and again at the solved tail. It chooses the L of MQ3 from the pseudo-resistor table, its copies (1 to 64), the copies of MQ4 (`chain_divide`, 1 to 8) and the replica copies (1 to 32) so that f_L = 1/(2 pi R Cf) lies within the tolerance at every corner, nearest the target at the first corner, in at most 2000 chain evaluations. Settings whose replicas keep a gate area of 21 um^2 or more are searched first. The chain's sink MQ1 is tried at 0.5 um and then at 10 um, and the first width that gives such a setting is taken.
+
+At a resistance near 1 Gohm the series pair carries a few tens of pA and its current bends within the swing. `sisamp::highpass::thd` solves the middle node of the series pair from the pseudo-resistor table at 64 points of a sine on OUT, takes harmonics 2 to 5 of its current, and divides each by the feedback admittance j 2 pi k f Cf + 1/R, with the OTA taken as ideal. The THD row reads it at three times f_L and swing_pk_v.
+
 ### Report
 
 The biasing report gives the choices, IBIAS and the unit counts, the predicted figures at every corner, every row with its rank and margin, the hot-corner margins on f_H and current, the fault forecast, and for each corner every device's ID, VGS, VDS, VSB, VDSsat, gm/ID, region and headroom, the branch currents and the node voltages.
@@ -213,6 +251,8 @@ The biasing report gives the choices, IBIAS and the unit counts, the predicted f
 
 `tests/rows.test` holds both terms of the headroom rule and the bias branches' VDSsat, the baseline, rectified and spread rows just inside and just past their limits, the own rows below the binding rows and the rectified row in neither shortfall, the Cin count at 39.4 dB and one unit fewer, the worst corner setting it in either order, the refusal of an open-loop gain under the row, the offset and spread sums, the unit diode, and the rectified current at ff_hot against ngspice within 20 %. `tests/mismatch.test` repeats the mismatch runs on 40 seeds, each sigma within 30 % of the forecast.
 
+`tests/highpass.test` holds the series pair's current against the resistance of `amplifier::pseudo` at small voltage and its odd symmetry, the THD of two hand tables, the THD and f_L of the feedback network against an ngspice run around an ideal OTA, and the tuning of a 200 Hz corner and of two that no chain meets. `tests/bounds.test` holds the two hand bounds against hand calculations and each just past its limit. `tests/specs.test` sweeps three specifications of `tests/cases/` on a few candidates each with the region check: an EEG channel (`spec_eeg.spec`) and a spike channel with a 200 Hz high-pass corner (`spec_spike.spec`), which are sized, and `spec_unmeetable.spec`, which is refused with its bound.
+
 `tests/folded.test` holds the sink copies and the refusal of a sink current that is no whole number of them, hand calculations of the folded cascode's f_H, supply current and noise at tt (the noise with the sinks within 20 %, and outside that band without them), and the cases `tests/cases/spec_folded_current_under.spec` and `spec_folded_current_over.spec`, whose current budgets lie just under and just over the folded cascode's least feasible current.
 
 ## sweep
@@ -221,17 +261,17 @@ The biasing report gives the choices, IBIAS and the unit counts, the predicted f
 
 | option | default | meaning |
 | --- | --- | --- |
-| `--config` | `signoff/NAME.toml` for `NAME.spec` | sign-off configuration |
+| `--config` | `signoff/NAME.toml` for `NAME.spec`, or `signoff/biopot_amp.toml` where that file does not exist | sign-off configuration |
 | `--tables` | `build/tables` | folder of the device tables |
 | `--out` | `build/sweep` | folder of the CSV files, the sizing, the report and the region check's points |
 | `--jobs` | the number of cores | worker processes |
-| `--choice` | | a dict from topology to lists that replace its own, for instance `{folded {tail_ua {5.0}}}` |
+| `--choice` | | a dict from topology to lists that replace its own, for instance `{folded {pair_length_um {2}}}` |
 | `--simulate` | `1` | run the region check (1) or not (0) |
 | `--pending` | | open items; the winner's short rows and every region miss must stand there |
 
 ### Workers
 
-Worker K of N loads the tables and evaluates the candidates whose number, counted from 0, leaves K over N, of each topology in turn. Each has a run folder `build/runs/sweep/worker-K` and writes its lines to `build/sweep/parts/K.csv`, closing each topology with a count line. The command prints the progress of each topology in tenths (`sweep folded 1200/1944`) and fails on a worker's non-zero exit, on a part that is missing, and on a count that differs from the product of the lists.
+Worker K of N loads the tables and evaluates the candidates whose number, counted from 0, leaves K over N, of each topology in turn. Each has a run folder `build/runs/sweep/OUT/worker-K`, OUT being the last part of `--out`, and writes its lines to `build/sweep/parts/K.csv`, closing each topology with a count line. The command prints the progress of each topology in tenths (`sweep folded 72/144`) and fails on a worker's non-zero exit, on a part that is missing, and on a count that differs from the product of the lists.
 
 ### CSV files
 
@@ -241,6 +281,7 @@ Worker K of N loads the tables and evaluates the candidates whose number, counte
 | --- | --- |
 | topology, candidate | the topology and the candidate's number from 1 |
 | one column a choice | the value of each list |
+| tail_ua | the tail current that the search solved, empty for a candidate that could not be evaluated |
 | status | feasible, own_short (every binding row met, an own row missed), infeasible or error |
 | noise_uv, current_ua | the worst noise and supply current over the corners |
 | f_high_khz, f_high_corner | the least f_H and its corner, the binding corner |
@@ -254,6 +295,8 @@ Worker K of N loads the tables and evaluates the candidates whose number, counte
 
 The best candidate of each topology is the first in the sizer's ranking, the lower candidate number breaking a full tie. The winner is the topology whose best candidate ranks first by the same ranking, so that a topology that meets every binding row wins over one that does not, the nearer to the own rows wins next, and then the lower supply current and the smaller area. The sizing written for it says `sisamp sweep` in its first line and in its generator key, and the winner's short rows are held against `--pending` as `sisamp:size:TOPOLOGY:CORNER.ROW`, as size holds them.
 
+`build/sweep/summary.tcl` sets `summary` to a dict of the specification's path as given to the command (`spec`), the winning topology (`winner`), the best candidate of each topology (`bests`) and the points of the region check (`points`).
+
 ### Region check
 
 For each topology the sweep takes the best candidate and, among the candidates that meet every binding row, the one of least noise and the one of least current. Each point's sizing and netlist go to `build/sweep/points/TOPOLOGY-POINT/`, and ngspice runs `.op`, `.ac` from 1 Hz to 1 MHz and `.noise` on it at tt and at its binding corner, one process a point and corner (package `sisamp::region`). The winner's best candidate, which becomes the sizing, is run at every corner of the specification. The bench is check-op's (see check-op below), with the load of the specification that the sizing names on OUT (10 pF) and the noise integrated over exactly its band. The region check reads every figure with the number reader of check-op. The command prints predicted against simulated gain, f_H, noise and current. A point that meets every binding row and whose simulated figure lies past the specification's own limit is printed and must stand in `--pending` as `sisamp:sweep:TOPOLOGY:POINT.ROW`. `build/sweep/report.md` gives the best candidates side by side at every corner, their OTA devices, the ends of the feasible edges and the region check.
@@ -266,7 +309,9 @@ For each topology the sweep takes the best candidate and, among the candidates t
 
 `sisamp plot [SPEC]` reads `build/sweep/TOPOLOGY.csv` and `build/sweep/summary.tcl` and draws with gnuplot, as PNG and SVG in `doc/figures/` (option `--out`), the candidates in the plane of noise against supply current (`feasible_regions`) and of f_H at the binding corner against supply current (`f_high_current`). Each topology has its colour. A candidate that meets every binding row is drawn full, one that misses only the current or only the noise row in a lighter shade, and one that misses both and nothing else paler still. The specification's noise, current and upper band edge are dashed lines, and the winner is ringed. `make figures` runs it; CI does not redraw the figures.
 
-The reader refuses, naming the file and the line, a missing or short header, a line with another number of fields, a figure that is not a number, an unknown status, a status that disagrees with the misses, a candidate out of sequence, and a missing or wrong count line. gnuplot's non-zero exit or any output on its standard error fails the step. `tests/plot.test` holds each of these cases, the classes, and two draws that must give the same bytes.
+plot takes the sweep of its own specification only. It stops before it draws on a summary whose `spec` is another file than SPEC, with a message that names both, and on a summary without `spec`, which an older sweep wrote. The two paths are compared as files, so a relative and an absolute path of one spec agree.
+
+The reader refuses, naming the file and the line, a missing or short header, a line with another number of fields, a figure that is not a number, an unknown status, a status that disagrees with the misses, a candidate out of sequence, and a missing or wrong count line. gnuplot's non-zero exit or any output on its standard error fails the step. `tests/plot.test` holds each of these cases, the classes, and two draws that must give the same bytes. It also reads the case summaries `tests/cases/sweep_summary*.tcl` of the drawn spec, of another spec and of none, alone and through `sisamp plot`.
 
 ## emit
 

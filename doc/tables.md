@@ -12,11 +12,11 @@ The sizer reads every device figure from tables that `sisamp tables` builds with
 | `pfet_01v8_lvt_w0.5.tbl` | dc grid and noise grid of pfet_01v8_lvt, 0.5 um finger |
 | `pfet_01v8_pseudo.tbl` | pseudo-resistor grid of pfet_01v8 with its well on its own source |
 
-The kit's parameters are binned by width, so a table holds for its own finger width only. A 0.5 um nfet_01v8 diode at L = 10 um and 0.1 uA at tt reads 23 mV less VGS from the 10 um table than from its own.
+The kit's parameters are binned by width, so a table holds for its own finger width only. A 0.5 um nfet_01v8 diode at L = 10 um and 0.1 uA at tt reads 23 mV less VGS from the 10 um table than from its own. The sizer draws every finger at one of the two widths, 10 um in the bin of 7 um and wider and 0.5 um in the narrowest bin of each model, and refuses a device at any other width (see sisamp, size). `tests/narrow.test` holds one point of the 0.5 um table of each model against a single-device `.op` within 15 %.
 
 ## Building
 
-All sweeps of a corner run in one ngspice process, so that the models load once. The deck is written to `build/runs/OUT/CORNER/ngspice/deck.sp` with the ngspice start-up file beside it, where OUT is the last name of the output folder (`tables` for the default `--out build/tables`), so that a build into another folder leaves the run files of `build/tables` alone. It holds every device of the corner side by side, loads the transistor section of the corner with its passive corners swapped in as the sign-off swaps them, sets the corner's temperature with `.temp`, and takes its simulator options (gmin of 1e-18) from the `[spice]` table of `signoff/biopot_amp.toml`. Corners run in parallel, one ngspice thread each, at most as many as the machine has cores (`--jobs` sets another count). The command prints its progress as `tables CORNER STEP/8 steps`, and it stops with the corner's run folder named when ngspice fails or its output holds an error. Each noise density that a device does not reach is printed before the corner's last step, one line for each device, width and L, as in `tables ff_hot: pfet_01v8_lvt W 0.5 um L 0.35 um has no noise point at 1e-10, 1e-9, 1e-8, 1e-7 A/um, under its current at VGS 0`.
+All sweeps of a corner run in one ngspice process, so that the models load once. The deck is written to `build/runs/OUT/CORNER/ngspice/deck.sp` with the ngspice start-up file beside it, where OUT is the last name of the output folder (`tables` for the default `--out build/tables`), so that a build into another folder leaves the run files of `build/tables` alone. It holds every device of the corner side by side, loads the transistor section of the corner with its passive corners swapped in as the sign-off swaps them, sets the corner's temperature with `.temp`, and takes its simulator options (gmin of 1e-18) from the `[spice]` table of `signoff/biopot_amp.toml`. Corners run in parallel, one ngspice thread each, at most as many as the machine has cores (`--jobs` sets another count). The command prints its progress as `tables CORNER STEP/8 steps`, and it stops with the corner's run folder named when ngspice fails or its output holds an error. Without ngspice on PATH it stops before any run with `tables: ngspice was not found on PATH`. Each noise density that a device does not reach is printed before the corner's last step, one line for each device, width and L, as in `tables ff_hot: pfet_01v8_lvt W 0.5 um L 0.35 um has no noise point at 1e-10, 1e-9, 1e-8, 1e-7 A/um, under its current at VGS 0`.
 
 Each model and L is present once at each finger width of the list `widths_um` in `lib/sisamp/tables.tcl`, with nf = 1. The first width of the list is the one whose files keep the plain names. Each instance carries ad, as, pd, ps, nrd and nrs as the kit's xschem symbol writes them, because without junction geometry the model gives every junction 1e-14 A, more than a pseudo-resistor carries. An NMOS device sits at +VGS, +VDS and -VSB from its grounded source, and a PMOS device at the negatives, so that one swept gate source and one drain source serve every device. PMOS figures are given as magnitudes.
 
@@ -25,14 +25,14 @@ Each model and L is present once at each finger width of the list `widths_um` in
 | grid | values |
 | --- | --- |
 | finger width | 10 and 0.5 um |
-| L | 0.35, 0.5, 0.7, 1, 1.5, 2, 3, 4, 6, 8 and 10 um |
+| L | 0.35, 0.5, 0.7, 1, 1.5, 2, 3, 4, 6, 8, 10, 14 and 20 um |
 | VSB | 0 to 0.8 V in 0.2 V |
 | VDS | 25 mV to 0.3 V in 25 mV, then 0.4, 0.6, 0.9, 1.2, 1.5 and 1.8 V |
 | VGS | 0 to 1.8 V in 10 mV |
 | noise current density | 1e-10, 1e-9, 1e-8, 1e-7 and 1e-6 A/um, at VDS 0.6 V and VSB 0, at each L |
 | pseudo-resistor W | 1 and 2 um |
 | pseudo-resistor L | 2, 3, 4, 6, 8, 10, 14 and 20 um |
-| pseudo-resistor VSD | 0, 5, 10, 25 and 50 mV, then every 50 mV to 0.3 V, both signs |
+| pseudo-resistor VSD | 0, 5, 10, 25 and 50 mV, then every 50 mV to 0.3 V, both signs, and 0.6, 0.9, 1.2, 1.5 and 1.8 V |
 | pseudo-resistor VSG | 0 to 0.8 V in 10 mV |
 
 ## File format

@@ -1,6 +1,6 @@
 # Biasing report of biopot_amp, telescopic OTA
 
-Written by `sisamp sweep`. Status: feasible. Candidates evaluated: 1458.
+Written by `sisamp sweep`. Status: feasible. Candidates evaluated: 576.
 
 | choice | value |
 | --- | --- |
@@ -8,51 +8,51 @@ Written by `sisamp sweep`. Status: feasible. Candidates evaluated: 1458.
 | pair_length_um | 4 |
 | load_gm_over_id | 16 |
 | load_length_um | 4 |
-| ncascode_gm_over_id | 23 |
+| ncascode_gm_over_id | 22 |
 | ncascode_length_um | 1 |
-| pcascode_gm_over_id | 15 |
+| pcascode_gm_over_id | 17 |
 | pcascode_length_um | 2 |
-| tail_ua | 4.6 |
 | cf_units | 3 |
-| vref_v | 0.85 |
+| vref_v | 0.95 |
 | replica_units | 8 |
-| IBIAS | 47.9 nA |
+| tail current | 4.52 uA |
+| IBIAS | 47.1 nA |
 | Cf units | 3 |
-| Cin units | 289 |
+| Cin units | 288 |
 
 ## Predicted figures
 
 | figure | tt | ss_cold | ff_hot | ss_1v62 |
 | --- | --- | --- | --- | --- |
-| gain_db | 39.45 | 39.47 | 39.42 | 39.47 |
-| open_loop_db | 71.96 | 72.8 | 70.89 | 72.59 |
-| f_high_khz | 7.362 | 8.15 | 7.146 | 7.341 |
-| f_low_hz | 0.08301 | 0.09327 | 0.07752 | 0.08079 |
-| noise_uv | 5.202 | 4.8 | 5.367 | 5.217 |
-| noise_ota_uv | 5.202 | 4.799 | 5.367 | 5.216 |
-| noise_pseudo_uv | 0.08876 | 0.08284 | 0.09369 | 0.08756 |
-| current_ua | 4.697 | 4.678 | 4.731 | 4.678 |
-| phase_margin_deg | 89.8 | 89.8 | 89.8 | 89.81 |
-| swing_up_v | 0.691 | 0.7128 | 0.6826 | 0.5114 |
-| swing_up_low_supply_v | 0.511 | 0.5328 | 0.5026 | 0.5114 |
-| swing_down_v | 0.3328 | 0.3794 | 0.3155 | 0.3348 |
-| vref_low_v | 0.6429 | 0.6712 | 0.6254 | 0.6559 |
-| vref_high_v | 1.302 | 1.333 | 1.292 | 1.116 |
-| headroom_v | 0.04009 | 0.0413 | 0.01926 | 0.04645 |
-| resistance_ohm | 3.102e+12 | 2.43e+12 | 3.803e+12 | 3.187e+12 |
-| switch_ms | 0.0008801 | 0.001332 | 0.0006565 | 0.001099 |
-| offset_gain | 1.58 | 1.004 | 4.006 | 1.596 |
-| offset_sigma_mv | 0.487 | 0.4806 | 0.4837 | 0.4959 |
-| baseline_forecast_mv | 2.309 | 1.447 | 5.812 | 2.374 |
+| gain_db | 39.43 | 39.44 | 39.4 | 39.44 |
+| open_loop_db | 72.2 | 72.71 | 71.26 | 72.56 |
+| f_high_khz | 7.375 | 8.096 | 7.147 | 7.357 |
+| f_low_hz | 0.08208 | 0.09123 | 0.07575 | 0.0808 |
+| noise_uv | 5.234 | 4.841 | 5.399 | 5.249 |
+| noise_ota_uv | 5.234 | 4.841 | 5.398 | 5.248 |
+| noise_pseudo_uv | 0.08857 | 0.08222 | 0.09293 | 0.08788 |
+| current_ua | 4.643 | 4.592 | 4.666 | 4.628 |
+| phase_margin_deg | 89.8 | 89.8 | 89.79 | 89.8 |
+| swing_up_v | 0.6093 | 0.6279 | 0.6037 | 0.4277 |
+| swing_up_low_supply_v | 0.4293 | 0.4479 | 0.4237 | 0.4277 |
+| swing_down_v | 0.3222 | 0.3726 | 0.3043 | 0.3263 |
+| vref_low_v | 0.6619 | 0.6892 | 0.6444 | 0.6739 |
+| vref_high_v | 1.276 | 1.314 | 1.266 | 1.093 |
+| headroom_v | 0.04316 | 0.04433 | 0.0373 | 0.05033 |
+| resistance_ohm | 3.137e+12 | 2.484e+12 | 3.892e+12 | 3.187e+12 |
+| switch_ms | 0.0007758 | 0.001173 | 0.0005603 | 0.00101 |
+| offset_gain | 1.587 | 1.004 | 4.076 | 1.596 |
+| offset_sigma_mv | 0.4885 | 0.483 | 0.4851 | 0.4976 |
+| baseline_forecast_mv | 2.325 | 1.455 | 5.932 | 2.382 |
 | rectified_fa | 42.74 | 0.5096 | 161.8 | 42.74 |
-| rectified_limit_fa | 1.723 | 1.937 | 1.465 | 1.677 |
-| current_sigma_ua | 0.03776 | 0.04196 | 0.03667 | 0.0376 |
-| current_spread_ua | 4.81 | 4.804 | 4.841 | 4.791 |
-| cp_pf | 3.75 | 3.833 | 3.742 | 3.735 |
-| cin_pf | 59.55 | 67.64 | 52.01 | 59.55 |
+| rectified_limit_fa | 1.704 | 1.895 | 1.431 | 1.677 |
+| current_sigma_ua | 0.03735 | 0.04122 | 0.03619 | 0.03722 |
+| current_spread_ua | 4.755 | 4.716 | 4.775 | 4.74 |
+| cp_pf | 3.602 | 3.691 | 3.585 | 3.594 |
+| cin_pf | 59.34 | 67.41 | 51.83 | 59.34 |
 | cf_pf | 0.6181 | 0.7022 | 0.5399 | 0.6181 |
-| replica_current_a | 8.938e-13 | 9.554e-13 | 9.124e-13 | 8.469e-13 |
-| replica_vsg_v | 0.3751 | 0.4959 | 0.3211 | 0.3847 |
+| replica_current_a | 8.841e-13 | 9.343e-13 | 8.952e-13 | 8.471e-13 |
+| replica_vsg_v | 0.3747 | 0.4953 | 0.3203 | 0.3847 |
 
 ## Rows and margins
 
@@ -60,301 +60,301 @@ Each row holds at every corner with the specification's margin. The margin colum
 
 | row | rank | corner | value | limit | margin | met |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain_low_db | binding | tt | 39.45 | >= 39.3 | 0.1517 | yes |
-| gain_high_db | binding | tt | 39.45 | <= 40.7 | 1.248 | yes |
-| f_high_khz | binding | tt | 7.362 | >= 7.14 | 0.2218 | yes |
-| f_low_hz | binding | tt | 0.08301 | <= 10 | 9.917 | yes |
-| noise_uv | binding | tt | 5.202 | <= 5.4 | 0.1977 | yes |
-| current_ua | binding | tt | 4.697 | <= 4.9 | 0.2034 | yes |
+| gain_low_db | binding | tt | 39.43 | >= 39.3 | 0.129 | yes |
+| gain_high_db | binding | tt | 39.43 | <= 40.7 | 1.271 | yes |
+| f_high_khz | binding | tt | 7.375 | >= 7.14 | 0.2346 | yes |
+| f_low_hz | binding | tt | 0.08208 | <= 10 | 9.918 | yes |
+| noise_uv | binding | tt | 5.234 | <= 5.4 | 0.1657 | yes |
+| current_ua | binding | tt | 4.643 | <= 4.9 | 0.2574 | yes |
 | phase_margin_deg | binding | tt | 89.8 | >= 60 | 29.8 | yes |
-| headroom_v | binding | tt | 0.04009 | >= 0 | 0.04009 | yes |
-| resistance_low_ohm | binding | tt | 3.102e+12 | >= 1e+12 | 2.102e+12 | yes |
-| resistance_high_ohm | binding | tt | 3.102e+12 | <= 1e+13 | 6.898e+12 | yes |
-| vref_low_v | binding | tt | 0.6429 | <= 0.85 | 0.2071 | yes |
-| vref_high_v | binding | tt | 1.302 | >= 0.85 | 0.4516 | yes |
-| swing_up_v | own | tt | 0.691 | >= 0.28 | 0.411 | yes |
-| swing_up_low_supply_v | own | tt | 0.511 | >= 0.28 | 0.231 | yes |
-| swing_down_v | own | tt | 0.3328 | >= 0.28 | 0.05275 | yes |
-| switch_ms | own | tt | 0.0008801 | <= 0.2 | 0.1991 | yes |
-| baseline_mv | own | tt | 2.309 | <= 20 | 17.69 | yes |
-| rectified_fa | network | tt | 42.74 | <= 1.723 | -41.01 | no |
-| current_spread_ua | own | tt | 4.81 | <= 5 | 0.1902 | yes |
-| gain_low_db | binding | ss_cold | 39.47 | >= 39.3 | 0.1734 | yes |
-| gain_high_db | binding | ss_cold | 39.47 | <= 40.7 | 1.227 | yes |
-| f_high_khz | binding | ss_cold | 8.15 | >= 7.14 | 1.01 | yes |
-| f_low_hz | binding | ss_cold | 0.09327 | <= 10 | 9.907 | yes |
-| noise_uv | binding | ss_cold | 4.8 | <= 5.4 | 0.6004 | yes |
-| current_ua | binding | ss_cold | 4.678 | <= 4.9 | 0.2223 | yes |
+| headroom_v | binding | tt | 0.04316 | >= 0 | 0.04316 | yes |
+| resistance_low_ohm | binding | tt | 3.137e+12 | >= 1e+12 | 2.137e+12 | yes |
+| resistance_high_ohm | binding | tt | 3.137e+12 | <= 1e+13 | 6.863e+12 | yes |
+| vref_low_v | binding | tt | 0.6619 | <= 0.95 | 0.2881 | yes |
+| vref_high_v | binding | tt | 1.276 | >= 0.95 | 0.3262 | yes |
+| swing_up_v | own | tt | 0.6093 | >= 0.28 | 0.3293 | yes |
+| swing_up_low_supply_v | own | tt | 0.4293 | >= 0.28 | 0.1493 | yes |
+| swing_down_v | own | tt | 0.3222 | >= 0.28 | 0.04223 | yes |
+| switch_ms | own | tt | 0.0007758 | <= 0.2 | 0.1992 | yes |
+| baseline_mv | own | tt | 2.325 | <= 20 | 17.67 | yes |
+| rectified_fa | network | tt | 42.74 | <= 1.704 | -41.03 | no |
+| current_spread_ua | own | tt | 4.755 | <= 5 | 0.2453 | yes |
+| gain_low_db | binding | ss_cold | 39.44 | >= 39.3 | 0.1422 | yes |
+| gain_high_db | binding | ss_cold | 39.44 | <= 40.7 | 1.258 | yes |
+| f_high_khz | binding | ss_cold | 8.096 | >= 7.14 | 0.9558 | yes |
+| f_low_hz | binding | ss_cold | 0.09123 | <= 10 | 9.909 | yes |
+| noise_uv | binding | ss_cold | 4.841 | <= 5.4 | 0.5586 | yes |
+| current_ua | binding | ss_cold | 4.592 | <= 4.9 | 0.3079 | yes |
 | phase_margin_deg | binding | ss_cold | 89.8 | >= 60 | 29.8 | yes |
-| headroom_v | binding | ss_cold | 0.0413 | >= 0 | 0.0413 | yes |
-| resistance_low_ohm | binding | ss_cold | 2.43e+12 | >= 1e+12 | 1.43e+12 | yes |
-| resistance_high_ohm | binding | ss_cold | 2.43e+12 | <= 1e+13 | 7.57e+12 | yes |
-| vref_low_v | binding | ss_cold | 0.6712 | <= 0.85 | 0.1788 | yes |
-| vref_high_v | binding | ss_cold | 1.333 | >= 0.85 | 0.4834 | yes |
-| swing_up_v | own | ss_cold | 0.7128 | >= 0.28 | 0.4328 | yes |
-| swing_up_low_supply_v | own | ss_cold | 0.5328 | >= 0.28 | 0.2528 | yes |
-| swing_down_v | own | ss_cold | 0.3794 | >= 0.28 | 0.09941 | yes |
-| switch_ms | own | ss_cold | 0.001332 | <= 0.2 | 0.1987 | yes |
-| baseline_mv | own | ss_cold | 1.447 | <= 20 | 18.55 | yes |
-| rectified_fa | network | ss_cold | 0.5096 | <= 1.937 | 1.428 | yes |
-| current_spread_ua | own | ss_cold | 4.804 | <= 5 | 0.1964 | yes |
-| gain_low_db | binding | ff_hot | 39.42 | >= 39.3 | 0.1208 | yes |
-| gain_high_db | binding | ff_hot | 39.42 | <= 40.7 | 1.279 | yes |
-| f_high_khz | binding | ff_hot | 7.146 | >= 7.14 | 0.005628 | yes |
-| f_low_hz | binding | ff_hot | 0.07752 | <= 10 | 9.922 | yes |
-| noise_uv | binding | ff_hot | 5.367 | <= 5.4 | 0.03259 | yes |
-| current_ua | binding | ff_hot | 4.731 | <= 4.9 | 0.1693 | yes |
-| phase_margin_deg | binding | ff_hot | 89.8 | >= 60 | 29.8 | yes |
-| headroom_v | binding | ff_hot | 0.01926 | >= 0 | 0.01926 | yes |
-| resistance_low_ohm | binding | ff_hot | 3.803e+12 | >= 1e+12 | 2.803e+12 | yes |
-| resistance_high_ohm | binding | ff_hot | 3.803e+12 | <= 1e+13 | 6.197e+12 | yes |
-| vref_low_v | binding | ff_hot | 0.6254 | <= 0.85 | 0.2246 | yes |
-| vref_high_v | binding | ff_hot | 1.292 | >= 0.85 | 0.4424 | yes |
-| swing_up_v | own | ff_hot | 0.6826 | >= 0.28 | 0.4026 | yes |
-| swing_up_low_supply_v | own | ff_hot | 0.5026 | >= 0.28 | 0.2226 | yes |
-| swing_down_v | own | ff_hot | 0.3155 | >= 0.28 | 0.03545 | yes |
-| switch_ms | own | ff_hot | 0.0006565 | <= 0.2 | 0.1993 | yes |
-| baseline_mv | own | ff_hot | 5.812 | <= 20 | 14.19 | yes |
-| rectified_fa | network | ff_hot | 161.8 | <= 1.465 | -160.3 | no |
-| current_spread_ua | own | ff_hot | 4.841 | <= 5 | 0.1593 | yes |
-| gain_low_db | binding | ss_1v62 | 39.47 | >= 39.3 | 0.1672 | yes |
-| gain_high_db | binding | ss_1v62 | 39.47 | <= 40.7 | 1.233 | yes |
-| f_high_khz | binding | ss_1v62 | 7.341 | >= 7.14 | 0.2005 | yes |
-| f_low_hz | binding | ss_1v62 | 0.08079 | <= 10 | 9.919 | yes |
-| noise_uv | binding | ss_1v62 | 5.217 | <= 5.4 | 0.1831 | yes |
-| current_ua | binding | ss_1v62 | 4.678 | <= 4.9 | 0.2215 | yes |
-| phase_margin_deg | binding | ss_1v62 | 89.81 | >= 60 | 29.81 | yes |
-| headroom_v | binding | ss_1v62 | 0.04645 | >= 0 | 0.04645 | yes |
+| headroom_v | binding | ss_cold | 0.04433 | >= 0 | 0.04433 | yes |
+| resistance_low_ohm | binding | ss_cold | 2.484e+12 | >= 1e+12 | 1.484e+12 | yes |
+| resistance_high_ohm | binding | ss_cold | 2.484e+12 | <= 1e+13 | 7.516e+12 | yes |
+| vref_low_v | binding | ss_cold | 0.6892 | <= 0.95 | 0.2608 | yes |
+| vref_high_v | binding | ss_cold | 1.314 | >= 0.95 | 0.3636 | yes |
+| swing_up_v | own | ss_cold | 0.6279 | >= 0.28 | 0.3479 | yes |
+| swing_up_low_supply_v | own | ss_cold | 0.4479 | >= 0.28 | 0.1679 | yes |
+| swing_down_v | own | ss_cold | 0.3726 | >= 0.28 | 0.09255 | yes |
+| switch_ms | own | ss_cold | 0.001173 | <= 0.2 | 0.1988 | yes |
+| baseline_mv | own | ss_cold | 1.455 | <= 20 | 18.55 | yes |
+| rectified_fa | network | ss_cold | 0.5096 | <= 1.895 | 1.385 | yes |
+| current_spread_ua | own | ss_cold | 4.716 | <= 5 | 0.2842 | yes |
+| gain_low_db | binding | ff_hot | 39.4 | >= 39.3 | 0.1026 | yes |
+| gain_high_db | binding | ff_hot | 39.4 | <= 40.7 | 1.297 | yes |
+| f_high_khz | binding | ff_hot | 7.147 | >= 7.14 | 0.006688 | yes |
+| f_low_hz | binding | ff_hot | 0.07575 | <= 10 | 9.924 | yes |
+| noise_uv | binding | ff_hot | 5.399 | <= 5.4 | 0.0008105 | yes |
+| current_ua | binding | ff_hot | 4.666 | <= 4.9 | 0.2336 | yes |
+| phase_margin_deg | binding | ff_hot | 89.79 | >= 60 | 29.79 | yes |
+| headroom_v | binding | ff_hot | 0.0373 | >= 0 | 0.0373 | yes |
+| resistance_low_ohm | binding | ff_hot | 3.892e+12 | >= 1e+12 | 2.892e+12 | yes |
+| resistance_high_ohm | binding | ff_hot | 3.892e+12 | <= 1e+13 | 6.108e+12 | yes |
+| vref_low_v | binding | ff_hot | 0.6444 | <= 0.95 | 0.3056 | yes |
+| vref_high_v | binding | ff_hot | 1.266 | >= 0.95 | 0.3162 | yes |
+| swing_up_v | own | ff_hot | 0.6037 | >= 0.28 | 0.3237 | yes |
+| swing_up_low_supply_v | own | ff_hot | 0.4237 | >= 0.28 | 0.1437 | yes |
+| swing_down_v | own | ff_hot | 0.3043 | >= 0.28 | 0.02425 | yes |
+| switch_ms | own | ff_hot | 0.0005603 | <= 0.2 | 0.1994 | yes |
+| baseline_mv | own | ff_hot | 5.932 | <= 20 | 14.07 | yes |
+| rectified_fa | network | ff_hot | 161.8 | <= 1.431 | -160.4 | no |
+| current_spread_ua | own | ff_hot | 4.775 | <= 5 | 0.225 | yes |
+| gain_low_db | binding | ss_1v62 | 39.44 | >= 39.3 | 0.1375 | yes |
+| gain_high_db | binding | ss_1v62 | 39.44 | <= 40.7 | 1.262 | yes |
+| f_high_khz | binding | ss_1v62 | 7.357 | >= 7.14 | 0.2172 | yes |
+| f_low_hz | binding | ss_1v62 | 0.0808 | <= 10 | 9.919 | yes |
+| noise_uv | binding | ss_1v62 | 5.249 | <= 5.4 | 0.1508 | yes |
+| current_ua | binding | ss_1v62 | 4.628 | <= 4.9 | 0.272 | yes |
+| phase_margin_deg | binding | ss_1v62 | 89.8 | >= 60 | 29.8 | yes |
+| headroom_v | binding | ss_1v62 | 0.05033 | >= 0 | 0.05033 | yes |
 | resistance_low_ohm | binding | ss_1v62 | 3.187e+12 | >= 1e+12 | 2.187e+12 | yes |
 | resistance_high_ohm | binding | ss_1v62 | 3.187e+12 | <= 1e+13 | 6.813e+12 | yes |
-| vref_low_v | binding | ss_1v62 | 0.6559 | <= 0.85 | 0.1941 | yes |
-| vref_high_v | binding | ss_1v62 | 1.116 | >= 0.85 | 0.2659 | yes |
-| swing_up_v | own | ss_1v62 | 0.5114 | >= 0.28 | 0.2314 | yes |
-| swing_up_low_supply_v | own | ss_1v62 | 0.5114 | >= 0.28 | 0.2314 | yes |
-| swing_down_v | own | ss_1v62 | 0.3348 | >= 0.28 | 0.05482 | yes |
-| switch_ms | own | ss_1v62 | 0.001099 | <= 0.2 | 0.1989 | yes |
-| baseline_mv | own | ss_1v62 | 2.374 | <= 20 | 17.63 | yes |
+| vref_low_v | binding | ss_1v62 | 0.6739 | <= 0.95 | 0.2761 | yes |
+| vref_high_v | binding | ss_1v62 | 1.093 | >= 0.95 | 0.1432 | yes |
+| swing_up_v | own | ss_1v62 | 0.4277 | >= 0.28 | 0.1477 | yes |
+| swing_up_low_supply_v | own | ss_1v62 | 0.4277 | >= 0.28 | 0.1477 | yes |
+| swing_down_v | own | ss_1v62 | 0.3263 | >= 0.28 | 0.04628 | yes |
+| switch_ms | own | ss_1v62 | 0.00101 | <= 0.2 | 0.199 | yes |
+| baseline_mv | own | ss_1v62 | 2.382 | <= 20 | 17.62 | yes |
 | rectified_fa | network | ss_1v62 | 42.74 | <= 1.677 | -41.06 | no |
-| current_spread_ua | own | ss_1v62 | 4.791 | <= 5 | 0.2087 | yes |
+| current_spread_ua | own | ss_1v62 | 4.74 | <= 5 | 0.2603 | yes |
 
 ## Hot corner
 
-At ff_hot the predicted f_H is 7.146 kHz, 2.1 % above the 7 kHz of the f_high row, and the supply current is 4.731 uA, 5.4 % under the 5 uA of the supply_current row.
+At ff_hot the predicted f_H is 7.147 kHz, 2.1 % above the 7 kHz of the f_high row, and the supply current is 4.666 uA, 6.7 % under the 5 uA of the supply_current row.
 
 ## Fault forecast
 
 | fault | corner | gain_db | noise_uv | f_high_khz | rows it fails |
 | --- | --- | --- | --- | --- | --- |
-| pair_w_halved | tt | 39.450 | 6.358 | 7.306 | noise_uv |
-| pair_w_halved | ss_cold | 39.471 | 5.944 | 8.040 | noise_uv |
-| pair_w_halved | ff_hot | 39.420 | 6.520 | 7.120 | f_high_khz, noise_uv |
-| pair_w_halved | ss_1v62 | 39.467 | 6.371 | 7.285 | noise_uv |
-| cf_doubled | tt | 33.541 | 5.253 | 13.822 | gain_low_db |
-| cf_doubled | ss_cold | 33.552 | 4.846 | 15.201 | gain_low_db |
-| cf_doubled | ff_hot | 33.525 | 5.419 | 13.502 | gain_low_db, noise_uv |
-| cf_doubled | ss_1v62 | 33.549 | 5.267 | 13.782 | gain_low_db |
+| pair_w_halved | tt | 39.429 | 6.416 | 7.308 | noise_uv |
+| pair_w_halved | ss_cold | 39.441 | 6.013 | 7.964 | noise_uv |
+| pair_w_halved | ff_hot | 39.407 | 6.575 | 7.122 | f_high_khz, noise_uv |
+| pair_w_halved | ss_1v62 | 39.438 | 6.430 | 7.288 | noise_uv |
+| cf_doubled | tt | 33.515 | 5.285 | 13.845 | gain_low_db |
+| cf_doubled | ss_cold | 33.522 | 4.889 | 15.099 | gain_low_db |
+| cf_doubled | ff_hot | 33.501 | 5.451 | 13.503 | gain_low_db, noise_uv |
+| cf_doubled | ss_1v62 | 33.519 | 5.300 | 13.813 | gain_low_db |
 
 ## Devices at tt
 
 | device | role | ID | VGS | VDS | VSB | VDSsat | gm/ID | region | headroom |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| MB1 | bias diode | 47.9 nA | 0.453 | 0.453 | 0.000 | 0.045 | 23.1 | weak | diode |
-| MB2 | cascode bias sink | 102 nA | 0.453 | 1.099 | 0.000 | 0.045 | 22.9 | weak | 1.054 |
-| MB3 | cascode bias diode | 102 nA | 0.701 | 0.701 | 0.000 | 0.255 | 6.7 | strong | diode |
-| MB4 | cascode bias source | 204 nA | 0.701 | 0.706 | 0.000 | 0.255 | 6.7 | strong | 0.451 |
-| M0 | tail | 4.54 uA | 0.453 | 0.314 | 0.000 | 0.045 | 23.1 | weak | 0.207 |
-| M1 | input pair | 2.17 uA | 0.536 | 0.147 | 0.314 | 0.048 | 24.0 | weak | 0.04 |
-| MB5 | cascode bias diode | 204 nA | 0.780 | 0.780 | 0.314 | 0.177 | 10.3 | moderate | diode |
-| M3 | nfet cascode | 2.17 uA | 0.633 | 0.389 | 0.461 | 0.057 | 23.1 | weak | 0.282 |
-| M2 | input pair | 2.17 uA | 0.536 | 0.147 | 0.314 | 0.048 | 24.0 | weak | 0.04 |
-| M7 | mirror load | 2.17 uA | 0.446 | 0.163 | 0.000 | 0.073 | 16.1 | moderate | 0.04 |
-| M5 | pfet cascode | 2.17 uA | 0.534 | 0.786 | 0.164 | 0.095 | 15.0 | moderate | 0.641 |
-| M6 | pfet cascode | 2.17 uA | 0.538 | 0.283 | 0.164 | 0.098 | 15.1 | moderate | 0.135 |
-| M8 | mirror load | 2.17 uA | 0.446 | 0.163 | 0.000 | 0.073 | 16.1 | moderate | 0.04 |
-| M4 | nfet cascode | 2.17 uA | 0.630 | 0.893 | 0.461 | 0.056 | 23.0 | weak | 0.786 |
-| MQ1 | chain sink | 2.01 nA | 0.453 | 1.251 | 0.000 | 0.045 | 22.2 | weak | 1.206 |
-| MQ2 | chain mirror diode | 2.01 nA | 0.549 | 0.549 | 0.000 | 0.045 | 27.8 | weak | diode |
-| MQ3 | chain mirror | 1.72 pA | 0.549 | 1.663 | 0.000 | 0.107 | 27.7 | weak | 1.556 |
-| MQ4 | chain diode | 1.72 pA | 0.137 | 0.137 | 0.000 | 0.040 | 25.3 | weak | diode |
-| MQ5 | replica sink | 894 fA | 0.137 | 0.475 | 0.000 | 0.040 | 25.3 | weak | 0.435 |
-| MQ6 | replica sink | 894 fA | 0.137 | 0.475 | 0.000 | 0.040 | 25.3 | weak | 0.435 |
+| MB1 | bias diode | 47.1 nA | 0.452 | 0.452 | 0.000 | 0.045 | 23.1 | weak | diode |
+| MB2 | cascode bias sink | 100 nA | 0.452 | 1.145 | 0.000 | 0.045 | 22.9 | weak | 1.1 |
+| MB3 | cascode bias diode | 100 nA | 0.655 | 0.655 | 0.000 | 0.226 | 7.5 | strong | diode |
+| MB4 | cascode bias source | 200 nA | 0.655 | 0.552 | 0.000 | 0.226 | 7.5 | strong | 0.326 |
+| M0 | tail | 4.49 uA | 0.452 | 0.395 | 0.000 | 0.045 | 23.1 | weak | 0.288 |
+| M1 | input pair | 2.15 uA | 0.555 | 0.166 | 0.396 | 0.048 | 24.2 | weak | 0.059 |
+| MB5 | cascode bias diode | 200 nA | 0.852 | 0.852 | 0.396 | 0.226 | 8.0 | strong | diode |
+| M3 | nfet cascode | 2.15 uA | 0.687 | 0.389 | 0.561 | 0.066 | 21.9 | weak | 0.273 |
+| M2 | input pair | 2.15 uA | 0.555 | 0.166 | 0.396 | 0.048 | 24.2 | weak | 0.059 |
+| M7 | mirror load | 2.15 uA | 0.447 | 0.166 | 0.000 | 0.073 | 16.1 | moderate | 0.043 |
+| M5 | pfet cascode | 2.15 uA | 0.485 | 0.683 | 0.167 | 0.074 | 16.8 | moderate | 0.559 |
+| M6 | pfet cascode | 2.15 uA | 0.489 | 0.280 | 0.167 | 0.075 | 16.9 | moderate | 0.155 |
+| M8 | mirror load | 2.15 uA | 0.447 | 0.166 | 0.000 | 0.073 | 16.1 | moderate | 0.043 |
+| M4 | nfet cascode | 2.15 uA | 0.684 | 0.792 | 0.561 | 0.065 | 21.8 | weak | 0.677 |
+| MQ1 | chain sink | 1.97 nA | 0.452 | 1.251 | 0.000 | 0.045 | 22.2 | weak | 1.206 |
+| MQ2 | chain mirror diode | 1.97 nA | 0.549 | 0.549 | 0.000 | 0.045 | 27.8 | weak | diode |
+| MQ3 | chain mirror | 1.72 pA | 0.549 | 1.664 | 0.000 | 0.107 | 27.7 | weak | 1.557 |
+| MQ4 | chain diode | 1.7 pA | 0.136 | 0.136 | 0.000 | 0.040 | 25.3 | weak | diode |
+| MQ5 | replica sink | 884 fA | 0.136 | 0.575 | 0.000 | 0.040 | 25.3 | weak | 0.535 |
+| MQ6 | replica sink | 884 fA | 0.136 | 0.575 | 0.000 | 0.040 | 25.3 | weak | 0.535 |
 
 | branch | current |
 | --- | --- |
-| tail | 4.54 uA |
-| pair, each side | 2.17 uA |
-| IBIAS | 47.9 nA |
-| pfet cascode bias | 102 nA |
-| nfet cascode bias | 204 nA |
-| chain first stage | 2.01 nA |
+| tail | 4.49 uA |
+| pair, each side | 2.15 uA |
+| IBIAS | 47.1 nA |
+| pfet cascode bias | 100 nA |
+| nfet cascode bias | 200 nA |
+| chain first stage | 1.97 nA |
 | chain second stage | 1.72 pA |
-| replica, each | 894 fA |
+| replica, each | 884 fA |
 
 | node | voltage |
 | --- | --- |
-| VBN | 0.453 V |
-| VCP | 1.099 V |
-| VCN | 1.094 V |
-| TAIL | 0.314 V |
-| DN | 0.461 V |
-| DP | 0.461 V |
-| MIR | 1.354 V |
-| SP5 | 1.636 V |
-| SP6 | 1.636 V |
-| OUT | 0.850 V |
-| GREF | 0.475 V |
+| VBN | 0.452 V |
+| VCP | 1.145 V |
+| VCN | 1.248 V |
+| TAIL | 0.396 V |
+| DN | 0.561 V |
+| DP | 0.561 V |
+| MIR | 1.353 V |
+| SP5 | 1.633 V |
+| SP6 | 1.633 V |
+| OUT | 0.950 V |
+| GREF | 0.575 V |
 | Q1 | 1.251 V |
 
 ## Devices at ss_cold
 
 | device | role | ID | VGS | VDS | VSB | VDSsat | gm/ID | region | headroom |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| MB1 | bias diode | 47.9 nA | 0.503 | 0.503 | 0.000 | 0.040 | 25.8 | weak | diode |
-| MB2 | cascode bias sink | 102 nA | 0.503 | 0.958 | 0.000 | 0.040 | 25.6 | weak | 0.918 |
-| MB3 | cascode bias diode | 102 nA | 0.842 | 0.842 | 0.000 | 0.226 | 7.5 | strong | diode |
-| MB4 | cascode bias source | 203 nA | 0.842 | 0.710 | 0.000 | 0.226 | 7.5 | strong | 0.484 |
-| M0 | tail | 4.53 uA | 0.503 | 0.273 | 0.000 | 0.040 | 25.8 | weak | 0.179 |
-| M1 | input pair | 2.16 uA | 0.577 | 0.148 | 0.273 | 0.042 | 26.8 | weak | 0.054 |
-| MB5 | cascode bias diode | 203 nA | 0.817 | 0.817 | 0.273 | 0.167 | 10.6 | strong | diode |
-| M3 | nfet cascode | 2.16 uA | 0.669 | 0.429 | 0.421 | 0.050 | 25.2 | weak | 0.329 |
-| M2 | input pair | 2.16 uA | 0.577 | 0.148 | 0.273 | 0.042 | 26.8 | weak | 0.054 |
-| M7 | mirror load | 2.16 uA | 0.599 | 0.154 | 0.000 | 0.063 | 17.6 | moderate | 0.041 |
-| M5 | pfet cascode | 2.16 uA | 0.683 | 0.796 | 0.154 | 0.083 | 16.4 | moderate | 0.663 |
-| M6 | pfet cascode | 2.16 uA | 0.686 | 0.445 | 0.154 | 0.084 | 16.5 | moderate | 0.311 |
-| M8 | mirror load | 2.16 uA | 0.599 | 0.154 | 0.000 | 0.063 | 17.6 | moderate | 0.041 |
-| M4 | nfet cascode | 2.16 uA | 0.667 | 0.780 | 0.421 | 0.049 | 25.2 | weak | 0.681 |
-| MQ1 | chain sink | 1.66 nA | 0.503 | 1.150 | 0.000 | 0.040 | 24.6 | weak | 1.11 |
-| MQ2 | chain mirror diode | 1.66 nA | 0.650 | 0.650 | 0.000 | 0.040 | 30.6 | weak | diode |
-| MQ3 | chain mirror | 1.86 pA | 0.650 | 1.570 | 0.000 | 0.094 | 29.9 | weak | 1.476 |
-| MQ4 | chain diode | 1.86 pA | 0.230 | 0.230 | 0.000 | 0.035 | 28.4 | weak | diode |
-| MQ5 | replica sink | 955 fA | 0.230 | 0.354 | 0.000 | 0.035 | 28.4 | weak | 0.319 |
-| MQ6 | replica sink | 955 fA | 0.230 | 0.354 | 0.000 | 0.035 | 28.4 | weak | 0.319 |
+| MB1 | bias diode | 47.1 nA | 0.502 | 0.502 | 0.000 | 0.040 | 25.8 | weak | diode |
+| MB2 | cascode bias sink | 99.2 nA | 0.502 | 1.000 | 0.000 | 0.040 | 25.6 | weak | 0.96 |
+| MB3 | cascode bias diode | 99.2 nA | 0.800 | 0.800 | 0.000 | 0.198 | 8.4 | strong | diode |
+| MB4 | cascode bias source | 197 nA | 0.800 | 0.562 | 0.000 | 0.198 | 8.5 | strong | 0.364 |
+| M0 | tail | 4.44 uA | 0.502 | 0.355 | 0.000 | 0.040 | 25.8 | weak | 0.261 |
+| M1 | input pair | 2.12 uA | 0.595 | 0.163 | 0.355 | 0.043 | 26.9 | weak | 0.069 |
+| MB5 | cascode bias diode | 197 nA | 0.883 | 0.883 | 0.355 | 0.213 | 8.3 | strong | diode |
+| M3 | nfet cascode | 2.12 uA | 0.720 | 0.431 | 0.519 | 0.059 | 23.7 | moderate | 0.322 |
+| M2 | input pair | 2.12 uA | 0.595 | 0.163 | 0.355 | 0.043 | 26.9 | weak | 0.069 |
+| M7 | mirror load | 2.12 uA | 0.599 | 0.157 | 0.000 | 0.063 | 17.6 | moderate | 0.044 |
+| M5 | pfet cascode | 2.12 uA | 0.638 | 0.692 | 0.158 | 0.064 | 18.1 | moderate | 0.578 |
+| M6 | pfet cascode | 2.12 uA | 0.641 | 0.441 | 0.158 | 0.065 | 18.2 | moderate | 0.326 |
+| M8 | mirror load | 2.12 uA | 0.599 | 0.157 | 0.000 | 0.063 | 17.6 | moderate | 0.044 |
+| M4 | nfet cascode | 2.12 uA | 0.718 | 0.683 | 0.519 | 0.058 | 23.6 | moderate | 0.575 |
+| MQ1 | chain sink | 1.62 nA | 0.502 | 1.151 | 0.000 | 0.040 | 24.6 | weak | 1.111 |
+| MQ2 | chain mirror diode | 1.62 nA | 0.649 | 0.649 | 0.000 | 0.040 | 30.6 | weak | diode |
+| MQ3 | chain mirror | 1.85 pA | 0.649 | 1.571 | 0.000 | 0.094 | 30.0 | weak | 1.477 |
+| MQ4 | chain diode | 1.83 pA | 0.229 | 0.229 | 0.000 | 0.035 | 28.4 | weak | diode |
+| MQ5 | replica sink | 934 fA | 0.229 | 0.455 | 0.000 | 0.035 | 28.4 | weak | 0.42 |
+| MQ6 | replica sink | 934 fA | 0.229 | 0.455 | 0.000 | 0.035 | 28.4 | weak | 0.42 |
 
 | branch | current |
 | --- | --- |
-| tail | 4.53 uA |
-| pair, each side | 2.16 uA |
-| IBIAS | 47.9 nA |
-| pfet cascode bias | 102 nA |
-| nfet cascode bias | 203 nA |
-| chain first stage | 1.66 nA |
-| chain second stage | 1.86 pA |
-| replica, each | 955 fA |
+| tail | 4.44 uA |
+| pair, each side | 2.12 uA |
+| IBIAS | 47.1 nA |
+| pfet cascode bias | 99.2 nA |
+| nfet cascode bias | 197 nA |
+| chain first stage | 1.62 nA |
+| chain second stage | 1.85 pA |
+| replica, each | 934 fA |
 
 | node | voltage |
 | --- | --- |
-| VBN | 0.503 V |
-| VCP | 0.958 V |
-| VCN | 1.090 V |
-| TAIL | 0.273 V |
-| DN | 0.421 V |
-| DP | 0.421 V |
+| VBN | 0.502 V |
+| VCP | 1.000 V |
+| VCN | 1.238 V |
+| TAIL | 0.355 V |
+| DN | 0.519 V |
+| DP | 0.519 V |
 | MIR | 1.201 V |
-| SP5 | 1.646 V |
-| SP6 | 1.646 V |
-| OUT | 0.850 V |
-| GREF | 0.354 V |
-| Q1 | 1.150 V |
+| SP5 | 1.642 V |
+| SP6 | 1.642 V |
+| OUT | 0.950 V |
+| GREF | 0.455 V |
+| Q1 | 1.151 V |
 
 ## Devices at ff_hot
 
 | device | role | ID | VGS | VDS | VSB | VDSsat | gm/ID | region | headroom |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| MB1 | bias diode | 47.9 nA | 0.426 | 0.426 | 0.000 | 0.047 | 22.3 | weak | diode |
-| MB2 | cascode bias sink | 103 nA | 0.426 | 1.204 | 0.000 | 0.047 | 22.1 | weak | 1.157 |
-| MB3 | cascode bias diode | 103 nA | 0.596 | 0.596 | 0.000 | 0.271 | 6.3 | strong | diode |
-| MB4 | cascode bias source | 207 nA | 0.596 | 0.714 | 0.000 | 0.272 | 6.3 | strong | 0.442 |
-| M0 | tail | 4.58 uA | 0.426 | 0.336 | 0.000 | 0.047 | 22.3 | weak | 0.225 |
-| M1 | input pair | 2.19 uA | 0.514 | 0.140 | 0.336 | 0.050 | 23.2 | weak | 0.029 |
-| MB5 | cascode bias diode | 207 nA | 0.750 | 0.750 | 0.336 | 0.177 | 10.4 | moderate | diode |
-| M3 | nfet cascode | 2.19 uA | 0.610 | 0.374 | 0.476 | 0.059 | 22.4 | weak | 0.263 |
-| M2 | input pair | 2.19 uA | 0.514 | 0.140 | 0.336 | 0.050 | 23.2 | weak | 0.029 |
-| M7 | mirror load | 2.19 uA | 0.340 | 0.164 | 0.000 | 0.079 | 15.4 | moderate | 0.035 |
-| M5 | pfet cascode | 2.19 uA | 0.427 | 0.785 | 0.165 | 0.103 | 14.4 | moderate | 0.632 |
-| M6 | pfet cascode | 2.19 uA | 0.435 | 0.176 | 0.165 | 0.107 | 14.1 | moderate | 0.019 |
-| M8 | mirror load | 2.19 uA | 0.340 | 0.164 | 0.000 | 0.079 | 15.4 | moderate | 0.035 |
-| M4 | nfet cascode | 2.19 uA | 0.607 | 0.984 | 0.476 | 0.058 | 22.3 | weak | 0.873 |
-| MQ1 | chain sink | 2.44 nA | 0.426 | 1.292 | 0.000 | 0.048 | 21.5 | weak | 1.244 |
-| MQ2 | chain mirror diode | 2.44 nA | 0.508 | 0.508 | 0.000 | 0.047 | 26.8 | weak | diode |
-| MQ3 | chain mirror | 1.71 pA | 0.508 | 1.708 | 0.000 | 0.111 | 26.8 | weak | 1.597 |
-| MQ4 | chain diode | 1.71 pA | 0.092 | 0.092 | 0.000 | 0.041 | 24.3 | weak | diode |
-| MQ5 | replica sink | 912 fA | 0.092 | 0.529 | 0.000 | 0.041 | 24.3 | weak | 0.488 |
-| MQ6 | replica sink | 912 fA | 0.092 | 0.529 | 0.000 | 0.041 | 24.3 | weak | 0.488 |
+| MB1 | bias diode | 47.1 nA | 0.425 | 0.425 | 0.000 | 0.047 | 22.3 | weak | diode |
+| MB2 | cascode bias sink | 101 nA | 0.425 | 1.253 | 0.000 | 0.047 | 22.1 | weak | 1.206 |
+| MB3 | cascode bias diode | 101 nA | 0.547 | 0.547 | 0.000 | 0.242 | 7.0 | strong | diode |
+| MB4 | cascode bias source | 203 nA | 0.547 | 0.559 | 0.000 | 0.242 | 7.0 | strong | 0.317 |
+| M0 | tail | 4.52 uA | 0.425 | 0.417 | 0.000 | 0.047 | 22.3 | weak | 0.306 |
+| M1 | input pair | 2.16 uA | 0.532 | 0.159 | 0.418 | 0.050 | 23.4 | weak | 0.048 |
+| MB5 | cascode bias diode | 203 nA | 0.824 | 0.824 | 0.418 | 0.226 | 8.1 | strong | diode |
+| M3 | nfet cascode | 2.16 uA | 0.665 | 0.373 | 0.577 | 0.069 | 21.3 | weak | 0.254 |
+| M2 | input pair | 2.16 uA | 0.532 | 0.159 | 0.418 | 0.050 | 23.4 | weak | 0.048 |
+| M7 | mirror load | 2.16 uA | 0.341 | 0.166 | 0.000 | 0.079 | 15.4 | moderate | 0.037 |
+| M5 | pfet cascode | 2.16 uA | 0.376 | 0.683 | 0.167 | 0.079 | 16.3 | moderate | 0.554 |
+| M6 | pfet cascode | 2.16 uA | 0.383 | 0.173 | 0.167 | 0.082 | 16.2 | moderate | 0.041 |
+| M8 | mirror load | 2.16 uA | 0.341 | 0.166 | 0.000 | 0.079 | 15.4 | moderate | 0.037 |
+| M4 | nfet cascode | 2.16 uA | 0.662 | 0.882 | 0.577 | 0.068 | 21.2 | weak | 0.764 |
+| MQ1 | chain sink | 2.39 nA | 0.425 | 1.293 | 0.000 | 0.048 | 21.5 | weak | 1.245 |
+| MQ2 | chain mirror diode | 2.39 nA | 0.507 | 0.507 | 0.000 | 0.047 | 26.8 | weak | diode |
+| MQ3 | chain mirror | 1.71 pA | 0.507 | 1.709 | 0.000 | 0.111 | 26.8 | weak | 1.598 |
+| MQ4 | chain diode | 1.69 pA | 0.091 | 0.091 | 0.000 | 0.041 | 24.3 | weak | diode |
+| MQ5 | replica sink | 895 fA | 0.091 | 0.630 | 0.000 | 0.041 | 24.3 | weak | 0.589 |
+| MQ6 | replica sink | 895 fA | 0.091 | 0.630 | 0.000 | 0.041 | 24.3 | weak | 0.589 |
 
 | branch | current |
 | --- | --- |
-| tail | 4.58 uA |
-| pair, each side | 2.19 uA |
-| IBIAS | 47.9 nA |
-| pfet cascode bias | 103 nA |
-| nfet cascode bias | 207 nA |
-| chain first stage | 2.44 nA |
+| tail | 4.52 uA |
+| pair, each side | 2.16 uA |
+| IBIAS | 47.1 nA |
+| pfet cascode bias | 101 nA |
+| nfet cascode bias | 203 nA |
+| chain first stage | 2.39 nA |
 | chain second stage | 1.71 pA |
-| replica, each | 912 fA |
+| replica, each | 895 fA |
 
 | node | voltage |
 | --- | --- |
-| VBN | 0.426 V |
-| VCP | 1.204 V |
-| VCN | 1.086 V |
-| TAIL | 0.336 V |
-| DN | 0.476 V |
-| DP | 0.476 V |
-| MIR | 1.460 V |
-| SP5 | 1.635 V |
-| SP6 | 1.635 V |
-| OUT | 0.850 V |
-| GREF | 0.529 V |
-| Q1 | 1.292 V |
+| VBN | 0.425 V |
+| VCP | 1.253 V |
+| VCN | 1.242 V |
+| TAIL | 0.418 V |
+| DN | 0.577 V |
+| DP | 0.577 V |
+| MIR | 1.459 V |
+| SP5 | 1.633 V |
+| SP6 | 1.633 V |
+| OUT | 0.950 V |
+| GREF | 0.630 V |
+| Q1 | 1.293 V |
 
 ## Devices at ss_1v62
 
 | device | role | ID | VGS | VDS | VSB | VDSsat | gm/ID | region | headroom |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| MB1 | bias diode | 47.9 nA | 0.468 | 0.468 | 0.000 | 0.045 | 23.1 | weak | diode |
-| MB2 | cascode bias sink | 99.4 nA | 0.468 | 0.832 | 0.000 | 0.045 | 23.0 | weak | 0.787 |
-| MB3 | cascode bias diode | 99.4 nA | 0.788 | 0.788 | 0.000 | 0.248 | 6.9 | strong | diode |
-| MB4 | cascode bias source | 197 nA | 0.788 | 0.513 | 0.000 | 0.247 | 6.9 | strong | 0.266 |
-| M0 | tail | 4.53 uA | 0.468 | 0.301 | 0.000 | 0.045 | 23.1 | weak | 0.194 |
-| M1 | input pair | 2.17 uA | 0.549 | 0.157 | 0.301 | 0.048 | 24.0 | weak | 0.05 |
-| MB5 | cascode bias diode | 197 nA | 0.805 | 0.805 | 0.301 | 0.183 | 10.0 | strong | diode |
-| M3 | nfet cascode | 2.17 uA | 0.648 | 0.391 | 0.459 | 0.057 | 23.0 | weak | 0.284 |
-| M2 | input pair | 2.17 uA | 0.549 | 0.157 | 0.301 | 0.048 | 24.0 | weak | 0.05 |
-| M7 | mirror load | 2.17 uA | 0.528 | 0.166 | 0.000 | 0.070 | 16.4 | moderate | 0.046 |
-| M5 | pfet cascode | 2.17 uA | 0.619 | 0.603 | 0.167 | 0.092 | 15.3 | moderate | 0.461 |
-| M6 | pfet cascode | 2.17 uA | 0.621 | 0.362 | 0.167 | 0.093 | 15.4 | moderate | 0.219 |
-| M8 | mirror load | 2.17 uA | 0.528 | 0.166 | 0.000 | 0.070 | 16.4 | moderate | 0.046 |
-| M4 | nfet cascode | 2.17 uA | 0.647 | 0.633 | 0.459 | 0.056 | 23.0 | weak | 0.526 |
-| MQ1 | chain sink | 1.63 nA | 0.468 | 1.062 | 0.000 | 0.045 | 22.1 | weak | 1.017 |
-| MQ2 | chain mirror diode | 1.63 nA | 0.558 | 0.558 | 0.000 | 0.045 | 27.9 | weak | diode |
+| MB1 | bias diode | 47.1 nA | 0.467 | 0.467 | 0.000 | 0.045 | 23.1 | weak | diode |
+| MB2 | cascode bias sink | 97.9 nA | 0.467 | 0.876 | 0.000 | 0.045 | 23.0 | weak | 0.831 |
+| MB3 | cascode bias diode | 97.9 nA | 0.744 | 0.744 | 0.000 | 0.218 | 7.8 | strong | diode |
+| MB4 | cascode bias source | 192 nA | 0.744 | 0.361 | 0.000 | 0.218 | 7.7 | strong | 0.143 |
+| M0 | tail | 4.48 uA | 0.467 | 0.383 | 0.000 | 0.045 | 23.1 | weak | 0.276 |
+| M1 | input pair | 2.14 uA | 0.567 | 0.174 | 0.383 | 0.048 | 24.2 | weak | 0.067 |
+| MB5 | cascode bias diode | 192 nA | 0.876 | 0.876 | 0.383 | 0.233 | 7.8 | strong | diode |
+| M3 | nfet cascode | 2.14 uA | 0.702 | 0.393 | 0.557 | 0.066 | 21.8 | weak | 0.277 |
+| M2 | input pair | 2.14 uA | 0.567 | 0.174 | 0.383 | 0.048 | 24.2 | weak | 0.067 |
+| M7 | mirror load | 2.14 uA | 0.529 | 0.170 | 0.000 | 0.070 | 16.4 | moderate | 0.05 |
+| M5 | pfet cascode | 2.14 uA | 0.572 | 0.499 | 0.171 | 0.072 | 17.1 | moderate | 0.377 |
+| M6 | pfet cascode | 2.14 uA | 0.573 | 0.358 | 0.171 | 0.072 | 17.1 | moderate | 0.236 |
+| M8 | mirror load | 2.14 uA | 0.529 | 0.170 | 0.000 | 0.070 | 16.4 | moderate | 0.05 |
+| M4 | nfet cascode | 2.14 uA | 0.701 | 0.534 | 0.557 | 0.066 | 21.8 | weak | 0.418 |
+| MQ1 | chain sink | 1.6 nA | 0.467 | 1.062 | 0.000 | 0.045 | 22.1 | weak | 1.017 |
+| MQ2 | chain mirror diode | 1.6 nA | 0.558 | 0.558 | 0.000 | 0.045 | 27.9 | weak | diode |
 | MQ3 | chain mirror | 1.65 pA | 0.558 | 1.465 | 0.000 | 0.107 | 27.7 | weak | 1.358 |
-| MQ4 | chain diode | 1.65 pA | 0.155 | 0.155 | 0.000 | 0.040 | 25.0 | weak | diode |
-| MQ5 | replica sink | 847 fA | 0.155 | 0.465 | 0.000 | 0.040 | 25.0 | weak | 0.425 |
-| MQ6 | replica sink | 847 fA | 0.155 | 0.465 | 0.000 | 0.040 | 25.0 | weak | 0.425 |
+| MQ4 | chain diode | 1.64 pA | 0.155 | 0.155 | 0.000 | 0.040 | 25.0 | weak | diode |
+| MQ5 | replica sink | 847 fA | 0.155 | 0.565 | 0.000 | 0.040 | 25.0 | weak | 0.525 |
+| MQ6 | replica sink | 847 fA | 0.155 | 0.565 | 0.000 | 0.040 | 25.0 | weak | 0.525 |
 
 | branch | current |
 | --- | --- |
-| tail | 4.53 uA |
-| pair, each side | 2.17 uA |
-| IBIAS | 47.9 nA |
-| pfet cascode bias | 99.4 nA |
-| nfet cascode bias | 197 nA |
-| chain first stage | 1.63 nA |
+| tail | 4.48 uA |
+| pair, each side | 2.14 uA |
+| IBIAS | 47.1 nA |
+| pfet cascode bias | 97.9 nA |
+| nfet cascode bias | 192 nA |
+| chain first stage | 1.6 nA |
 | chain second stage | 1.65 pA |
 | replica, each | 847 fA |
 
 | node | voltage |
 | --- | --- |
-| VBN | 0.468 V |
-| VCP | 0.832 V |
-| VCN | 1.107 V |
-| TAIL | 0.301 V |
-| DN | 0.459 V |
-| DP | 0.459 V |
-| MIR | 1.092 V |
-| SP5 | 1.453 V |
-| SP6 | 1.453 V |
-| OUT | 0.850 V |
-| GREF | 0.465 V |
+| VBN | 0.467 V |
+| VCP | 0.876 V |
+| VCN | 1.259 V |
+| TAIL | 0.383 V |
+| DN | 0.557 V |
+| DP | 0.557 V |
+| MIR | 1.091 V |
+| SP5 | 1.449 V |
+| SP6 | 1.449 V |
+| OUT | 0.950 V |
+| GREF | 0.565 V |
 | Q1 | 1.062 V |
 
