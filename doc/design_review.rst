@@ -121,13 +121,14 @@ First review
        budget has a 2-core column.
      - Partly covered. Both faults of the pair rebuild only its layout
        (``make layout``), and the two spec faults only draw the schematics
-       again. A whole ``.ci/run`` on a clean clone of commit 68a3246, pinned
-       to two cores with ``taskset -c 0,1``, took 15 min 1 s (10 min 38 s on
-       8 cores for commit 8266070) with the tables of four corners built
-       from source, the sweep of 3402 candidates of both topologies with its
-       region check, the prediction check, biopot_pair as the only cell laid
-       out, and the six small-signal benches (92 s in the sign-off on two
-       cores). The transient benches are not written yet.
+       again. A whole ``.ci/run`` on a clean clone of commit a739f5e took
+       27 min 59 s on 8 cores, with the tables of four corners built from
+       source, the sweep of 720 candidates of both topologies with its region
+       check, the prediction check, biopot_pair as the only cell laid out,
+       the six small-signal benches and the case sweeps of
+       ``tests/specs.test``. It has not been run on two cores since the
+       tables grew to L 20 um, so the 60 min budget is not shown to hold
+       there. The transient benches are not written yet.
    * - R8
      - At tt the two OTA input nets differ by 50 fF of wiring, giving
        58.8 dB of CMRR against 60 dB in every sample.

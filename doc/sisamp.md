@@ -251,7 +251,7 @@ The biasing report gives the choices, IBIAS and the unit counts, the predicted f
 
 `tests/rows.test` holds both terms of the headroom rule and the bias branches' VDSsat, the baseline, rectified and spread rows just inside and just past their limits, the own rows below the binding rows and the rectified row in neither shortfall, the Cin count at 39.4 dB and one unit fewer, the worst corner setting it in either order, the refusal of an open-loop gain under the row, the offset and spread sums, the unit diode, and the rectified current at ff_hot against ngspice within 20 %. `tests/mismatch.test` repeats the mismatch runs on 40 seeds, each sigma within 30 % of the forecast.
 
-`tests/highpass.test` holds the series pair's current against the resistance of `amplifier::pseudo` at small voltage and its odd symmetry, the THD of two hand tables, the THD and f_L of the feedback network against an ngspice run around an ideal OTA, and the tuning of a 200 Hz corner and of two that no chain meets. `tests/bounds.test` holds the two hand bounds against hand calculations and each just past its limit. `tests/specs.test` sweeps three specifications of `tests/cases/` on a few candidates each with the region check: an EEG channel (`spec_eeg.spec`) and a spike channel with a 200 Hz high-pass corner (`spec_spike.spec`), which are sized, and `spec_unmeetable.spec`, which is refused with its bound.
+`tests/highpass.test` holds the series pair's current against the resistance of `amplifier::pseudo` at small voltage and its odd symmetry, the THD of two hand tables, the THD and f_L of the feedback network against an ngspice run around an ideal OTA, and the tuning of a 200 Hz corner and of two that no chain meets. `tests/bounds.test` holds the two hand bounds against hand calculations and each just past its limit. `tests/specs.test` sweeps three specifications of `tests/cases/` on a few candidates each with the region check: an EEG channel (`spec_eeg.spec`) and a spike channel with a 200 Hz high-pass corner (`spec_spike.spec`), which are sized, and `spec_unmeetable.spec`, which is refused with its bound. The spike sizing misses the gain row in its region check at ff_hot, and specs-3 is a listed miss in `tests/misses` (Topology study of the biopot_amp OTA, Spike channel).
 
 `tests/folded.test` holds the sink copies and the refusal of a sink current that is no whole number of them, hand calculations of the folded cascode's f_H, supply current and noise at tt (the noise with the sinks within 20 %, and outside that band without them), and the cases `tests/cases/spec_folded_current_under.spec` and `spec_folded_current_over.spec`, whose current budgets lie just under and just over the folded cascode's least feasible current.
 

@@ -1,6 +1,6 @@
 # Topology study of the biopot_amp OTA
 
-The OTA of biopot_amp is sized twice, as a telescopic cascode with an nfet_01v8 input pair and as a folded cascode with a pfet_01v8_lvt input pair, with the same pseudo-resistors, reset switches and MIM counts around each. `sisamp sweep` evaluates every candidate of both at the four corners of the specification and picks the winner. This page gives the result on the default specification, as the comparison of feasible regions in the platform-based design paper (Embedding Mixed-Signal Design in Systems-on-Chip, Section IV D, Fig. 15) draws it, and then on three other specifications.
+The OTA of biopot_amp is sized twice, as a telescopic cascode with an nfet_01v8 input pair and as a folded cascode with a pfet_01v8_lvt input pair, with the same pseudo-resistors, reset switches and MIM counts around each. `sisamp sweep` evaluates every candidate of both at the four corners of the specification and picks the winner. This page gives the result on the default specification, as the comparison of feasible regions in the platform-based design paper (Embedding Mixed-Signal Design in Systems-on-Chip, Section IV D, Fig. 15) draws it, and then on four other specifications.
 
 The figures of the default specification come from one run of `make sweep` (`sisamp sweep specs/biopot_amp.spec --pending signoff/pending`) on the tables that `make tables` builds, and the plots from `make figures` after it, on the working tree of the issue 16 change. The run prints the same figures and writes them to `build/sweep/report.md`.
 
@@ -94,7 +94,7 @@ The folded cascode wins where the swing matters more than the current, as the sw
 
 ## Other specifications
 
-The sweep was run on four specifications of `tests/cases/` besides the default, one after the other on an otherwise idle machine with 8 workers, each as `/usr/bin/time -f "elapsed %e s" tclsh bin/sisamp sweep tests/cases/spec_NAME.spec --out build/topology-NAME` on the working tree of the issue 16 change. None names a configuration, so each run read `signoff/biopot_amp.toml`. The lists follow each specification, so the candidate counts differ from the default's.
+The sweep was run on four specifications of `tests/cases/` besides the default, one after the other with 8 workers and no other sweep or test running, each as `/usr/bin/time -f "elapsed %e s" tclsh bin/sisamp sweep tests/cases/spec_NAME.spec --out build/topology-NAME` on the working tree of the issue 16 change. No command names a configuration, so each run read `signoff/biopot_amp.toml`. The lists follow each specification, so the candidate counts differ from the default's.
 
 | case | specification | candidates, telescopic and folded | outcome | evaluated (s) | whole run (s) |
 | --- | --- | --- | --- | --- | --- |
@@ -122,7 +122,7 @@ Each cell is predicted / simulated by the region check, with 20 pF on OUT, and n
 
 74 of the 288 telescopic candidates and none of the 72 folded ones meet every binding row. At 46 dB each Cf unit takes 200 Cin units, and both topologies allow at most 400 Cin units. Only the count of 2 Cf units fits, and the lists are half as long. The winner, candidate 288, has a pair at gm/ID 24 with 32 fingers of 10 um at L 8 um, loads at gm/ID 16 and L 6 um, 391 Cin units and VREF at 0.95 V. The noise row binds at 4.480 uVrms at ff_hot, and the supply current is 3.369 uA against 7 uA. The replica bias holds the pseudo-resistors between 1.48 and 2.39 Gohm, which puts f_L between 185 Hz (ff_hot) and 230 Hz (ss_1v62), inside the 150 Hz to 250 Hz that the specification allows. The sizer's THD row, at three times f_L and the swing amplitude, lies between 0.72 and 0.81 % against 1 %. The folded cascode's best, candidate 69, draws 8.761 uA.
 
-The region check finds a miss. At ff_hot the simulated gain is 44.95 dB against the 45 dB lower limit, where the sizer predicted 45.41 dB, and at tt it is 45.07 dB against 45.47 dB. A second run at tt located the cause. In a copy of the region check's deck and netlist, the four pseudo-resistor devices MPA to MPD were replaced by 1.931 Gohm resistors, the resistance that the sizer predicts at tt, and the simulated gain rose to 45.44 dB. The sizer models each pseudo-resistor as a resistance only. The plan draws its devices at W 2 um and L 14 um, whose channel capacitance at about 1.9 Gohm puts a distributed RC corner inside the band, and it takes 0.37 dB of the gain at tt. In the default sizing, at 3 Tohm, the same devices leave the gain within 0.04 dB of the prediction. The case stays a listed miss (specs-3 in `tests/misses`) and the pending row sisamp:model:pseudo_capacitance. The simulated f_H lies 8 to 24 % above the prediction and the noise 1.4 to 1.8 % below it, both on the side of their rows.
+The region check finds a miss. At ff_hot the simulated gain is 44.95 dB against the 45 dB lower limit, where the sizer predicted 45.41 dB, and at tt it is 45.07 dB against 45.47 dB. A second run at tt located the cause. In a copy of the region check's deck and netlist, the four pseudo-resistor devices MPA to MPD were replaced by 1.931 Gohm resistors, the resistance that the sizer predicts at tt, and the simulated gain rose to 45.44 dB. The 0.37 dB therefore lies in the devices beyond their resistance. The sizer models each pseudo-resistor as a resistance only, and leaves out the capacitance of its devices, which the plan draws at W 2 um and L 14 um against a Cf of 0.41 pF. In the default sizing, at 3 Tohm, the same devices leave the gain within 0.04 dB of the prediction. The case stays a listed miss (specs-3 in `tests/misses`) and the pending row sisamp:model:pseudo_capacitance. The simulated f_H lies 8 to 24 % above the prediction and the noise 1.4 to 1.8 % below it, both on the side of their rows.
 
 ### A specification that no design meets
 
@@ -137,4 +137,4 @@ The nearest candidate, 474, is held at twice the budget and reaches 5.951 uVrms 
 
 ### Swing of 0.5 V each way
 
-With 0.5 V each way (1 Vpp) and a 9 uA budget, 178 telescopic and 10 folded candidates meet every binding row, and none of either meets every own row as well. The telescopic OTA's best, candidate 287 at 8.301 uA, misses the swing rows, with 0.368 V down at ff_hot. Every folded candidate that meets the binding rows misses the baseline row, and the best of them, candidate 133, misses nothing else among the own rows. The sweep picks it, at 7.510 uA and 5.297 uVrms. It is the folded cascode's best on the default specification too, and it swings at least 0.550 V each way. Its baseline forecast is 27.96 mV at ff_hot against 20 mV, from an offset gain of 8.31. The region check meets every row, with f_H 1.5 to 5.5 % under the prediction and still over the 7 kHz of the f_high row.
+With 0.5 V each way (1 Vpp) and a 9 uA budget, 178 telescopic and 10 folded candidates meet every binding row, and none of either meets every own row as well. The telescopic OTA's best, candidate 287 at 8.301 uA, misses the swing rows, with 0.368 V down at ff_hot. Every folded candidate that meets the binding rows misses the baseline row, and the best of them, candidate 133, misses no other own row. It misses the rectified row as well, as the default sizing does. The sweep picks it, at 7.510 uA and 5.297 uVrms. It is the folded cascode's best on the default specification too, and it swings at least 0.550 V each way. Its baseline forecast is 27.96 mV at ff_hot against 20 mV, from an offset gain of 8.31. The region check meets every row, with f_H 1.5 to 5.5 % under the prediction and still over the 7 kHz of the f_high row.
