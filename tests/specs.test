@@ -5,9 +5,10 @@ source [file join $here helpers.tcl]
 lappend auto_path [file join $helpers::root lib sisamp]
 package require sisamp::sizing
 
-# Three specifications besides the default, each swept on a few candidates
-# around the best of its full sweep (doc/topology.md), with the region check
-# in ngspice. Each run writes its own folder under build/tests.
+# Three specifications besides the default, each swept on a few telescopic
+# candidates around the telescopic best of its full sweep (doc/topology.md)
+# and a few folded ones, with the region check in ngspice. Each run writes
+# its own folder under build/tests.
 namespace eval specs_test {
     variable near {
         eeg {
@@ -20,8 +21,8 @@ namespace eval specs_test {
             folded {pair_gm_over_id 20 sink_gm_over_id 23 cascode_units 16 vref_v 0.85}
         }
         unmeetable {
-            telescopic {pair_gm_over_id 24 pair_length_um 20 load_gm_over_id 13 load_length_um 20 cf_units 3
-                vref_v 0.90}
+            telescopic {pair_gm_over_id 24 pair_length_um 10 load_gm_over_id 16 load_length_um 20 cf_units 3
+                vref_v {0.90 0.95}}
             folded {pair_gm_over_id 20 sink_gm_over_id 23 cascode_units 16 cf_units 3 vref_v 0.85}
         }
     }

@@ -103,7 +103,7 @@ The sweep was run on four specifications of `tests/cases/` besides the default, 
 | unmeetable | 10 Hz to 7 kHz, 40 dB, 10 pF, 1 uVrms, 1 uA | 576 and 144 | refused, nearest telescopic candidate 474 | 123 | 209 |
 | swing_one_volt | the default with 0.5 V each way and 9 uA | 576 and 144 | sized, folded candidate 133 | 190 | 298 |
 
-`tests/specs.test` and sweep-10 run each case in CI on a few candidates around the best of its full sweep.
+`tests/specs.test` and sweep-10 run each case in CI on a few candidates around the winner or the nearest candidate of its full sweep.
 
 ### EEG channel
 
