@@ -126,9 +126,9 @@ First review
        source, the sweep of 720 candidates of both topologies with its region
        check, the prediction check, biopot_pair as the only cell laid out,
        the six small-signal benches and the case sweeps of
-       ``tests/specs.test``. It has not been run on two cores since the
-       tables grew to L 20 um, so the 60 min budget is not shown to hold
-       there. The transient benches are not written yet.
+       ``tests/specs.test``. Pinned to two cores with ``taskset -c 0,1``, a
+       clone of commit 0376edd took 33 min 51 s. The transient benches are
+       not written yet.
    * - R8
      - At tt the two OTA input nets differ by 50 fF of wiring, giving
        58.8 dB of CMRR against 60 dB in every sample.

@@ -44,7 +44,7 @@ Every device in the OTA's signal path holds VDS at or above the larger of VDSsat
 
 `sisamp tables` starts 4 ngspice processes, one for each corner of the specification, and runs them in parallel. On this machine, with 8 cores and nothing else running, `time tclsh bin/sisamp tables` took 81.7 s on the working tree of the issue 16 change. The tables reach L 20 um and carry the 0.5 um finger width, which makes them slower to build than before.
 
-The sweep above evaluated its candidates in 170 s, and the whole command took 264 s with 8 workers (`/usr/bin/time`). A whole `.ci/run` on a clean clone of commit a739f5e, with an empty HOME, took 27 min 59 s on 8 cores, including the Debian package step. Of the tcltest suites, the sweep and specs suites, which run the case sweeps, took 834 s in a separate run of those two.
+The sweep above evaluated its candidates in 170 s, and the whole command took 264 s with 8 workers (`/usr/bin/time`). A whole `.ci/run` on a clean clone of commit a739f5e, with an empty HOME, took 27 min 59 s on 8 cores, including the Debian package step. Pinned to two cores with `taskset -c 0,1`, a clone of commit 0376edd, which changes a test's candidates and documents, took 33 min 51 s. Of the tcltest suites, the sweep and specs suites, which run the case sweeps, took 834 s in a separate run of those two.
 
 ## Tools
 

@@ -237,7 +237,7 @@ The rectified current is the mean well current of the input-side pseudo-resistor
 
 The replica bias chain (MQ1 to MQ6) sets the pseudo-resistors' VSG and so R. Without `high_pass_hz` the chain is the plan's, with MQ3 a single W 2 um L 20 um device, and R lies near 1e12 to 1e13 ohm. Where the plan's chain falls under the leakage of its devices at a small IBIAS, it is tuned into that window as below.
 
-With `high_pass_hz` and `high_pass_tol_pct` the chain is tuned by `sisamp::highpass::tune` (`lib/sisamp/highpass.tcl`), once at the hand tail of the f_H row and again at the solved tail. It chooses the L of MQ3 from the pseudo-resistor table, its copies (1 to 64), the copies of MQ4 (`chain_divide`, 1 to 8) and the replica copies (1 to 32) so that f_L = 1/(2 pi R Cf) lies within the tolerance at every corner, nearest the target at the first corner, in at most 2000 chain evaluations. Settings whose replicas keep a gate area of 21 um^2 or more are searched first. The chain's sink MQ1 is tried at 0.5 um and then at 10 um, and the first width that gives such a setting is taken.
+With `high_pass_hz` and `high_pass_tol_pct` the chain is tuned by `sisamp::highpass::tune` (`lib/sisamp/highpass.tcl`), once at the hand tail of the f_H row and again at the solved tail. It chooses the L of MQ3 from the pseudo-resistor table, its copies (1 to 64), the copies of MQ4 (`chain_divide`, 1 to 8) and the replica copies (1 to 32) so that f_L = 1/(2 pi R Cf) lies within the tolerance at every corner, nearest the target at the first corner, in at most 2000 chain evaluations. Settings whose replicas keep a gate area of 21 um^2 or more are searched first. The chain's sink MQ1 is tried at 0.5 um and then at 10 um, and the first width that gives such a setting is taken. Where neither width gives one, a setting whose replicas lie under 21 um^2 is taken, and the sizing then breaks rule 6 of the plan's review.
 
 At a resistance near 1 Gohm the series pair carries a few tens of pA and its current bends within the swing. `sisamp::highpass::thd` solves the middle node of the series pair from the pseudo-resistor table at 64 points of a sine on OUT, takes harmonics 2 to 5 of its current, and divides each by the feedback admittance j 2 pi k f Cf + 1/R, with the OTA taken as ideal. The THD row reads it at three times f_L and swing_pk_v.
 
