@@ -1,9 +1,10 @@
 package require Tcl 8.6
 package provide sisamp::bounds 0.1
+package require sisamp::spec
+package require sisamp::device
+package require sisamp::amplifier
 
 namespace eval sisamp::bounds {
-    variable boltzmann 1.380649e-23
-    variable charge 1.602176634e-19
     variable pi [expr {acos(-1)}]
 
     # slope factor of the weak-inversion limit, as in sisamp::device::region
@@ -18,24 +19,16 @@ namespace eval sisamp::bounds {
     # 1228 of its sweep, gave 4.853 at ff_hot (50 C) to 5.115 at ss_cold.
     # The present sizing gives 4.869 to 5.137.
     variable reachable_nef 4.853
-
-    # plain decimal notation only, as the spec reader takes it
-    variable decimal {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # checked reads
-
-proc sisamp::bounds::number {value} {
-    variable decimal
-    expr {[string is double -strict $value] && [regexp $decimal $value]}
-}
 
 proc sisamp::bounds::scalar {spec key} {
     if {![dict exists $spec $key]} {
         error "bounds: spec has no $key"
     }
     set value [dict get $spec $key]
-    if {![number $value]} {
+    if {![sisamp::spec::number $value]} {
         error "bounds: $key '$value' is not a number"
     }
     return $value
@@ -59,7 +52,7 @@ proc sisamp::bounds::margin {spec key} {
         error "bounds: margins has no $key"
     }
     set value [dict get $margins $key]
-    if {![number $value]} {
+    if {![sisamp::spec::number $value]} {
         error "bounds: margins $key '$value' is not a number"
     }
     if {$value < 0 || $value >= 100} {
@@ -74,7 +67,7 @@ proc sisamp::bounds::band {spec} {
     }
     set band [dict get $spec band_hz]
     if {[catch {llength $band} count] || $count != 2
-            || ![number [lindex $band 0]] || ![number [lindex $band 1]]} {
+            || ![sisamp::spec::number [lindex $band 0]] || ![sisamp::spec::number [lindex $band 1]]} {
         error "bounds: band_hz '$band' is not two numbers"
     }
     lassign $band low high
@@ -95,7 +88,7 @@ proc sisamp::bounds::hottest {spec} {
     }
     set hottest ""
     dict for {corner definition} [dict get $spec corner_defs] {
-        if {[catch {dict get $definition temp} temp] || ![number $temp]} {
+        if {[catch {dict get $definition temp} temp] || ![sisamp::spec::number $temp]} {
             error "bounds: corner_defs gives no temp for $corner"
         }
         if {$hottest eq "" || $temp > $hottest} {
@@ -103,12 +96,6 @@ proc sisamp::bounds::hottest {spec} {
         }
     }
     return $hottest
-}
-
-proc sisamp::bounds::thermal_voltage {temp_c} {
-    variable boltzmann
-    variable charge
-    return [expr {$boltzmann * ($temp_c + 273.15) / $charge}]
 }
 
 # supply current budget in A, less its margin
@@ -124,15 +111,15 @@ proc sisamp::bounds::budget {spec} {
 # as in the nef of the noise bench, whose figures the reachable NEF comes
 # from.
 proc sisamp::bounds::nef {spec} {
-    variable boltzmann
     variable pi
+    set boltzmann $sisamp::amplifier::boltzmann
     set noise [expr {[positive $spec noise_max_uv] * (1 - [margin $spec noise_pct] / 100.0) * 1e-6}]
     set current [budget $spec]
     lassign [band $spec] low high
     set width [expr {$high - $low}]
     set temp [hottest $spec]
     set kelvin [expr {$temp + 273.15}]
-    set ut [thermal_voltage $temp]
+    set ut [sisamp::device::thermal_voltage $temp]
     set figure [expr {$noise * sqrt(2 * $current / ($pi * $ut * 4 * $boltzmann * $kelvin * $width))}]
     return [dict create nef $figure noise_v $noise current_a $current bandwidth_hz $width \
         temp_c $temp ut_v $ut]
@@ -165,7 +152,7 @@ proc sisamp::bounds::gm_over_c {spec} {
 
     # pair current at the hottest corner
     set temp [hottest $spec]
-    set gm_over_id [expr {1 / ($slope * [thermal_voltage $temp])}]
+    set gm_over_id [expr {1 / ($slope * [sisamp::device::thermal_voltage $temp])}]
     set tail [expr {2 * $gm / $gm_over_id}]
     set budget [budget $spec]
     return [dict create gm_over_c_per_s $ratio gm_s $gm c_f $capacitance feedback_f $feedback_f \
