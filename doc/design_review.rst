@@ -492,3 +492,22 @@ the sweep after the change of issue 16, from the runs named there.
        working tree). The sign-off's mc bench puts the greatest of 30
        samples at 4.673 uA on the schematic, and the project row waits for
        the layout (pending row biopot_amp:spec:supply_current_mismatch).
+
+Transient runs of issue 31
+--------------------------
+
+Issue 31 reported transient runs of the committed netlists with ideal supply,
+VREF and IBIAS sources, made apart from the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 65 30
+
+   * - id
+     - failing case
+     - stated in
+   * - P1
+     - RST low at power-up or unpulsed after an electrode step leaves OUT at a
+       limit past 2 s. IBIAS 10 % off fails f_high or supply_current. The
+       baseline and thd rows fail.
+     - the reference biopot_amp and ``signoff/pending``

@@ -10,8 +10,8 @@ biopot_amp is a capacitively coupled amplifier for ECG and neural field potentia
 | INP, INN | input | electrode inputs, through Cin |
 | OUT | output | output, DC level VREF, load 10 pF |
 | VREF | input | reference, 0.95 V in the sizing |
-| IBIAS | input | bias current sunk from a source at VDD, 47.1 nA in the sizing |
-| RST | input | reset, active high |
+| IBIAS | input | bias current sunk from a source at VDD, 47.1 nA in the sizing. It must be held close to that value. Every current of the block is mirrored from IBIAS, so the supply current follows it in proportion, and f_H nearly so, because the input pair works in weak inversion. The f_high and supply_current rows leave IBIAS only the hot-corner margins of the sizing, 7.504 kHz against 7 kHz and 4.666 uA against 5 uA in the sign-off run (see Figures on the schematic), about 7 % each. An IBIAS 10 % off therefore fails one of the two rows. |
+| RST | input | reset, active high at VDD level. The chip's power-on reset holds it high from the start of VDD until VDD, VREF and IBIAS have settled, and again after every loss of supply. The startup bench of the plan, not written yet, releases it 10 ms after the end of the 1 ms ramp of VDD, VREF and IBIAS. With RST low at power-up, OUT can stay at a limit for longer than the 2 s of the startup row. The 1 ms pulse of rule 7 must be applied after an electrode is attached or steps, and whenever OUT stays at a limit, because without it OUT stays at a limit for longer than 2 s. |
 
 ## Cells
 
@@ -104,7 +104,7 @@ The least VDS margin at every corner is that of the loads M7 and M8. The supply 
 
 ### Input junctions
 
-The junctions on an OTA input have VREF on their far side, so they carry no current while the input sits at VREF. Across the input_dc bound of 5 mV they act as a conductance Gj, and an offset at the OTA input then reaches OUT multiplied by the offset gain 1 + R Gj. The baseline forecast is three sigma of the OTA's input offset, from the mismatch of the input pair and the loads, times that gain. It is held under 20 mV at every corner as an own row.
+The junctions on an OTA input have VREF on their far side, so they carry no current while the input sits at VREF. Across the input_dc bound of 5 mV they act as a conductance Gj, and an offset at the OTA input then reaches OUT multiplied by the offset gain 1 + R Gj. The baseline forecast is three sigma of the OTA's input offset, from the mismatch of the input pair and the loads, times that gain. It is held under 20 mV at every corner as an own row. The forecast covers the input offset only. The current that the series pseudo-resistor rectifies under the swing, described below, moves the baseline further, and the project's baseline row fails. In the transient runs of issue 31, made on the committed netlists apart from the project's benches, a mismatch sample at tt moved the mean of OUT past 20 mV under a 2 mV, 10 Hz input.
 
 The rectified-current row is short at tt, ff_hot and ss_1v62. The middle node NMN of the series pseudo-resistor MPA and MPB sits halfway between the OTA input and OUT, so it swings with half the output signal. On the half-cycle above VREF it forward-biases the drain diffusion of MPA in its well at VREF, so the mean current into the input does not cancel. With the ECG swing of 0.28 V at OUT, that current exceeds a tenth of 2 UT/R at every corner but ss_cold. The plan fixes MPA and MPB, so no choice of the sweep moves the row. It adds to neither shortfall of the ranking, and its three short rows stand in `signoff/pending`.
 
@@ -152,7 +152,7 @@ The sign-off run `signoff run signoff/biopot_amp.toml` on the working tree of th
 | phase_margin | ss_cold | deg | 89.80 | 90.92 | -1.23 % |
 | phase_margin | ff_hot | deg | 89.79 | 91.18 | -1.53 % |
 
-The rows that the sizer does not predict came out as follows in the same sign-off run.
+The rows that the sizer does not predict came out as follows in the same sign-off run. The thd stretch row has no bench yet, and it is missed, because 1 Vpp about VREF needs 0.5 V of swing below VREF, where the sizing gives 0.322 V at tt and 0.304 V at ff_hot.
 
 | row | samples | limit | least | greatest | status |
 | --- | --- | --- | --- | --- | --- |
@@ -163,8 +163,9 @@ The rows that the sizer does not predict came out as follows in the same sign-of
 | psrr (dB), stretch | tt, ss_cold, ff_hot | at least 40 | 51.593 | 52.127 | met |
 | f_low_ecg (Hz), stretch | tt, ss_cold, ff_hot | at most 0.5 | 0.075989 | 0.088897 | met |
 | nef, stretch | tt, ss_cold, ff_hot | at most 3 | 4.8685 | 5.137 | missed |
+| thd (%), stretch | tt, ss_cold, ff_hot | at most 1 | no bench | no bench | missed, swing below VREF under 0.5 V |
 
-The NEF stretch row is missed, as the first design review expected (R12), though further off than its estimate of about 3.3. It stands in `signoff/pending` as sisamp:stretch:nef.
+The NEF stretch row is missed, as the first design review expected (R12), though further off than its estimate of about 3.3. The thd stretch row is missed, as R9 of the same review expected. They stand in `signoff/pending` as sisamp:stretch:nef and sisamp:stretch:thd.
 
 In the same run the sign-off caught all four planted faults. The schematic faults pair_w_halved and cf_doubled failed spec:noise/schematic and spec:gain/schematic, the checks that `signoff/biopot_amp.toml` names for them.
 
@@ -180,7 +181,7 @@ A second review of the plan found three cases that the first plan missed, and a 
 
 1. The power-on reset must keep the OTA in feedback. With both inputs held at VREF and the loop open, an input offset drives OUT to a limit, Cf stores it, and the pseudo-resistor takes seconds to recover it. The startup bench runs with input offsets of both signs, and the startup row must hold in each.
 2. The pseudo-resistor must conduct alike with OUT above and below VREF over the swing of a normal signal, so that the mean of OUT does not move. The pseudo-resistor table therefore reaches VDS of both signs over that swing (200 mV for a 2 mV input), not only up to 50 mV. A bench applies 2 mV peak at 10 Hz and bounds the shift of the output baseline and the distortion.
-3. The block must recover from a 50 mV electrode step of either sign, applied after the reset has ended, within the 2 s allowed for start-up. This needs a reset that can restart after power-on. A bench applies the step of each sign after release.
+3. The block must recover from a 50 mV electrode step of either sign, applied after the reset has ended, within the 2 s allowed for start-up, after an RST pulse that follows the step. This needs a reset that can restart after power-on. A bench applies the step of each sign after release.
 4. Every junction on an OTA input sits at VREF. The well of the input-side pseudo-resistor device is tied to VREF, and the reset switch is a T-switch whose input-side device has its body at VREF and whose middle node is held at VREF while it is open. The pseudo-resistor carries at most 2 UT/R, so R is bounded from above by the leakage that remains, which must stay under a tenth of 2 UT/R at every corner. The input_dc row holds both OTA inputs within 5 mV of VREF in the operating point at every corner.
 5. The sizer holds an output swing of 0.28 V each way from VREF at every corner and at 1.62 V, ranked below the binding rows, because ECG troughs reach 224 mV under VREF at the 41 dB edge of the gain row, plus up to 20 mV of baseline.
 6. The OUT-side pseudo-resistor gate comes from a copy of the replica referred to OUT, a diode-connected pfet_01v8 with its source and well on OUT, and every pseudo-resistor and replica device has a gate area of 21 um^2 or more. The baseline row is held over 10 mismatch samples at tt.
