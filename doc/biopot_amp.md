@@ -152,7 +152,7 @@ The sign-off run `signoff run signoff/biopot_amp.toml` on the working tree of th
 | phase_margin | ss_cold | deg | 89.80 | 90.92 | -1.23 % |
 | phase_margin | ff_hot | deg | 89.79 | 91.18 | -1.53 % |
 
-The rows that the sizer does not predict came out as follows in the same sign-off run. The thd stretch row has no bench yet, and it is missed, because 1 Vpp about VREF needs 0.5 V of swing below VREF, where the sizing gives 0.322 V at tt and 0.304 V at ff_hot.
+The rows that the sizer does not predict came out as follows in the same sign-off run. The thd stretch row has no bench yet, and it is missed, because 1 Vpp about VREF needs 0.5 V of swing below VREF, where the sizing gives 0.322 V at tt and 0.304 V at ff_hot (see Predicted figures).
 
 | row | samples | limit | least | greatest | status |
 | --- | --- | --- | --- | --- | --- |
